@@ -1,0 +1,66 @@
+# ===========================================================================
+# Makefile  Tokmere build, tests and signoff
+# ===========================================================================
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH    ?= tclsh
+SHELL    := /bin/bash
+
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+PACKAGE  := $(wildcard tcl/tokmere/*.tcl) $(wildcard tcl/leaf/*.tcl)
+STAMP    := build/mag/.built
+SEGMENTS := $(foreach family,ptap ntap ptap_hv ntap_hv,\
+                $(foreach shape,corner edge,build/mag/tok_$(family)_$(shape).mag))
+
+.PHONY: all layout unit-tests tap-check signoff test pending clean
+
+# ---------------------------------------------------------------------------
+# Main job
+# ---------------------------------------------------------------------------
+
+all: layout signoff
+
+layout: $(STAMP)
+
+$(STAMP): layout/leaf.tcl $(PACKAGE)
+	rm -rf build/mag
+	mkdir -p build/mag
+	$(MAGIC) layout/leaf.tcl </dev/null > build/leaf.log 2>&1 || { cat build/leaf.log; exit 1; }
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+unit-tests: layout
+	$(TCLSH) tests/tcl/all.tcl
+	bash tests/checks/tap_check_test.sh
+
+tap-check: layout
+	TAP_CHECK_FILES="$(SEGMENTS)" $(MAGIC) tcl/checks/tap_check.tcl </dev/null | grep "^tap check"; exit $${PIPESTATUS[0]}
+
+# Every configuration runs even after one fails; the target fails at the end
+signoff: layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+test: layout
+	@status=0; \
+	$(MAKE) --no-print-directory unit-tests || status=1; \
+	$(MAKE) --no-print-directory tap-check  || status=1; \
+	$(MAKE) --no-print-directory signoff    || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

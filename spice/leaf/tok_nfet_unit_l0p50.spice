@@ -1,0 +1,7 @@
+* ===========================================================================
+* tok_nfet_unit_l0p50.spice  Unit finger of nfet_01v8, L 0.50 um
+* ===========================================================================
+
+.subckt tok_nfet_unit_l0p50 D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=1 L=0.5
+.ends

@@ -1,0 +1,8 @@
+* ===========================================================================
+* tok_switch_unit.spice  Transmission gate of one nfet and one pfet finger
+* ===========================================================================
+
+.subckt tok_switch_unit A B EN ENB VDD VSS
+XMN A EN  B VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XMP A ENB B VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+.ends

@@ -1,0 +1,48 @@
+# ===========================================================================
+# mim.tcl  Unit MiM capacitor on metal 3 with metal-4 top plate
+# ===========================================================================
+
+namespace eval tokmere {
+    variable mim_side 5.0
+}
+
+# ---------------------------------------------------------------------------
+# Geometry
+# ---------------------------------------------------------------------------
+
+# The margin keeps each capacitor 1.34 um from a neighbour's bottom plate,
+# so that units with separate plates tile on the pitch.
+proc tokmere::mim_plan {{side {}}} {
+    variable mim_side
+    if {$side eq {}} {
+        set side $mim_side
+    }
+    if {![string is double -strict $side] || $side < [tokmere::rule capm.width]} {
+        error "tokmere::mim_plan: side '$side' is below [tokmere::rule capm.width] um"
+    }
+    set enclose [tokmere::rule m3.capm.enclose]
+    set gap     [expr {[tokmere::rule m3.capm.space] - $enclose}]
+    set margin  [tokmere::snap [expr {$gap / 2.0 + $enclose}] up]
+    set pitch   [tokmere::snap [expr {$side + 2 * $margin}] up]
+    return [dict create side $side margin $margin pitch $pitch \
+        plate [expr {$margin - $enclose}] \
+        contact [expr {$margin + [tokmere::rule capm.mimcc.enclose]}]]
+}
+
+# ---------------------------------------------------------------------------
+# Unit cell
+# ---------------------------------------------------------------------------
+
+# Draw the unit capacitor with ports TOP (metal 4) and BOT (metal 3).
+proc tokmere::mim_unit {} {
+    set plan [tokmere::mim_plan]
+    dict with plan {}
+    set name tok_mim_unit
+
+    tokmere::new_cell $name
+    tokmere::rect mimcap $margin $margin [expr {$pitch - $margin}] [expr {$pitch - $margin}]
+    tokmere::rect mimcc  $contact $contact [expr {$pitch - $contact}] [expr {$pitch - $contact}]
+    tokmere::pin TOP m4 $margin $margin [expr {$pitch - $margin}] [expr {$pitch - $margin}]
+    tokmere::pin BOT m3 $plate $plate [expr {$pitch - $plate}] [expr {$pitch - $plate}]
+    return $name
+}

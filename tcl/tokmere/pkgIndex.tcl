@@ -1,0 +1,10 @@
+# ===========================================================================
+# pkgIndex.tcl  Package index of the tokmere layout library
+# ===========================================================================
+
+package ifneeded tokmere 0.1 [list apply {{dir} {
+    foreach file {grid.tcl rules.tcl draw.tcl mos.tcl switch.tcl mim.tcl tap.tcl} {
+        source [file join $dir $file]
+    }
+    package provide tokmere 0.1
+}} $dir]

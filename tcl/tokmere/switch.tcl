@@ -1,0 +1,125 @@
+# ===========================================================================
+# switch.tcl  Transmission-gate unit from one nfet and one pfet finger
+# ===========================================================================
+
+# ---------------------------------------------------------------------------
+# Geometry
+# ---------------------------------------------------------------------------
+
+# Plans of both fingers on one pitch, and the y of the mirrored pfet origin.
+proc tokmere::switch_plan {length} {
+    set wide [tokmere::rule nwell.pdiff.enclose]
+    set n [tokmere::finger_plan nfet $length $wide]
+    set p [tokmere::finger_plan pfet $length $wide]
+
+    # Distances from the mirrored pfet's lower edge to its gate pad shapes
+    set p_height [dict get $p height]
+    set p_pad    [expr {$p_height - [dict get $p pc_y1]}]
+
+    # Lower edge of the pfet region: n-well clear of the ndiff, pads apart
+    set edge [expr {max([dict get $n diff_y1] + [tokmere::rule ndiff.nwell.space], \
+        [dict get $n pc_y1] + [tokmere::rule licon.poly.enclose] + [tokmere::rule poly.space] \
+            - ($p_pad - [tokmere::rule licon.poly.enclose]), \
+        [dict get $n pc_y1] + [tokmere::rule m1.mcon.enclose] + [tokmere::rule m1.space] \
+            - ($p_pad - [tokmere::rule m1.mcon.enclose]), \
+        [dict get $n pc_y1] + [tokmere::rule li.space] - $p_pad)}]
+    set edge [tokmere::snap $edge up]
+
+    return [dict create nfet $n pfet $p edge $edge \
+        top [expr {$edge + $p_height}] pitch [dict get $n pitch]]
+}
+
+# ---------------------------------------------------------------------------
+# Unit cell
+# ---------------------------------------------------------------------------
+
+# Draw the switch unit with ports A B EN ENB VDD VSS and return its name.
+proc tokmere::switch_unit {length} {
+    set name [tokmere::unit_name tok_switch_unit $length [tokmere::family nfet default_length]]
+    set plan [tokmere::switch_plan $length]
+    set n    [dict get $plan nfet]
+    set p    [dict get $plan pfet]
+    set top  [dict get $plan top]
+
+    tokmere::new_cell $name
+    tokmere::draw_tap_strip $n
+    tokmere::draw_finger    $n
+    tokmere::placed 0.0 $top 1 {
+        tokmere::draw_well      $p
+        tokmere::draw_tap_strip $p
+        tokmere::draw_finger    $p
+    }
+
+    # Source and drain columns joined on metal 2
+    set n_pins [tokmere::finger_pins $n]
+    set p_pins [tokmere::finger_pins $p]
+    set strap  [expr {[tokmere::rule via1.size] / 2.0 + [tokmere::rule m2.via1.enclose]}]
+    set reach  [expr {[tokmere::rule via1.size] / 2.0 + [tokmere::rule m2.via1.enclose.end]}]
+    foreach {port key mid} [list A source [dict get $n source_mid] B drain [dict get $n drain_mid]] {
+        lassign [dict get $n_pins $key] x0 n_y0 x1 n_y1
+        lassign [dict get $p_pins $key] x0 p_y0 x1 p_y1
+        set n_mid [expr {($n_y0 + $n_y1) / 2.0}]
+        set p_mid [expr {$top - ($p_y0 + $p_y1) / 2.0}]
+        tokmere::via1_at $mid $n_mid
+        tokmere::via1_at $mid $p_mid
+        tokmere::pin $port m2 [expr {$mid - $strap}] [expr {$n_mid - $reach}] \
+                              [expr {$mid + $strap}] [expr {$p_mid + $reach}]
+    }
+
+    # Gates and rails
+    tokmere::pin EN m1 {*}[dict get $n_pins gate]
+    tokmere::placed 0.0 $top 1 {
+        tokmere::pin ENB m1 {*}[dict get $p_pins gate]
+        tokmere::pin VDD m1 {*}[dict get $p_pins body]
+    }
+    tokmere::pin VSS m1 {*}[dict get $n_pins body]
+    return $name
+}
+
+# ---------------------------------------------------------------------------
+# Row of units
+# ---------------------------------------------------------------------------
+
+# Switch units side by side on their pitch with shared enable lines and
+# rails; each unit keeps its own A and B. Ports A1 B1 ... EN ENB VDD VSS.
+proc tokmere::switch_row {length count} {
+    set unit  [tokmere::unit_name tok_switch_unit $length [tokmere::family nfet default_length]]
+    set plan  [tokmere::switch_plan $length]
+    set n     [dict get $plan nfet]
+    set p     [dict get $plan pfet]
+    set top   [dict get $plan top]
+    set pitch [dict get $plan pitch]
+    set name  tok_switch_row$count
+
+    tokmere::new_cell $name
+    for {set k 0} {$k < $count} {incr k} {
+        tokmere::instance $unit unit$k [expr {$k * $pitch}] 0.0
+    }
+    set last [expr {($count - 1) * $pitch}]
+
+    # Own terminals of each unit on its metal-2 columns
+    set n_pins [tokmere::finger_pins $n]
+    set p_pins [tokmere::finger_pins $p]
+    set strap  [expr {[tokmere::rule via1.size] / 2.0 + [tokmere::rule m2.via1.enclose]}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$k * $pitch}]
+        foreach {port key} {A source B drain} {
+            set mid [expr {$x + [dict get $n ${key}_mid]}]
+            lassign [dict get $n_pins $key] x0 y0 x1 y1
+            tokmere::pin $port[expr {$k + 1}] m2 [expr {$mid - $strap}] $y0 [expr {$mid + $strap}] $y1
+        }
+    }
+
+    # Shared lines
+    lassign [dict get $n_pins gate] x0 y0 x1 y1
+    tokmere::pin EN m1 $x0 $y0 [expr {$last + $x1}] $y1
+    tokmere::placed 0.0 $top 1 {
+        lassign [dict get $p_pins gate] x0 y0 x1 y1
+        tokmere::pin ENB m1 $x0 $y0 [expr {$last + $x1}] $y1
+        lassign [dict get $p_pins body] x0 y0 x1 y1
+        tokmere::pin VDD m1 $x0 $y0 [expr {$last + $x1}] $y1
+    }
+    lassign [dict get $n_pins body] x0 y0 x1 y1
+    tokmere::pin VSS m1 $x0 $y0 [expr {$last + $x1}] $y1
+    return $name
+}

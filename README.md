@@ -1,0 +1,60 @@
+# Tokmere
+
+## 1. Design
+
+Tokmere is the receive path of a pitch-matched 3-D ultrasound probe on
+SKY130. Four transducer elements of a 2x2 sub-array drive one boxcar
+beamformer slice through summing transconductors. The slice has a profile
+multiplexer, write switches, four time-interleaved integrating memory cells
+and a ping-pong sample-and-hold that reads out at 40 MS/s. A transmit/receive
+switch of thick-oxide devices, with its level shifter, isolates each 1.8 V
+receive input from a transmit pulse of up to 10 V.
+
+Every block is built from one layout-primitive library in Magic Tcl. Its leaf
+cells are drawn by explicit coordinates, and its tiling procedures multiply
+them into mirrors, common-centroid pairs, capacitor arrays and guard rings.
+
+## 2. Building and testing
+
+On a fresh machine of the chip kind, the two commands below do all the set-up
+and work. Both need Magic, Netgen, ngspice, xschem, KLayout and the sky130A
+PDK under `PDK_ROOT`.
+
+| Command | Result |
+|---|---|
+| `make` | Builds every layout into build/ and runs every signoff configuration. |
+| `make test` | Runs the unit tests, the own checks and every signoff configuration, then prints signoff/pending. |
+
+Continuous integration runs `bash .ci/run`, which checks the tools and calls
+`make test`.
+
+## 3. Signoff
+
+The project is signed off by the `signoff` command of this machine, which the
+project needs and does not contain. Each design has one configuration under
+signoff/, which includes the locked specification of the same name.
+
+| Design | Configuration |
+|---|---|
+| Primitive library | signoff/primitives.toml |
+| Boxcar slice and summing transconductor | signoff/slice.toml (not written yet) |
+| Transmit/receive switch and level shifter | signoff/trswitch.toml (not written yet) |
+
+Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
+SIGNOFF OPEN has failed only on rows of signoff/pending, which lists every
+figure, cell and fault that is not met or not built yet.
+
+## 4. Repository
+
+The folders are listed below.
+
+| Path | Content |
+|---|---|
+| tcl/tokmere/ | The tokmere package: grid, rules, drawing, MOS units, switch, capacitor, tap segments |
+| tcl/leaf/ | One script per leaf cell |
+| tcl/checks/ | Own layout checks in Magic Tcl |
+| layout/ | Build scripts of the layouts |
+| spice/leaf/ | Schematics of the leaf cells, written apart from their layouts |
+| signoff/ | Configurations, locked specifications and the pending list |
+| tests/ | Unit tests, check tests and their cases |
+| doc/ | Datasheets and the design review table |
