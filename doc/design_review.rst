@@ -268,9 +268,10 @@ Each write switch samples kT/C on its summation node when it opens. The node
 capacitance follows from the delay of R9. Each cell takes twelve such
 samples in a frame, because each of its six summation nodes brings in the
 sample left when the node joined the cell and leaves one when its own switch
-opens. The noise budget of the plan has no term for these samples. The
-reference design counts the noise of a sampling switch opening at the end of
-a write phase in its noise derivation (Appendix).
+opens. The noise budget of the plan has no term for these samples. It follows
+equation (6) in the Appendix of the reference design, which counts only the
+reset kT/C of the boxcar integrator, while the sampling-switch kT/C appears
+there only for the switched-capacitor beamformer of equation (4).
 
 The hand calculation at 85 C is given in the table below.
 

@@ -33,7 +33,8 @@ set leaves {
     tok_ntap_hv_edge   {}
 }
 
-# Rows of four units that prove each family tiles on its pitch
+# Rows of four units that prove each family tiles on its pitch, with the
+# switch row and a 2 x 2 capacitor tile built after them
 set rows {
     nfet    tok_nfet_unit    0.15
     pfet    tok_pfet_unit    0.15
@@ -65,9 +66,10 @@ proc build {leaves rows folder} {
         tokmere::save_cell $name $folder
         puts "row: $name"
     }
-    set name [tokmere::switch_row 0.15 4]
-    tokmere::save_cell $name $folder
-    puts "row: $name"
+    foreach name [list [tokmere::switch_row 0.15 4] [tokmere::mim_tile 2 2]] {
+        tokmere::save_cell $name $folder
+        puts "row: $name"
+    }
 }
 
 # Magic exits with 0 after a script error, so report and exit here

@@ -46,3 +46,31 @@ proc tokmere::mim_unit {} {
     tokmere::pin BOT m3 $plate $plate [expr {$pitch - $plate}] [expr {$pitch - $plate}]
     return $name
 }
+
+# ---------------------------------------------------------------------------
+# Tile of units
+# ---------------------------------------------------------------------------
+
+# Units on their pitch in columns and rows, each with its own plates.
+# Ports TOP1 BOT1 TOP2 BOT2 ... in row order from the lower left.
+proc tokmere::mim_tile {columns rows} {
+    set plan [tokmere::mim_plan]
+    dict with plan {}
+    set name tok_mim_tile[expr {$columns * $rows}]
+
+    tokmere::new_cell $name
+    set index 0
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$column * $pitch}]
+            set y [expr {$row * $pitch}]
+            incr index
+            tokmere::instance tok_mim_unit unit$index $x $y
+            tokmere::pin TOP$index m4 [expr {$x + $margin}] [expr {$y + $margin}] \
+                                      [expr {$x + $pitch - $margin}] [expr {$y + $pitch - $margin}]
+            tokmere::pin BOT$index m3 [expr {$x + $plate}] [expr {$y + $plate}] \
+                                      [expr {$x + $pitch - $plate}] [expr {$y + $pitch - $plate}]
+        }
+    }
+    return $name
+}
