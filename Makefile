@@ -2,7 +2,7 @@
 # Makefile  Tokmere build, tests and signoff
 # ===========================================================================
 
-PDK_ROOT ?= /opt/pdk
+PDK_ROOT ?= $(error PDK_ROOT is not set)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh

@@ -101,9 +101,6 @@ proc tokmere::finger_plan {family length {wide_margin 0.0}} {
     set pc_y0 [tokmere::snap [expr {$diff_y1 + [tokmere::rule [tokmere::family $family gate_contact_rule]]}] up]
     set pc_y1 [expr {$pc_y0 + $contact}]
     set height [tokmere::snap [expr {$pc_y1 + [tokmere::rule li.space] + 0.005}] up]
-    if {$family in {pfet pfet_hv}} {
-        set height [tokmere::snap [expr {max($height, $diff_y1 + $inset)}] up]
-    }
 
     return [dict create family $family length $length width $width \
         margin $margin sd $sd pitch $pitch height $height inset $inset \
@@ -116,15 +113,18 @@ proc tokmere::finger_plan {family length {wide_margin 0.0}} {
 # Pin boxes of a finger in local um: source, drain, gate pad and body rail.
 proc tokmere::finger_pins {plan} {
     dict with plan {}
-    set strip [expr {[tokmere::rule via1.size] / 2.0 + [tokmere::rule m1.via1.enclose]}]
+    set strip    [expr {[tokmere::rule via1.size] / 2.0 + [tokmere::rule m1.via1.enclose]}]
+    set m1_over  [tokmere::rule m1.mcon.enclose]
+    set m1_end   [tokmere::rule m1.mcon.enclose.end]
+
+    # A gate pad 0.4 um wide meets the metal-1 minimum area of 0.083 um2
     set pad_half 0.2
-    set m1_over [tokmere::rule m1.mcon.enclose]
     return [dict create \
         source [list [expr {$source_mid - $strip}] $diff_y0 [expr {$source_mid + $strip}] $diff_y1] \
         drain  [list [expr {$drain_mid - $strip}]  $diff_y0 [expr {$drain_mid + $strip}]  $diff_y1] \
         gate   [list [expr {$gate_mid - $pad_half}] [expr {$pc_y0 - $m1_over}] \
                      [expr {$gate_mid + $pad_half}] [expr {$pc_y1 + $m1_over}]] \
-        body   [list 0.0 [expr {$tap_y0 + 0.06}] $pitch [expr {$tap_y1 - 0.06}]]]
+        body   [list 0.0 [expr {$tap_y0 + $m1_end}] $pitch [expr {$tap_y1 - $m1_end}]]]
 }
 
 # ---------------------------------------------------------------------------
