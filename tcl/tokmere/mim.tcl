@@ -29,6 +29,16 @@ proc tokmere::mim_plan {{side {}}} {
         contact [expr {$margin + [tokmere::rule capm.mimcc.enclose]}]]
 }
 
+# Top-plate and bottom-plate boxes of a unit whose origin is at (x, y).
+proc tokmere::mim_plates {plan x y} {
+    dict with plan {}
+    return [dict create \
+        top    [list [expr {$x + $margin}] [expr {$y + $margin}] \
+                     [expr {$x + $pitch - $margin}] [expr {$y + $pitch - $margin}]] \
+        bottom [list [expr {$x + $plate}] [expr {$y + $plate}] \
+                     [expr {$x + $pitch - $plate}] [expr {$y + $pitch - $plate}]]]
+}
+
 # ---------------------------------------------------------------------------
 # Unit cell
 # ---------------------------------------------------------------------------
@@ -39,11 +49,13 @@ proc tokmere::mim_unit {} {
     dict with plan {}
     set name tok_mim_unit
 
+    set plates [tokmere::mim_plates $plan 0.0 0.0]
+
     tokmere::new_cell $name
-    tokmere::rect mimcap $margin $margin [expr {$pitch - $margin}] [expr {$pitch - $margin}]
+    tokmere::rect mimcap {*}[dict get $plates top]
     tokmere::rect mimcc  $contact $contact [expr {$pitch - $contact}] [expr {$pitch - $contact}]
-    tokmere::pin TOP m4 $margin $margin [expr {$pitch - $margin}] [expr {$pitch - $margin}]
-    tokmere::pin BOT m3 $plate $plate [expr {$pitch - $plate}] [expr {$pitch - $plate}]
+    tokmere::pin TOP m4  {*}[dict get $plates top]
+    tokmere::pin BOT m3  {*}[dict get $plates bottom]
     return $name
 }
 
@@ -66,10 +78,9 @@ proc tokmere::mim_tile {columns rows} {
             set y [expr {$row * $pitch}]
             incr index
             tokmere::instance tok_mim_unit unit$index $x $y
-            tokmere::pin TOP$index m4 [expr {$x + $margin}] [expr {$y + $margin}] \
-                                      [expr {$x + $pitch - $margin}] [expr {$y + $pitch - $margin}]
-            tokmere::pin BOT$index m3 [expr {$x + $plate}] [expr {$y + $plate}] \
-                                      [expr {$x + $pitch - $plate}] [expr {$y + $pitch - $plate}]
+            set plates [tokmere::mim_plates $plan $x $y]
+            tokmere::pin TOP$index m4 {*}[dict get $plates top]
+            tokmere::pin BOT$index m3 {*}[dict get $plates bottom]
         }
     }
     return $name

@@ -170,7 +170,8 @@ proc tokmere::draw_finger {plan} {
     tokmere::rect poly [expr {$gate_mid - $pad_half}] [expr {$pc_y0 - [tokmere::rule licon.poly.enclose]}] \
                        [expr {$gate_mid + $pad_half}] [expr {$pc_y1 + [tokmere::rule licon.poly.enclose]}]
     tokmere::rect pc   [expr {$gate_mid - $half}] $pc_y0 [expr {$gate_mid + $half}] $pc_y1
-    tokmere::rect li   [expr {$gate_mid - 0.2}] $pc_y0 [expr {$gate_mid + 0.2}] $pc_y1
+    lassign [dict get $pins gate] pad_x0 pad_y0 pad_x1 pad_y1
+    tokmere::rect li   $pad_x0 $pc_y0 $pad_x1 $pc_y1
     tokmere::rect mcon [expr {$gate_mid - $half}] $pc_y0 [expr {$gate_mid + $half}] $pc_y1
     tokmere::rect m1   {*}[dict get $pins gate]
 

@@ -56,3 +56,9 @@ test switch_plan-hand-edge {poly pads set the pfet edge} -body {
 test switch_plan-rejects-short-gate {L 0.145 fails} -body {
     tokmere::switch_plan 0.145
 } -returnCodes error -match glob -result "*length 0.145 is below*"
+
+# Plate boxes of a unit at (6.48, 0): top at margin 0.74, bottom at plate 0.60
+test mim_plates-offset-unit {second unit of a row} -body {
+    set plates [tokmere::mim_plates [tokmere::mim_plan] 6.48 0.0]
+    concat [dict get $plates top] [dict get $plates bottom]
+} -match numbers -result {7.22 0.74 12.22 5.74 7.08 0.60 12.36 5.88}
