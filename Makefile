@@ -25,10 +25,11 @@ all: layout signoff
 
 layout: $(STAMP)
 
-$(STAMP): layout/leaf.tcl $(PACKAGE)
-	rm -rf build/mag
-	mkdir -p build/mag
+$(STAMP): layout/leaf.tcl layout/primitives.tcl $(PACKAGE)
+	rm -rf build/mag build/spice
+	mkdir -p build/mag build/spice
 	$(MAGIC) layout/leaf.tcl </dev/null > build/leaf.log 2>&1 || { cat build/leaf.log; exit 1; }
+	$(MAGIC) layout/primitives.tcl </dev/null > build/primitives.log 2>&1 || { cat build/primitives.log; exit 1; }
 	touch $@
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,26 @@
+# ===========================================================================
+# primitives.tcl  Builds the reference instances of the tiling procedures
+# ===========================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root tcl]
+package require tokmere
+set tokmere::build_folder [file join $root build]
+magic::addpath [file join $root build mag]
+
+# ---------------------------------------------------------------------------
+# Reference instances
+# ---------------------------------------------------------------------------
+
+# Mirrors and pairs use the unit lengths of the amplifiers: L 0.15 um for the
+# memory-cell amplifier and L 0.50 um for the hold buffer and the bias
+proc build {} {
+}
+
+# Magic exits with 0 after a script error, so report and exit here
+if {[catch {build} message]} {
+    puts stderr "primitives.tcl: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+exit 0
