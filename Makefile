@@ -6,6 +6,7 @@ PDK_ROOT ?= $(error PDK_ROOT is not set)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
+PYTHON   ?= python3
 SHELL    := /bin/bash
 
 CONFIGS  := $(wildcard signoff/*.toml)
@@ -15,7 +16,7 @@ STAMP    := build/mag/.built
 SEGMENTS := $(foreach family,ptap ntap ptap_hv ntap_hv,\
                 $(foreach shape,corner edge,build/mag/tok_$(family)_$(shape).mag))
 
-.PHONY: all layout unit-tests tap-check signoff test pending clean
+.PHONY: all layout unit-tests bench-tests tap-check signoff test pending clean
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -40,6 +41,9 @@ unit-tests: layout
 	$(TCLSH) tests/tcl/all.tcl
 	bash tests/checks/tap_check_test.sh
 
+bench-tests:
+	$(PYTHON) tests/benches/bench_test.py
+
 tap-check: layout
 	TAP_CHECK_FILES="$(SEGMENTS)" $(MAGIC) tcl/checks/tap_check.tcl </dev/null | grep "^tap check"; exit $${PIPESTATUS[0]}
 
@@ -54,6 +58,7 @@ signoff: layout
 test: layout
 	@status=0; \
 	$(MAKE) --no-print-directory unit-tests || status=1; \
+	$(MAKE) --no-print-directory bench-tests || status=1; \
 	$(MAKE) --no-print-directory tap-check  || status=1; \
 	$(MAKE) --no-print-directory signoff    || status=1; \
 	$(MAKE) --no-print-directory pending; \
