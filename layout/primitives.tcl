@@ -15,6 +15,10 @@ magic::addpath [file join $root build mag]
 # Mirrors and pairs use the unit lengths of the amplifiers: L 0.15 um for the
 # memory-cell amplifier and L 0.50 um for the hold buffer and the bias
 proc build {} {
+    puts "mirror: [tokmere::mirror tok_mirror_n1x4 nfet 0.50 2 4]"
+    puts "mirror: [tokmere::mirror tok_mirror_p1x4 pfet 0.50 2 4]"
+    puts "pair:   [tokmere::pair   tok_pair_n_abba nfet 0.15 {ABBA}]"
+    puts "pair:   [tokmere::pair   tok_pair_n_2d   nfet 0.50 {ABBA BAAB}]"
 }
 
 # Magic exits with 0 after a script error, so report and exit here
