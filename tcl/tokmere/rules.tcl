@@ -60,6 +60,10 @@ foreach {name value source} {
     m1.via1.enclose.end         0.085  via.5a
     m2.via1.enclose             0.055  met2.4
     m2.via1.enclose.end         0.085  met2.5
+    via2.size                   0.20   via2.1a
+    m2.via2.enclose             0.04   via2.4
+    m2.via2.enclose.end         0.085  via2.4a
+    m3.via2.enclose             0.065  met3.4
     m2.width                    0.14   met2.1
     m2.space                    0.14   met2.2
     m3.width                    0.30   met3.1

@@ -50,9 +50,12 @@ proc tokmere::write_spice {name generator lines} {
     return $ports
 }
 
-# Save the layout to build/mag and its subcircuit to build/spice.
+# Write the subcircuit to build/spice and the layout to build/mag. The
+# subcircuit comes first because Magic 8.3 renames a saved cell to its file
+# path, and a cell loaded back by name under -dnull shows no ports.
 proc tokmere::finish_cell {name generator lines} {
     variable build_folder
+    set ports [tokmere::write_spice $name $generator $lines]
     tokmere::save_cell $name [file join $build_folder mag]
-    return [tokmere::write_spice $name $generator $lines]
+    return $ports
 }

@@ -8,22 +8,6 @@ namespace eval tokmere {
 }
 
 # ---------------------------------------------------------------------------
-# Via2 and metal-3 rules
-# ---------------------------------------------------------------------------
-
-# Values in um, from the SKY130 design rules named in the third column. Only
-# the tiling cells reach metal 3, so their rules join the table here.
-foreach {name value source} {
-    via2.size                   0.20   via2.1a
-    m2.via2.enclose             0.04   via2.4
-    m2.via2.enclose.end         0.085  via2.4a
-    m3.via2.enclose             0.065  met3.4
-} {
-    dict set tokmere::rules $name $value
-}
-unset name value source
-
-# ---------------------------------------------------------------------------
 # Arrangement
 # ---------------------------------------------------------------------------
 
@@ -498,20 +482,6 @@ proc tokmere::draw_tile {name plan ports} {
 }
 
 # ---------------------------------------------------------------------------
-# Cell files
-# ---------------------------------------------------------------------------
-
-# Write the subcircuit before saving the layout, the reverse of
-# tokmere::finish_cell, because Magic 8.3 renames a saved cell to its file
-# path and a cell loaded back from disk under -dnull shows no ports.
-proc tokmere::finish_tile {name generator lines} {
-    variable build_folder
-    set ports [tokmere::write_spice $name $generator $lines]
-    tokmere::save_cell $name [file join $build_folder mag]
-    return $ports
-}
-
-# ---------------------------------------------------------------------------
 # Arguments
 # ---------------------------------------------------------------------------
 
@@ -562,7 +532,7 @@ proc tokmere::mirror {name family length inputs ratio} {
     set layout [tokmere::mirror_plan_nets $family $inputs $ratio]
     set plan   [tokmere::tile_plan $family $length [dict get $layout rows] [dict get $layout nets]]
     tokmere::draw_tile $name $plan [dict get $layout ports]
-    tokmere::finish_tile $name tokmere::mirror [tokmere::tile_devices $plan]
+    tokmere::finish_cell $name tokmere::mirror [tokmere::tile_devices $plan]
     return $name
 }
 
@@ -591,6 +561,6 @@ proc tokmere::pair {name family length pattern} {
     set layout [tokmere::pair_plan_nets $pattern]
     set plan   [tokmere::tile_plan $family $length [dict get $layout rows] [dict get $layout nets]]
     tokmere::draw_tile $name $plan [dict get $layout ports]
-    tokmere::finish_tile $name tokmere::pair [tokmere::tile_devices $plan]
+    tokmere::finish_cell $name tokmere::pair [tokmere::tile_devices $plan]
     return $name
 }
