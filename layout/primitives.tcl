@@ -15,6 +15,7 @@ magic::addpath [file join $root build mag]
 # Mirrors and pairs use the unit lengths of the amplifiers: L 0.15 um for the
 # memory-cell amplifier and L 0.50 um for the hold buffer and the bias
 proc build {} {
+    tokmere::capacitor_array tok_caparray4 4
 }
 
 # Magic exits with 0 after a script error, so report and exit here
