@@ -19,6 +19,7 @@ proc build {} {
     puts "mirror: [tokmere::mirror tok_mirror_p1x4 pfet 0.50 2 4]"
     puts "pair:   [tokmere::pair   tok_pair_n_abba nfet 0.15 {ABBA}]"
     puts "pair:   [tokmere::pair   tok_pair_n_2d   nfet 0.50 {ABBA BAAB}]"
+    puts "array:  [tokmere::capacitor_array tok_caparray4 4]"
 }
 
 # Magic exits with 0 after a script error, so report and exit here

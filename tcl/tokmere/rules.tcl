@@ -64,6 +64,10 @@ foreach {name value source} {
     m2.via2.enclose             0.04   via2.4
     m2.via2.enclose.end         0.085  via2.4a
     m3.via2.enclose             0.065  met3.4
+    via3.size                   0.20   via3.1
+    m3.via3.enclose             0.06   via3.4
+    m3.via3.enclose.end         0.09   via3.5
+    m4.via3.enclose             0.065  met4.3
     m2.width                    0.14   met2.1
     m2.space                    0.14   met2.2
     m3.width                    0.30   met3.1
