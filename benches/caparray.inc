@@ -2,18 +2,19 @@
 * caparray.inc  Group capacitances of the reference capacitor array
 * ===========================================================================
 
-* Each group's top plate is driven alone while every plate is held at 0 V,
+* Each group's top plate is driven alone while every other plate is held,
 * so the current into its bottom plate gives the capacitance between its
-* two terminals, wiring included
+* two terminals, wiring included. The plates sit at mid-rail, where the
+* slice's capacitors work, and the dummies at ground.
 
-Vtop1    top1    0        dc 0 ac 0
-Vbot1    bot1    0        0
-Vtop2    top2    0        dc 0 ac 0
-Vbot2    bot2    0        0
-Vtop3    top3    0        dc 0 ac 0
-Vbot3    bot3    0        0
-Vtop4    top4    0        dc 0 ac 0
-Vbot4    bot4    0        0
+Vtop1    top1    0        dc {vdd / 2} ac 0
+Vbot1    bot1    0        {vdd / 2}
+Vtop2    top2    0        dc {vdd / 2} ac 0
+Vbot2    bot2    0        {vdd / 2}
+Vtop3    top3    0        dc {vdd / 2} ac 0
+Vbot3    bot3    0        {vdd / 2}
+Vtop4    top4    0        dc {vdd / 2} ac 0
+Vbot4    bot4    0        {vdd / 2}
 Vdummy   dummy   0        0
 Xarray   top1 bot1 top2 bot2 top3 bot3 top4 bot4 dummy tok_caparray4
 
