@@ -232,6 +232,223 @@ They are signed off with the leaf cells.
      - Four capacitor units in 2 x 2, each with its own plates.
 
 
+6. Mirrors and pairs
+====================
+
+``tokmere::mirror NAME FAMILY LENGTH INPUT_UNITS RATIO`` draws a 1:RATIO
+current mirror of nfet or pfet units in one row. The INPUT_UNITS
+diode-connected input units are spread evenly among INPUT_UNITS x RATIO
+output units, symmetric about the middle of the row, so that both groups
+share one centroid. One dummy unit stands at each end. A mirror whose input
+and output counts are both odd cannot share a centroid and is refused.
+
+``tokmere::pair NAME FAMILY LENGTH PATTERN`` draws a common-centroid pair
+from a list of row strings of A and B, such as ``{ABBA}`` or ``{ABBA BAAB}``,
+with a dummy unit at each end of every row. It refuses a pattern with other
+letters, rows of unequal length, unequal counts of A and B, or centroids of
+A and B that differ along either axis. The ports of both procedures are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - Procedure
+     - Ports in order
+     - Layer
+   * - mirror, nfet
+     - IN, OUT, VSS
+     - IN and OUT on metal 3, VSS on metal 1
+   * - mirror, pfet
+     - IN, OUT, VDD
+     - IN and OUT on metal 3, VDD on metal 1
+   * - pair
+     - DA, DB, GA, GB, S, B
+     - B on metal 1, all others on metal 3
+
+In each row, drains and sources off the rail are strapped on metal 2 across
+the diffusion, and each gate net runs on a metal-2 bus above the row. Every
+net rises on a metal-3 line 0.33 um wide at a row end, which joins the rows,
+makes the mirror's diode connection and carries the port label. Sources on
+the rail and all terminals of a dummy are tied to the body rail on metal 1.
+The subcircuit lists one device per unit, dummies included, and signoff's
+lvs drops the shorted dummies from both netlists.
+
+
+7. Capacitor array
+==================
+
+``tokmere::capacitor_array NAME GROUPS`` draws GROUPS capacitor groups, at
+least two, of two ``tok_mim_unit`` each in one core row, in the order
+1 2 ... K K ... 2 1. The centroid of every group therefore lies at the
+centre of the array. A closed ring of dummy units surrounds the core row and
+a routing channel below it, and every unit lies on the pitch of 6.480 um.
+Its ports are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Port
+     - Layer
+     - Function
+   * - TOP1 to TOPK
+     - metal 4
+     - Top plates of groups 1 to K
+   * - BOT1 to BOTK
+     - metal 2
+     - Bottom plates of groups 1 to K
+   * - DUM
+     - metal 4
+     - Both plates of every dummy
+
+Each group has one top-plate line on metal 4 and one bottom-plate line on
+metal 2 in the channel, and each line spans only its own group's units.
+Group 1 is the outermost pair and has the longest lines. The bottom-plate
+lines hang from via2 tabs under the core row, and the top-plate lines lie in
+a separate band, so that no line crosses another line of its own layer and
+no group's top-plate line lies over its own bottom-plate line. Each unit's
+top-plate stub lies on its outer side and its bottom-plate tab on its inner
+side, so that no top-plate stub crosses its own group's bottom-plate line.
+The channel is one row high for up to four groups and grows by one row when
+the 1 um gap between the bands no longer fits.
+
+The metal-3 tabs keep 1.34 um from every other capacitor, which only
+Magic's rules check. The KLayout deck checks 0.5 um and passes over metal 3
+that touches a capacitor, so the spacing is also held by a test of the plan
+in ``tests/tcl/caparray.test``.
+
+
+8. Reference instances
+======================
+
+``layout/primitives.tcl`` builds one reference instance of each tiling
+procedure, and ``signoff/primitives.toml`` signs each off with the leaf
+cells. Mirrors and pairs use the unit lengths of the amplifiers of the
+slice, L 0.15 um for the memory-cell amplifier and L 0.50 um for the hold
+buffer and the bias. The instances are given in the table below, with the
+area that signoff reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 8 30 20
+
+   * - Cell
+     - Device
+     - L (um)
+     - Arrangement
+     - Area (um2)
+   * - ``tok_mirror_n1x4``
+     - nfet_01v8
+     - 0.50
+     - D BBABBBBABB D
+     - 42.03
+   * - ``tok_mirror_p1x4``
+     - pfet_01v8
+     - 0.50
+     - D BBABBBBABB D
+     - 64.39
+   * - ``tok_pair_n_abba``
+     - nfet_01v8
+     - 0.15
+     - D ABBA D
+     - 26.70
+   * - ``tok_pair_n_2d``
+     - nfet_01v8
+     - 0.50
+     - D ABBA D below D BAAB D
+     - 65.08
+   * - ``tok_caparray4``
+     - cap_mim_m3_1
+     - 
+     - 1 2 3 4 4 3 2 1, 24 dummies
+     - 1572.2
+
+The mirrors and pairs are extracted with wire resistance (``parasitics =
+"rc"``), because the drop along a shared rail is a systematic ratio error.
+The capacitor array is extracted with capacitance only.
+
+
+9. Testbenches
+==============
+
+The testbenches under ``benches/`` measure the rows of the locked primitive
+specification on the extracted reference instances at the five corners, and
+in 40 mismatch samples at tt. Each prints its figure once for every
+instance or group, and signoff judges every value. They are listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 60
+
+   * - Testbench
+     - Figure
+     - Method
+   * - ``mirror``
+     - ratio_error_pct
+     - 10 uA into the input of each mirror, output held at the input's
+       drain voltage by a follower, magnitude of I(OUT) / (4 I(IN)) - 1
+   * - ``mirror_mc``
+     - ratio_error_pct
+     - The same for ``tok_mirror_n1x4`` alone, signed
+   * - ``pair``
+     - offset_mv
+     - 20 uA tail, gate B at 0.9 V, both drains at vdd - 0.4 V, gate A
+       swept over +-100 mV in 0.5 mV steps. Magnitude of the differential
+       gate voltage at which both drain currents are equal.
+   * - ``pair_mc``
+     - offset_mv
+     - The same for ``tok_pair_n_2d`` alone, signed
+   * - ``caparray``
+     - ratio_error_pct
+     - All plates at vdd / 2 and the dummies at ground. One AC run at
+       1 MHz for each group, with only its top plate driven. Each group's
+       capacitance is the current into its own bottom plate, and the figure
+       is the magnitude of its error against the mean of the four groups.
+   * - ``caparray_mc``
+     - ratio_error_pct
+     - The same for group 1 alone, signed
+
+Each measurement was checked against a hand calculation in
+``tests/benches/bench_test.py``, which runs the testbench decks at tt on
+circuits under ``tests/cases/benches/``. The cases are given in the table
+below. The relative tolerance is 0.1 %, except 5 % for the pair offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Circuit
+     - Expected by hand
+   * - Mirror, strong and weak
+     - 404 or 396 output units against 4 x 100 input units
+     - 1.0 % (mirror), +1.0 % and -1.0 % (mirror_mc)
+   * - Mirror, past the row
+     - 404.2 output units against 4 x 100
+     - 1.05 %
+   * - Pair, A or B strong
+     - 51 units on one side, 50 on the other, L 0.15 um
+     - ln(51/50) / (gm/ID) = 0.836 mV, with gm/ID 23.70 /V from a second
+       simulation of one side, negative for A strong in pair_mc
+   * - Pair, past the row
+     - 81 units against 80
+     - between 0.5 and 0.6 mV
+   * - Array, one group large
+     - groups of 2, 2, 2, 3 units, and 3, 2, 2, 2
+     - 11.11 % and 33.33 %, signed in caparray_mc
+   * - Array, unit capacitance
+     - two units of 5 um by 5 um
+     - Ca (W + dw)(L + dw) x 2 = 106.09 fF, from the kit's nominal
+       Ca 2.0 fF/um2 and dw 0.15 um
+   * - Array, past the row
+     - groups of 403, 400, 400, 400 units
+     - 0.561 % and 0.187 %
+   * - Missing or cut-off circuit file
+     - absent file, subcircuit without .ends
+     - the run fails and names the cause
+
 6. Signoff
 ==========
 

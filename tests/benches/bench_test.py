@@ -60,10 +60,10 @@ def run(name, deck, circuit=None):
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     text = done.stdout + done.stderr
     (folder / "ngspice.out").write_text(text)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exit code {done.returncode}")
     if match := ERROR.search(text):
         raise BenchError(f"ngspice: {text[match.start():].splitlines()[0].strip()}")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exit code {done.returncode}")
 
     figures = {}
     for figure, number in VALUE.findall(text):
