@@ -18,7 +18,7 @@ GM_DECK  = ROOT / "tests" / "benches" / "pair_gm.sp"
 WORKERS  = 4
 RELATIVE = 1e-3
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|error:|aborted|unable to open|could not find|"
+ERROR = re.compile(r"^[ \t]*(error|fatal)\b|error:|aborted|unable to open|could not find|"
                    r"timestep too small|no such|failed", re.I | re.M)
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 
