@@ -15,7 +15,14 @@ STAMP    := build/mag/.built
 SEGMENTS := $(foreach family,ptap ntap ptap_hv ntap_hv,\
                 $(foreach shape,corner edge,build/mag/tok_$(family)_$(shape).mag))
 
-.PHONY: all layout unit-tests tap-check signoff test pending clean
+# Magic's thick-oxide device types, the same as in tcl/checks/ring_check.tcl
+THICK    := mvnmos mvpmos mvnnmos nnmos mvnmosesd mvpmosesd mvvaractor \
+            mvndiode mvndiodec mvpdiode mvpdiodec mvndiffres mvpdiffres
+
+# Leaf units and four-unit rows are tiled inside rings, so ring-check skips them
+EXEMPT   := tok_nfet_hv_unit tok_pfet_hv_unit tok_nfet_hv_row4 tok_pfet_hv_row4
+
+.PHONY: all layout unit-tests tap-check ring-check signoff test pending clean
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -39,9 +46,26 @@ $(STAMP): layout/leaf.tcl layout/primitives.tcl $(PACKAGE)
 unit-tests: layout
 	$(TCLSH) tests/tcl/all.tcl
 	bash tests/checks/tap_check_test.sh
+	bash tests/checks/ring_check_test.sh
 
 tap-check: layout
 	TAP_CHECK_FILES="$(SEGMENTS)" $(MAGIC) tcl/checks/tap_check.tcl </dev/null | grep "^tap check"; exit $${PIPESTATUS[0]}
+
+# Layouts with a thick-oxide device, drawn in them or in a subcell. Users of
+# the layouts found are added until the list stops growing.
+ring-check: layout
+	@found=$$(grep -l -E "^<< ($$(echo $(THICK) | tr ' ' '|')) >>$$" build/mag/*.mag); \
+	while [ -n "$$found" ]; do \
+	    cells=$$(for layout in $$found; do basename $$layout .mag; done | paste -s -d '|'); \
+	    grown=$$(printf '%s\n' $$found $$(grep -l -E "^use ($$cells) " build/mag/*.mag) | sort -u); \
+	    [ "$$grown" = "$$(printf '%s\n' $$found | sort -u)" ] && break; \
+	    found=$$grown; \
+	done; \
+	layouts=$$(for layout in $$found; do \
+	    case " $(EXEMPT) " in *" $$(basename $$layout .mag) "*) ;; *) echo $$layout ;; esac; \
+	done); \
+	RING_CHECK_FILES="$$layouts" $(MAGIC) tcl/checks/ring_check.tcl </dev/null | grep "^ring check"; \
+	exit $${PIPESTATUS[0]}
 
 # Every configuration runs even after one fails; the target fails at the end
 signoff: layout
@@ -55,6 +79,7 @@ test: layout
 	@status=0; \
 	$(MAKE) --no-print-directory unit-tests || status=1; \
 	$(MAKE) --no-print-directory tap-check  || status=1; \
+	$(MAKE) --no-print-directory ring-check || status=1; \
 	$(MAKE) --no-print-directory signoff    || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

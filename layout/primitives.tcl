@@ -15,6 +15,8 @@ magic::addpath [file join $root build mag]
 # Mirrors and pairs use the unit lengths of the amplifiers: L 0.15 um for the
 # memory-cell amplifier and L 0.50 um for the hold buffer and the bias
 proc build {} {
+    # Thick-oxide unit in deep n-well inside its n-tap ring
+    tokmere::guard_ring tok_ring_nfet_hv tok_nfet_hv_unit ntap_hv 1
 }
 
 # Magic exits with 0 after a script error, so report and exit here

@@ -3,7 +3,7 @@
 # ===========================================================================
 
 package ifneeded tokmere 0.1 [list apply {{dir} {
-    foreach file {grid.tcl rules.tcl draw.tcl spice.tcl mos.tcl switch.tcl mim.tcl tap.tcl} {
+    foreach file {grid.tcl rules.tcl draw.tcl spice.tcl mos.tcl switch.tcl mim.tcl tap.tcl ring.tcl} {
         source [file join $dir $file]
     }
     package provide tokmere 0.1
