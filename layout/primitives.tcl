@@ -20,6 +20,9 @@ proc build {} {
     puts "pair:   [tokmere::pair   tok_pair_n_abba nfet 0.15 {ABBA}]"
     puts "pair:   [tokmere::pair   tok_pair_n_2d   nfet 0.50 {ABBA BAAB}]"
     puts "array:  [tokmere::capacitor_array tok_caparray4 4]"
+
+    # Thick-oxide unit in deep n-well inside its n-tap ring
+    puts "ring:   [tokmere::guard_ring tok_ring_nfet_hv tok_nfet_hv_unit ntap_hv 1]"
 }
 
 # Magic exits with 0 after a script error, so report and exit here

@@ -24,6 +24,12 @@ foreach {name value source} {
     nwell.mvntap.enclose        0.33   difftap.19
     nwell.mvpdiff.enclose       0.33   difftap.17
     nwell.width                 0.84   nwell.1
+    nwell.space                 1.27   nwell.2a
+    mvnwell.space               2.00   nwell.8
+    nwell.dnwell.enclose        0.40   nwell.5a
+    nwell.dnwell.overlap        1.03   nwell.6
+    dnwell.width                3.00   dnwell.2
+    mvwelldiff.ptap.space       0.76   difftap.20
     mvdiff.lvnwell.space        0.825  hvi.5
     hvi.space                   0.70   hvi.5
     mvtap.width                 0.47   cntm.1
