@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. primitives.rst  Leaf cells of the layout-primitive library
+.. primitives.rst  Cells and procedures of the layout-primitive library
 .. ===========================================================================
 
 =========================
@@ -11,11 +11,19 @@ Tokmere Primitive Library
 ===========
 
 The primitive library holds the hand-drawn leaf cells from which every
-Tokmere block is tiled. Each leaf is drawn by explicit coordinates in one
-script under ``tcl/leaf/``, through the ``tokmere`` package in
-``tcl/tokmere/``. ``make layout`` writes every cell to ``build/mag/``. Each
-cell has a schematic under ``spice/leaf/`` that is written apart from its
-layout, and every port is a label on metal in the cell itself.
+Tokmere block is tiled, and the procedures that tile them. Each leaf is
+drawn by explicit coordinates in one script under ``tcl/leaf/``, through the
+``tokmere`` package in ``tcl/tokmere/``. ``make layout`` writes every cell
+to ``build/mag/``. Each leaf has a schematic under ``spice/leaf/`` that is
+written apart from its layout, and every port is a label on metal in the
+cell itself.
+
+The tiling procedures build mirrors, common-centroid pairs, capacitor arrays
+and guard rings from the leaf cells only, and never stretch a unit. Each
+writes ``build/mag/NAME.mag`` and ``build/spice/NAME.spice``, whose
+subcircuit lists the intended devices with its ports read from the layout's
+labels in port order. ``layout/primitives.tcl`` builds one reference
+instance of each, and the testbenches of section 10 measure them.
 
 
 2. MOS unit fingers
@@ -311,7 +319,9 @@ no group's top-plate line lies over its own bottom-plate line. Each unit's
 top-plate stub lies on its outer side and its bottom-plate tab on its inner
 side, so that no top-plate stub crosses its own group's bottom-plate line.
 The channel is one row high for up to four groups and grows by one row when
-the 1 um gap between the bands no longer fits.
+the 1 um gap between the bands no longer fits. The lines end inside the
+dummy ring, so a parent cell reaches them through the channel, where metal 3
+is allowed from 0.6 um of either row's edge, or from above.
 
 The metal-3 tabs keep 1.34 um from every other capacitor, which only
 Magic's rules check. The KLayout deck checks 0.5 um and passes over metal 3
@@ -319,7 +329,47 @@ that touches a capacitor, so the spacing is also held by a test of the plan
 in ``tests/tcl/caparray.test``.
 
 
-8. Reference instances
+8. Guard rings
+==============
+
+``tokmere::guard_ring NAME CORE FAMILY DEEP`` places cell CORE inside a
+closed ring of FAMILY corner and edge segments. The ring's opening is the
+core's bounding box plus the gap below on every side, rounded up to whole
+0.50 um edges, and the core sits in its middle. With DEEP 1 the core lies in
+deep n-well, and an n-well frame from 1.03 um inside to 0.40 um outside the
+deep n-well's edge closes the isolated p-well, so DEEP 1 needs an n-tap
+family. The core and the ring must have the same oxide. The gap from the
+core's box to the ring's tap is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Family
+     - Gap, core without n-well (um)
+     - Gap, core with n-well (um)
+   * - ``ptap``
+     - 0.270
+     - 0.270
+   * - ``ptap_hv``
+     - 0.370
+     - 0.430
+   * - ``ntap``
+     - 0.520
+     - 1.450
+   * - ``ntap_hv``
+     - 0.760
+     - 2.330
+
+The cell's ports are the core's ports, labelled at the same places, followed
+by the ring's port WELL (n-tap) or SUB (p-tap) on the lower-left corner. A
+p-tap ring around a core with substrate taps, or a deep n-well ring around a
+core with n-well, is on the net of one of the core's ports and adds no port.
+The subcircuit holds the core's devices. In deep n-well the core's body is
+an isolated p-well with a net of its own, and the substrate outside appears
+in the extracted netlist only as capacitance.
+
+9. Reference instances
 ======================
 
 ``layout/primitives.tcl`` builds one reference instance of each tiling
@@ -363,14 +413,21 @@ area that signoff reports.
      - 
      - 1 2 3 4 4 3 2 1, 24 dummies
      - 1572.2
+   * - ``tok_ring_nfet_hv``
+     - nfet_g5v0d10v5
+     - 0.50
+     - one unit in deep n-well, ``ntap_hv`` ring of 6 by 10 edges
+     - 37.44
 
 The mirrors and pairs are extracted with wire resistance (``parasitics =
 "rc"``), because the drop along a shared rail is a systematic ratio error.
-The capacitor array is extracted with capacitance only.
+The capacitor array and the ring are extracted with capacitance only. The
+ring's tap is 3.96 um by 5.96 um, and its n-well frame and outline are
+5.20 um by 7.20 um. Its ports are D, G, S, B and WELL.
 
 
-9. Testbenches
-==============
+10. Testbenches
+===============
 
 The testbenches under ``benches/`` measure the rows of the locked primitive
 specification on the extracted reference instances at the five corners, and
@@ -449,11 +506,127 @@ below. The relative tolerance is 0.1 %, except 5 % for the pair offset.
      - absent file, subcircuit without .ends
      - the run fails and names the cause
 
-6. Signoff
-==========
+11. Results
+===========
 
-``signoff/primitives.toml`` lists all 24 cells. ``signoff run`` judges drc,
-lvs and pex for each of them. Signoff refuses lvs for a cell whose schematic
+The rows of the locked primitive specification were measured by
+``signoff run signoff/primitives.toml`` in ``bash .ci/run`` on the tree of
+this datasheet, on the extracted reference instances. The binding rows are
+given in the table below with their worst value and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 14 16 18
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Corner
+   * - mirror_error
+     - mirror.ratio_error_pct
+     - at most 1 %
+     - 0.0031 %
+     - slow_cold
+   * - pair_offset
+     - pair.offset_mv
+     - at most 0.5 mV
+     - 0.0029 mV
+     - slow_cold
+   * - cap_ratio
+     - caparray.ratio_error_pct
+     - at most 0.5 %
+     - 0.023 %
+     - fast_hot, fast_cold
+
+The worst mirror is ``tok_mirror_n1x4`` and the worst pair is
+``tok_pair_n_abba``. The worst capacitor group is group 1, the outermost,
+whose longer lines add 0.02 fF more between its terminals than the mean. Its
+error was predicted by hand from the wiring capacitance between each group's
+terminals in the extracted netlist, 4.754, 4.725, 4.719 and 4.728 fF, as
++0.020, -0.006, -0.011 and -0.003 % at tt, and the testbench gave 0.0201,
+0.0058, 0.0109 and 0.0034 %. Each group is 110.84 fF at tt, the 106.09 fF of
+its two units and 4.75 fF of wiring.
+
+The stretch rows are given in the table below. Each is the standard
+deviation of 40 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 14 16 18
+
+   * - Row
+     - Figure
+     - Limit
+     - Measured
+     - Status
+   * - mirror_sigma
+     - mirror_mc.ratio_error_pct
+     - at most 1 %
+     - 6.49 %
+     - missed
+   * - pair_sigma
+     - pair_mc.offset_mv
+     - at most 2 mV
+     - 4.95 mV
+     - missed
+   * - cap_sigma
+     - caparray_mc.ratio_error_pct
+     - at most 0.2 %
+     - 0.061 %
+     - met
+
+The three figures agree with Pelgrom's law by hand. The pair's 4.95 mV on
+2 um2 a side gives a threshold coefficient of 7.0 mV um. The mirror's input
+of 1 um2 and output of 4 um2 then differ by 5.53 mV, and at the input's
+gm/ID of 12.09 /V this is 6.69 %, against 6.49 % measured. The kit gives a
+MiM unit of 26.5 um2 a deviation of 0.47 % / 5.15 = 0.091 %, so a group of
+two units against the mean of four groups has 0.091 / 1.41 x 0.866 =
+0.056 %, against 0.061 % measured. A 40-sample deviation is uncertain by
+about 11 %.
+
+The mirror and pair rows are stretch rows, and the reference instances are
+drawn at the sizes that the amplifiers will use, not for these rows. Both
+figures fall as the square root of the gate area, so the mirror needs about
+42 times its area and the pair about 6 times to meet them.
+
+
+12. Guard-ring check
+====================
+
+``make ring-check`` runs ``tcl/checks/ring_check.tcl`` in Magic on every
+built layout that holds a thick-oxide device, drawn in it or in a subcell.
+The leaf units and four-unit rows of the thick-oxide families are left out,
+because they are tiled inside rings and are never placed alone. The check
+flattens each layout, reads its rectangles back, and fails unless deep
+n-well lies under the whole of each thick-oxide device and a closed ring of
+tap diffusion surrounds it. Enclosure is decided by flood-filling the area
+free of tap from outside the bounding box, on a grid compressed to the
+rectangle edges, so a gap of one 0.005 um grid step fails the check. A
+missing, truncated or garbled file, a subcell that cannot be read, a layout
+with no thick-oxide device and an empty file list all fail it.
+
+Its cases in ``tests/checks/ring_check_test.sh`` are a clean ring, a ring
+with one edge deleted, a ring one grid step short of closing, a device
+outside deep n-well and one partly over it, two devices of which only the
+second or only the first is unguarded, a layout with no device, a missing
+subcell, a truncated, a garbled and a missing file, no files, a failing and
+a passing layout in both orders, and the agreement of the device types that
+the Makefile selects by with those that the check judges.
+
+The planted fault ``open_guard_ring`` of ``signoff/primitives.toml`` applies
+``tests/faults/open_guard_ring.patch``, which deletes one edge segment of
+``tok_ring_nfet_hv``. The check must then report that the unit's device has
+no closed tap ring around it.
+
+
+13. Signoff
+===========
+
+``signoff/primitives.toml`` lists the 24 leaf and tiling cells and the six
+reference instances. ``signoff run`` judges drc, lvs and pex for each of
+them, the specification rows of section 11 and the planted fault of
+section 12. Signoff refuses lvs for a cell whose schematic
 holds no device, which is the case for the eight guard-ring segments. Their
 lvs item stays open in ``signoff/pending`` as a tool row, and ``make
 tap-check`` stands in. That check loads each segment in Magic and fails

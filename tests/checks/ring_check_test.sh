@@ -58,5 +58,17 @@ expect unguarded_first_count "../$cases/unguarded_first_nfet_hv.mag"  1 "1 of 2 
 expect open_then_clean   "../$cases/open_edge_ring_nfet_hv.mag ../$cases/clean_ring_nfet_hv.mag" 1 "1 of 2 layouts pass"
 expect clean_then_open   "../$cases/clean_ring_nfet_hv.mag ../$cases/open_edge_ring_nfet_hv.mag" 1 "1 of 2 layouts pass"
 
+# The Makefile picks the layouts to check by the same device types
+make_types=$(make -s -p -n layout 2>/dev/null | sed -n 's/^THICK := //p' | tr ' ' '\n' | sort)
+check_types=$(sed -n '/^set device_types/,/}/p' tcl/checks/ring_check.tcl \
+              | sed 's/set device_types//' | tr -d '{}' | tr -s ' \n' '\n' | sed '/^$/d' | sort)
+if [ -n "$make_types" ] && [ "$make_types" = "$check_types" ]; then
+    passed=$((passed + 1))
+    echo "pass same_device_types"
+else
+    failed=$((failed + 1))
+    echo "FAIL same_device_types: the Makefile's THICK and the check's device_types differ"
+fi
+
 echo "ring-check-tests: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -17,13 +17,13 @@ them into mirrors, common-centroid pairs, capacitor arrays and guard rings.
 ## 2. Building and testing
 
 On a fresh machine of the chip kind, the two commands below do all the set-up
-and work. Both need Magic, Netgen, ngspice, xschem, KLayout and the sky130A
-PDK under `PDK_ROOT`.
+and work. Both need Magic, Netgen, ngspice, xschem, KLayout, Python 3 and
+the sky130A PDK under `PDK_ROOT`.
 
 | Command | Result |
 |---|---|
 | `make` | Builds every layout into build/ and runs every signoff configuration. |
-| `make test` | Runs the unit tests, the own checks and every signoff configuration, then prints signoff/pending. |
+| `make test` | Runs the unit tests, the testbench cases, the own checks and every signoff configuration, then prints signoff/pending. |
 
 Continuous integration runs `bash .ci/run`, which checks the tools and calls
 `make test`.
@@ -50,11 +50,12 @@ The folders are listed below.
 
 | Path | Content |
 |---|---|
-| tcl/tokmere/ | The tokmere package: grid, rules, drawing, MOS units, switch, capacitor, tap segments |
+| tcl/tokmere/ | The tokmere package: grid, rules, drawing, MOS units, switch, capacitor, tap segments, mirrors, pairs, capacitor arrays, guard rings |
 | tcl/leaf/ | One script per leaf cell |
 | tcl/checks/ | Own layout checks in Magic Tcl |
-| layout/ | Build scripts of the layouts |
+| layout/ | Build scripts of the leaf cells and of the reference instances |
 | spice/leaf/ | Schematics of the leaf cells, written apart from their layouts |
+| benches/ | ngspice testbenches that signoff runs on the extracted cells |
 | signoff/ | Configurations, locked specifications and the pending list |
-| tests/ | Unit tests, check tests and their cases |
+| tests/ | Unit tests, check tests, testbench cases, planted faults and their cases |
 | doc/ | Datasheets and the design review table |
