@@ -321,7 +321,7 @@ side, so that no top-plate stub crosses its own group's bottom-plate line.
 The channel is one row high for up to four groups and grows by one row when
 the 1 um gap between the bands no longer fits. The lines end inside the
 dummy ring, so a parent cell reaches them through the channel, where metal 3
-is allowed from 0.6 um of either row's edge, or from above.
+may lie more than 0.6 um from the cell edge of either row of units.
 
 The metal-3 tabs keep 1.34 um from every other capacitor, which only
 Magic's rules check. The KLayout deck checks 0.5 um and passes over metal 3
