@@ -199,9 +199,7 @@ proc tokmere::caparray_plan {groups} {
 # Draw the array, save it and write its subcircuit. Ports TOP1 BOT1 ...
 # TOPK BOTK DUM; group 1 is the outermost pair of the core row.
 proc tokmere::capacitor_array {name groups} {
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
-        error "tokmere::capacitor_array: '$name' is not a cell name"
-    }
+    tokmere::check_cell_name tokmere::capacitor_array $name
     set plan   [tokmere::caparray_plan $groups]
     set groups [dict get $plan groups]
 

@@ -74,11 +74,37 @@ proc tokmere::new_cell {name} {
     magic::snap internal
 }
 
-# Place a subcell with its lower-left origin at (x, y) in um.
-proc tokmere::instance {cell name x y} {
+# Place a subcell with its origin at (x, y) in um, turned clockwise by
+# 90 degrees if asked, which puts its upper-left corner at the origin.
+proc tokmere::instance {cell name x y {rotated 0}} {
     magic::box values [tokmere::snap $x] [tokmere::snap $y] [tokmere::snap $x] [tokmere::snap $y]
-    magic::getcell $cell child 0 0
+    if {$rotated} {
+        magic::getcell $cell 90 child 0 0
+    } else {
+        magic::getcell $cell child 0 0
+    }
     magic::identify $name
+}
+
+# Label layer of a port of the cell in Magic's edit buffer.
+proc tokmere::label_layer {port} {
+    magic::goto $port
+    magic::select area
+    set layer {}
+    foreach label [lindex [magic::what -list] 1] {
+        if {[lindex $label 0] eq $port} {
+            set layer [lindex $label 1]
+        }
+    }
+    magic::select clear
+    return $layer
+}
+
+# Check that a generated cell's name is a plain identifier.
+proc tokmere::check_cell_name {procedure name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "$procedure: '$name' is not a cell name"
+    }
 }
 
 proc tokmere::save_cell {name folder} {

@@ -173,16 +173,8 @@ proc tokmere::core_facts {core} {
 
     set ports {}
     foreach name [tokmere::cell_ports] {
-        magic::goto $name
+        set layer [tokmere::label_layer $name]
         set label_box [magic::box values]
-        magic::select area
-        set layer {}
-        foreach label [lindex [magic::what -list] 1] {
-            if {[lindex $label 0] eq $name} {
-                set layer [lindex $label 1]
-            }
-        }
-        magic::select clear
         if {$layer eq {}} {
             error "tokmere::core_facts: port $name of $core has no label layer"
         }
@@ -260,23 +252,13 @@ proc tokmere::core_devices {core ports} {
 # Ring cell
 # ---------------------------------------------------------------------------
 
-# Place a segment with its origin at (x, y), turned clockwise if asked.
-proc tokmere::ring_instance {cell name x y rotated} {
-    magic::box values [tokmere::snap $x] [tokmere::snap $y] [tokmere::snap $x] [tokmere::snap $y]
-    if {$rotated} {
-        magic::getcell $cell 90 child 0 0
-    } else {
-        magic::getcell $cell child 0 0
-    }
-    magic::identify $name
-}
-
 # Place cell CORE inside a closed ring of FAMILY segments, with deep n-well
 # under the core when DEEP is 1. Writes build/mag/NAME.mag and
 # build/spice/NAME.spice. Ports: the core's ports, then the ring's port
 # unless a core port is on the ring's net.
 proc tokmere::guard_ring {name core family deep} {
     variable ring_width
+    tokmere::check_cell_name tokmere::guard_ring $name
     set facts [tokmere::core_facts $core]
     lassign [dict get $facts box] x0 y0 x1 y1
     set plan [tokmere::ring_plan $family $deep [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
@@ -287,7 +269,7 @@ proc tokmere::guard_ring {name core family deep} {
     tokmere::new_cell $name
     tokmere::instance $core core $dx $dy
     foreach segment [tokmere::ring_segments $plan] {
-        tokmere::ring_instance {*}$segment
+        tokmere::instance {*}$segment
     }
 
     # Isolation: deep n-well under the core, n-well frame across its edge

@@ -487,9 +487,7 @@ proc tokmere::draw_tile {name plan ports} {
 
 # Cell name and family of a tiling procedure, checked.
 proc tokmere::check_tile_arguments {procedure name family} {
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
-        error "$procedure: '$name' is not a cell name"
-    }
+    tokmere::check_cell_name $procedure $name
     if {$family ni {nfet pfet}} {
         error "$procedure: family '$family' is not nfet or pfet"
     }
