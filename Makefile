@@ -8,6 +8,8 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
 PYTHON   ?= python3
 SHELL    := /bin/bash
+VENV     := build/venv
+VPYTHON  := PYTHONPATH=python $(VENV)/bin/python
 
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
@@ -23,7 +25,8 @@ THICK    := mvnmos mvpmos mvnnmos nnmos mvnmosesd mvpmosesd mvvaractor \
 # Leaf units and four-unit rows are tiled inside rings, so ring-check skips them
 EXEMPT   := tok_nfet_hv_unit tok_pfet_hv_unit tok_nfet_hv_row4 tok_pfet_hv_row4
 
-.PHONY: all layout unit-tests bench-tests tap-check ring-check signoff test pending clean
+.PHONY: all layout venv tables sizing feasibility unit-tests bench-tests python-tests \
+        tap-check ring-check signoff test pending clean
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -41,6 +44,28 @@ $(STAMP): layout/leaf.tcl layout/primitives.tcl $(PACKAGE)
 	touch $@
 
 # ---------------------------------------------------------------------------
+# Design scripts
+# ---------------------------------------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: python/requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r python/requirements.txt
+	touch $@
+
+# Device tables from ngspice sweeps at every corner, committed under design/
+tables: venv
+	$(VPYTHON) -m tokmere.tables
+
+sizing: venv
+	$(VPYTHON) -m tokmere.sizing
+
+feasibility: venv
+	$(VPYTHON) -m tokmere.feasibility
+
+# ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
 
@@ -51,6 +76,9 @@ unit-tests: layout
 
 bench-tests:
 	$(PYTHON) tests/benches/bench_test.py
+
+python-tests: venv
+	$(VPYTHON) -m unittest discover --start-directory tests/python --top-level-directory .
 
 tap-check: layout
 	TAP_CHECK_FILES="$(SEGMENTS)" $(MAGIC) tcl/checks/tap_check.tcl </dev/null | grep "^tap check"; exit $${PIPESTATUS[0]}
@@ -83,6 +111,7 @@ test: layout
 	@status=0; \
 	$(MAKE) --no-print-directory unit-tests || status=1; \
 	$(MAKE) --no-print-directory bench-tests || status=1; \
+	$(MAKE) --no-print-directory python-tests || status=1; \
 	$(MAKE) --no-print-directory tap-check  || status=1; \
 	$(MAKE) --no-print-directory ring-check || status=1; \
 	$(MAKE) --no-print-directory signoff    || status=1; \
