@@ -1,0 +1,210 @@
+# ===========================================================================
+# test_tables.py  Device table reader, parser and figure checks
+# ===========================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import unittest
+from pathlib import Path
+
+from tokmere import tables
+from tokmere.corners import ROOT, corners, spiceinit
+from tokmere.tables import TableError
+
+CASES = ROOT / "tests" / "cases" / "tables"
+RUNS  = ROOT / "build" / "table_tests"
+
+# Names printed per point in the ngspice output cases
+RON_NAMES = ["ron_ohm", "c_on_f", "c_off_f"]
+
+
+# ---------------------------------------------------------------------------
+# Reader
+# ---------------------------------------------------------------------------
+
+class Reader(unittest.TestCase):
+
+    def test_good_case(self):
+        table = tables.ron_tgate(CASES / "good")
+        self.assertEqual(table["corner"], ["tt", "tt", "slow_cold"])
+        self.assertEqual(list(table["level_v"]), [0.0, 0.05, 0.0])
+        self.assertAlmostEqual(table["ron_ohm"][2], 1210.0)
+
+    def test_columns_in_any_order(self):
+        table = tables.gmid("nfet", "l0p15", CASES / "good")
+        self.assertEqual(list(table), tables.columns("gmid_nfet_l0p15"))
+        self.assertEqual(list(table["vgs_v"]), [0.9, 0.925])
+        self.assertLess(table["cgd_f"][1], 0)
+
+    def test_select(self):
+        table = tables.ron_tgate(CASES / "good")
+        self.assertAlmostEqual(tables.select(table, "tt", level_v=0.05)["ron_ohm"][0], 843.458)
+        with self.assertRaises(TableError):
+            tables.select(table, "slow_hot", level_v=0.0)
+
+    def test_missing_file(self):
+        with self.assertRaisesRegex(TableError, "is missing"):
+            tables.mim(CASES / "good")
+
+    def test_garbled_number(self):
+        with self.assertRaisesRegex(TableError, "is not a number"):
+            tables.ron_nfet(CASES / "garbled")
+
+    def test_short_row(self):
+        with self.assertRaisesRegex(TableError, "3 fields, 4 expected"):
+            tables.ron_boot(CASES / "short")
+
+    def test_unknown_corner(self):
+        with self.assertRaisesRegex(TableError, "corner 'ss'"):
+            tables.mim(CASES / "unknown_corner")
+
+    def test_missing_column(self):
+        with self.assertRaisesRegex(TableError, "columns"):
+            tables.ron_tgate(CASES / "missing_column")
+
+    def test_unknown_column(self):
+        with self.assertRaisesRegex(TableError, "columns"):
+            tables.mim(CASES / "unknown_column")
+
+    def test_no_rows(self):
+        with self.assertRaisesRegex(TableError, "no rows"):
+            tables.mim(CASES / "no_rows")
+
+    def test_unknown_table(self):
+        with self.assertRaises(TableError):
+            tables.gmid("nfet", "l0p25")
+
+
+# ---------------------------------------------------------------------------
+# Parser of the ngspice output
+# ---------------------------------------------------------------------------
+
+class Parser(unittest.TestCase):
+
+    def parse(self, case, count=2):
+        return tables.parse((CASES / "ngspice" / f"{case}.txt").read_text(), count, RON_NAMES)
+
+    def test_good(self):
+        points = self.parse("good")
+        self.assertEqual(len(points), 2)
+        self.assertAlmostEqual(points[1]["ron_ohm"], 980.35531)
+
+    def test_missing_value(self):
+        with self.assertRaisesRegex(TableError, "point 1: c_on_f missing"):
+            self.parse("missing")
+
+    def test_garbled_value(self):
+        with self.assertRaisesRegex(TableError, "not finite"):
+            self.parse("garbled")
+
+    def test_error_line(self):
+        with self.assertRaisesRegex(TableError, "Error: RHS"):
+            self.parse("error")
+
+    def test_short_output(self):
+        with self.assertRaisesRegex(TableError, "1 points printed, 2 expected"):
+            self.parse("short")
+
+    def test_negative_resistance(self):
+        with self.assertRaisesRegex(TableError, "not positive"):
+            self.parse("negative")
+
+
+# ---------------------------------------------------------------------------
+# Sweeps and writer
+# ---------------------------------------------------------------------------
+
+class Sweeps(unittest.TestCase):
+
+    def test_steps(self):
+        self.assertEqual(len(tables.steps(0.20, 1.95, 0.025)), 71)
+        self.assertEqual(tables.steps(0.0, 1.6, 0.05)[-1], 1.6)
+        with self.assertRaises(TableError):
+            tables.steps(0.20, 1.61, 0.025)
+
+    def test_boot_gates(self):
+        self.assertEqual(tables.boot_gates(1.60), [1.2, 1.3, 1.4, 1.5, 1.6])
+        self.assertEqual(tables.boot_gates(1.50), [1.2, 1.3, 1.4, 1.5])
+        self.assertEqual(tables.boot_gates(1.95)[-1], 1.95)
+
+    def test_written_table_reads_back(self):
+        order = {"tt": 0, "slow_hot": 1}
+        rows = [{"corner": "slow_hot", "level_v": 0.05, "ron_ohm": 2000.0},
+                {"corner": "tt", "level_v": 0.05, "ron_ohm": 900.0},
+                {"corner": "tt", "level_v": 0.0, "ron_ohm": 800.0}]
+        folder = RUNS / "written"
+        folder.mkdir(parents=True, exist_ok=True)
+        content = tables.text("ron_tgate", rows, order)
+        self.assertTrue(content.startswith("# ron_tgate.csv  generated by python/tokmere/tables.py"))
+        (folder / "ron_tgate.csv").write_text(content)
+        table = tables.ron_tgate(folder)
+        self.assertEqual(table["corner"], ["tt", "tt", "slow_hot"])
+        self.assertEqual(list(table["ron_ohm"]), [800.0, 900.0, 2000.0])
+
+
+# ---------------------------------------------------------------------------
+# Figures against a second calculation
+# ---------------------------------------------------------------------------
+
+class Figures(unittest.TestCase):
+
+    def test_gm_against_current_steps(self):
+        # Central difference over the neighbouring rows, 25 mV either side.
+        # At tt, vds 0.4 V and vgs 0.9 V the nfet row gives 224.3 uS and the
+        # difference (30.69 - 19.50 uA) / 50 mV about 223.9 uS.
+        for family in ("nfet", "pfet"):
+            table = tables.gmid(family, "l0p15")
+            rows = [tables.select(table, "tt", vds_v=0.4, vgs_v=vgs) for vgs in (0.875, 0.9, 0.925)]
+            difference = (rows[2]["id_a"][0] - rows[0]["id_a"][0]) / 0.05
+            self.assertAlmostEqual(difference / rows[1]["gm_s"][0], 1.0, delta=0.02, msg=family)
+
+    def test_ron_against_operating_point(self):
+        # 10 mV across the switch around the level, in one DC operating point
+        self.assertIn("PDK_ROOT", os.environ, "PDK_ROOT is not set")
+        self.assertIsNotNone(shutil.which("ngspice"), "ngspice is not on the path")
+        library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+        self.assertTrue(library.is_file(), f"{library} is missing")
+
+        typical, level = corners()["tt"], 0.45
+        folder = RUNS / "ron_nfet"
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        (folder / ".spiceinit").write_text(spiceinit(["set numdgt=12"]))
+        (folder / "deck.sp").write_text("\n".join([
+            "* ron_nfet operating point",
+            f".lib {library} tt",
+            f".temp {typical['temp']:g}",
+            f".include {ROOT / 'spice/leaf/tok_nfet_unit.spice'}",
+            "xdut a g b 0 tok_nfet_unit",
+            f"va a 0 {level + 0.005:.4f}",
+            f"vb b 0 {level - 0.005:.4f}",
+            f"vg g 0 {typical['vdd']:g}",
+            ".control", "op", "print i(vb)", ".endc", ".end", ""]))
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+        output = done.stdout + done.stderr
+        self.assertEqual(done.returncode, 0, output)
+        self.assertNotRegex(output, tables.ERROR)
+        match = re.search(r"^i\(vb\) = (\S+)$", output, re.M)
+        self.assertIsNotNone(match, output)
+
+        resistance = 0.010 / float(match.group(1))
+        row = tables.select(tables.ron_nfet(), "tt", level_v=level)
+        self.assertAlmostEqual(row["ron_ohm"][0] / resistance, 1.0, delta=0.01)
+
+    def test_mim_against_kit_parameters(self):
+        # The kit's MiM model is Ca (W + dw) (L + dw), with no perimeter
+        # parameter of its own. Its nominal values in the sky130A combined
+        # capacitor parameters are sw_cap_mim_ca = 2e-15 F/um2 and
+        # sw_cap_mim_dw = 0.15 um, so dw adds Ca dw / 2 per um of perimeter.
+        area_f, dw_um = 2e-15, 0.15
+        area, perimeter = 5.0 * 5.0, 4 * 5.0
+        expected = area_f * (area + dw_um / 2 * perimeter + dw_um ** 2)
+        unit = tables.select(tables.mim(), "tt")["c_unit_f"][0]
+        self.assertAlmostEqual(unit / expected, 1.0, delta=0.005)
+
+
+if __name__ == "__main__":
+    unittest.main()
