@@ -1,0 +1,1071 @@
+# ===========================================================================
+# sizing.py  Slice sizing from the device tables
+# ===========================================================================
+
+import argparse
+import math
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from tokmere import corners as corner_table
+from tokmere import tables
+
+ROOT       = Path(__file__).resolve().parents[2]
+DESIGN     = ROOT / "design"
+FOOTPRINTS = ROOT / "tcl" / "footprints.tcl"
+BOLTZMANN  = 1.380649e-23
+KELVIN     = 273.15
+
+
+class SizingError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Plan
+# ---------------------------------------------------------------------------
+
+# Timing, swing and load of the Tokmere architecture, Sections 3 and 7
+INPUTS         = 4
+WINDOW         = 25e-9
+FRAME          = 100e-9
+FULL_SCALE     = 0.2
+SWING          = 0.4
+READ_TIME      = 8e-9
+SLOT_TIME      = 25e-9
+RESET_TIME     = 3e-9
+LOAD           = 0.5e-12
+SETTLE         = 1e-3
+OPENINGS       = 12
+NODES          = 6
+CELLS          = 4
+HOLDS          = 2
+
+# Noise budget of Section 7 and rows of the slice specification
+NOISE_BUDGET   = 0.6e-3
+ESTIMATE_ERROR = 0.10
+BUDGET_CORNER  = "fast_hot"
+SETTLE_CORNERS = ("slow_hot", "fast_hot")
+NOISE_CORNERS  = ("tt", "slow_hot", "fast_hot")
+POWER_CORNER   = "tt"
+LIMITS = {
+    "noise":          0.8e-3,
+    "power":          0.6e-3,
+    "area":           40000.0,
+    "delay":          1.5e-9,
+    "nonlinearity":   0.5,
+    "gain_match":     1.0,
+    "gain_mismatch":  1.0,
+}
+
+# Lengths of the plan, Section 7 and R15
+CELL_LENGTH    = 0.15
+HOLD_LENGTH    = 0.50
+SWITCH_LENGTH  = 0.15
+SOURCE_LENGTH  = 1.00
+
+# Estimates that no table gives. Each is replaced by extraction in step 6.
+WIRE_VG        = 10e-15
+WIRE_OUT       = 10e-15
+WIRE_NODE      = 20e-15
+WIRE_PHASE     = 30e-15
+BOOT_TURN_ON   = 0.5e-9
+ROUTING        = 2.0
+BUFFER_FACTOR  = 2.0
+
+# Design choices
+VSW_CHOICES    = (0.40, 0.45, 0.50)
+VCM_RATIO      = 0.5
+INPUT_VDS      = 0.25
+SETTLE_MARGIN  = 0.9
+SOURCE_RATIO   = 0.75
+MARGIN         = 0.10
+BIAS_FRACTION  = 0.125
+BIAS_REFERENCE = 5e-6
+BOOT_RATIO     = 0.85
+SWITCH_RC      = 0.1e-9
+WRITE_RC       = 0.3e-9
+WRITE_MIN      = 4
+INPUT_UNITS    = np.array([2, 3, 4, 5, 6, 8, 10, 12, 14, 16, 20, 24, 28, 32])
+LEVEL_SHIFT    = np.array([1, 2, 3, 4, 5, 6])
+CURRENTS       = np.arange(2e-6, 201e-6, 1e-6)
+CAP_UNITS      = range(2, 25)
+
+# Below this drain current the junction leakage swamps the channel, so
+# table rows under it are left out of the look-ups
+ID_FLOOR       = 1e-10
+
+# MiM mismatch from the primitive library's caparray_mc bench (40 samples,
+# 0.061 % for a group of two units), scaled by the square root of the area
+MIM_SIGMA_TWO  = 0.061
+
+
+# ---------------------------------------------------------------------------
+# Device tables
+# ---------------------------------------------------------------------------
+
+def load_table(name, folder=None):
+    return tables.load(name) if folder is None else tables.load(name, Path(folder))
+
+
+def length_tag(length):
+    return "l" + f"{length:.2f}".replace(".", "p")
+
+
+class Finger:
+    """One unit finger at every corner, looked up by its drain current."""
+
+    def __init__(self, family, length, folder=None):
+        self.family = family
+        self.length = length
+        rows = load_table(f"gmid_{family}_{length_tag(length)}", folder)
+        self.curves = {}
+        names = np.array(rows["corner"])
+        for corner in sorted(set(rows["corner"])):
+            for vds in sorted(set(rows["vds_v"][names == corner])):
+                mask = (names == corner) & (rows["vds_v"] == vds) & (rows["id_a"] >= ID_FLOOR)
+                order = np.argsort(rows["vgs_v"][mask])
+                curve = {key: rows[key][mask][order] for key in rows if key != "corner"}
+                if np.any(np.diff(curve["id_a"]) <= 0):
+                    raise SizingError(f"gmid_{family}_{length_tag(length)}: drain current does "
+                                      f"not rise with vgs at {corner}, vds {vds}")
+                self.curves[(corner, float(vds))] = curve
+        if not self.curves:
+            raise SizingError(f"gmid_{family}_{length_tag(length)} has no curve")
+
+    def _at(self, corner, vds, current):
+        curve = self.curves.get((corner, vds))
+        if curve is None:
+            raise SizingError(f"{self.family} L {self.length}: no curve at {corner}, vds {vds}")
+        log_id = np.log(curve["id_a"])
+        wanted = np.log(np.asarray(current, dtype=float))
+        outside = (wanted < log_id[0]) | (wanted > log_id[-1])
+        return {key: np.where(outside, np.nan, np.interp(wanted, log_id, values))
+                for key, values in curve.items() if key != "id_a"}
+
+    def at(self, corner, vds, current):
+        """Quantities of one unit at a drain current, NaN outside the table."""
+        grid = sorted(v for c, v in self.curves if c == corner)
+        if not grid:
+            raise SizingError(f"{self.family} L {self.length}: no curve at {corner}")
+        vds = min(max(vds, grid[0]), grid[-1])
+        lower = max(v for v in grid if v <= vds)
+        upper = min(v for v in grid if v >= vds)
+        first = self._at(corner, lower, current)
+        if upper == lower:
+            return first
+        second = self._at(corner, upper, current)
+        weight = (vds - lower) / (upper - lower)
+        return {key: first[key] + weight * (second[key] - first[key]) for key in first}
+
+
+class Switches:
+    """On-resistance and terminal capacitance of the switch tables."""
+
+    def __init__(self, folder=None):
+        self.nfet = load_table("ron_nfet", folder)
+        self.tgate = load_table("ron_tgate", folder)
+        self.boot = load_table("ron_boot", folder)
+        for rows in (self.nfet, self.tgate, self.boot):
+            rows["names"] = np.array(rows["corner"])
+
+    @staticmethod
+    def _column(rows, corner, key, where=None):
+        mask = rows["names"] == corner
+        if where is not None:
+            mask &= where
+        if not np.any(mask):
+            raise SizingError(f"switch table has no row at {corner}")
+        order = np.argsort(rows["level_v"][mask])
+        return rows["level_v"][mask][order], rows[key][mask][order]
+
+    def _lookup(self, rows, corner, key, level, where=None):
+        levels, values = self._column(rows, corner, key, where)
+        if level < levels[0] - 1e-9 or level > levels[-1] + 1e-9:
+            raise SizingError(f"switch table: level {level:.3f} V outside "
+                              f"{levels[0]:.3f} to {levels[-1]:.3f} V at {corner}")
+        return float(np.interp(level, levels, values))
+
+    def nfet_ron(self, corner, level):
+        return self._lookup(self.nfet, corner, "ron_ohm", level)
+
+    def nfet_cap(self, corner, level, on):
+        return self._lookup(self.nfet, corner, "c_on_f" if on else "c_off_f", level)
+
+    def tgate_ron(self, corner):
+        return float(self._column(self.tgate, corner, "ron_ohm")[1].max())
+
+    def boot_ron(self, corner, vgs, levels):
+        """Worst on-resistance over levels, at the largest tabulated vgs not above vgs."""
+        choices = sorted(set(self.boot["vgs_v"][self.boot["names"] == corner]))
+        usable = [v for v in choices if v <= vgs + 1e-9]
+        if not usable:
+            raise SizingError(f"ron_boot has no vgs at or below {vgs:.3f} V at {corner}")
+        chosen = usable[-1]
+        where = self.boot["vgs_v"] == chosen
+        return max(self._lookup(self.boot, corner, "ron_ohm", level, where) for level in levels)
+
+
+def mim_units(folder=None):
+    rows = load_table("mim", folder)
+    return {corner: float(value) for corner, value in zip(rows["corner"], rows["c_unit_f"])}
+
+
+def footprints():
+    """Pitch and height of each unit finger and of the MiM unit, from the drawn leaves."""
+    try:
+        done = subprocess.run(["tclsh", str(FOOTPRINTS)], capture_output=True, text=True,
+                              cwd=ROOT, timeout=60)
+    except FileNotFoundError:
+        raise SizingError("tclsh is missing") from None
+    if done.returncode != 0:
+        raise SizingError(f"{FOOTPRINTS.name}: {done.stderr.strip()}")
+    found = {}
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        try:
+            found[(fields[0], float(fields[1]))] = float(fields[2]) * float(fields[3])
+        except (IndexError, ValueError):
+            raise SizingError(f"{FOOTPRINTS.name}: unparsed line '{line}'") from None
+    if not found:
+        raise SizingError(f"{FOOTPRINTS.name} printed no footprint")
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Stages
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Kit:
+    corners: dict
+    nfet: dict
+    pfet: dict
+    switches: Switches
+    mim: dict
+    area: dict
+
+    @classmethod
+    def load(cls, folder=None):
+        specification = corner_table.corners()
+        nfet = {length: Finger("nfet", length, folder)
+                for length in (CELL_LENGTH, HOLD_LENGTH, SOURCE_LENGTH)}
+        pfet = {length: Finger("pfet", length, folder)
+                for length in (CELL_LENGTH, HOLD_LENGTH, SOURCE_LENGTH)}
+        mim = mim_units(folder)
+        for name in specification:
+            if name not in mim:
+                raise SizingError(f"mim table has no row at {name}")
+        return cls(specification, nfet, pfet, Switches(folder), mim, footprints())
+
+    def kt(self, corner):
+        return BOLTZMANN * (self.corners[corner]["temp"] + KELVIN)
+
+    def vdd(self, corner):
+        return self.corners[corner]["vdd"]
+
+
+def series(first, second):
+    return first * second / (first + second)
+
+
+def settle_time(load, feedback, gm, current, initial, turn_on, switch_tau):
+    """Slewing then single-pole settling to SETTLE x SWING, in seconds."""
+    target = SETTLE * SWING
+    linear = current / (gm * feedback)
+    tau = load / (feedback * gm) + switch_tau
+    slewing = np.where(initial > linear, (initial - linear) * load / current, 0.0)
+    start = np.minimum(initial, linear)
+    return turn_on + slewing + tau * np.log(np.maximum(start / target, 1.0))
+
+
+@dataclass
+class Amplifier:
+    """Telescopic inverter with level-shift capacitors at one current."""
+    name: str
+    length: float
+    current: float
+    nin: int
+    pin: int
+    cls: int
+    figures: dict = field(default_factory=dict)
+
+    @property
+    def ncas(self):
+        return self.nin
+
+    @property
+    def pcas(self):
+        return self.pin
+
+
+def telescopic_devices(kit, corner, length, current, nin, pin, shift):
+    """Unit quantities of the four stacked devices with the output at vcm + shift."""
+    vdd, centre = kit.vdd(corner), vcm(kit, corner) + shift
+    return (kit.nfet[length].at(corner, INPUT_VDS, current / nin),
+            kit.pfet[length].at(corner, INPUT_VDS, current / pin),
+            kit.nfet[length].at(corner, centre - INPUT_VDS, current / nin),
+            kit.pfet[length].at(corner, vdd - centre - INPUT_VDS, current / pin))
+
+
+def amplifier_point(kit, corner, length, current, nin, pin, cls, c_unit):
+    """Small-signal figures of the amplifier, vectorised over unit counts."""
+    nin, pin, cls = (np.asarray(x, dtype=float) for x in (nin, pin, cls))
+    n, p, ncas, pcas = telescopic_devices(kit, corner, length, current, nin, pin, 0.0)
+    level_shift = cls * c_unit
+    gate_n = nin * n["cgg_f"]
+    gate_p = pin * p["cgg_f"]
+    alpha_n = level_shift / (level_shift + gate_n)
+    alpha_p = level_shift / (level_shift + gate_p)
+    gm = alpha_n * nin * n["gm_s"] + alpha_p * pin * p["gm_s"]
+    noise_current = nin * n["sid_a2hz"] + pin * p["sid_a2hz"]
+    rout = 1.0 / (nin * ncas["gds_s"] * n["gds_s"] / ncas["gm_s"]
+                  + pin * pcas["gds_s"] * p["gds_s"] / pcas["gm_s"])
+    return {
+        "gm":       gm,
+        "noise":    noise_current / gm ** 2,
+        "gain":     gm * rout,
+        "input":    series(level_shift, gate_n) + series(level_shift, gate_p),
+        "output":   nin * (ncas["cdb_f"] + ncas["cgd_f"]) + pin * (pcas["cdb_f"] + pcas["cgd_f"]),
+        "low":      2 * current / (nin * n["gm_s"]) + 2 * current / (nin * ncas["gm_s"]),
+        "high":     2 * current / (pin * p["gm_s"]) + 2 * current / (pin * pcas["gm_s"]),
+        "gate":     gate_n + gate_p,
+    }
+
+
+# ---------------------------------------------------------------------------
+# Design
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Design:
+    vsw: float
+    cbf: int
+    ch: int
+    full_scale: float = 0.0
+    source: dict = field(default_factory=dict)
+    units: dict = field(default_factory=dict)
+    cell: Amplifier = None
+    hold: Amplifier = None
+    corners: dict = field(default_factory=dict)
+    rows: dict = field(default_factory=dict)
+    faulted: dict = field(default_factory=dict)
+    power: dict = field(default_factory=dict)
+    area: float = 0.0
+
+
+def vcm(kit, corner):
+    return VCM_RATIO * kit.vdd(corner)
+
+
+def mid_levels(kit, corner):
+    centre = vcm(kit, corner)
+    return (centre - SWING / 2 - 0.05, centre, centre + SWING / 2 + 0.05)
+
+
+def size_source(kit, design):
+    """Complementary current-source transconductor at a large overdrive."""
+    nominal = kit.mim["tt"] * design.cbf
+    design.full_scale = FULL_SCALE * nominal / FRAME
+    bias = SOURCE_RATIO * design.full_scale
+    nfet, pfet = kit.nfet[SOURCE_LENGTH], kit.pfet[SOURCE_LENGTH]
+
+    stacks = np.arange(1, 401)
+
+    def transconductance(finger, corner, vds):
+        return np.nan_to_num(finger.at(corner, vds, bias * stacks)["gm_s"] / stacks, nan=0.0)
+
+    # The pfet half matches the nfet half's transconductance at tt
+    vds_p = kit.vdd("tt") - design.vsw
+    gm_n = transconductance(nfet, "tt", design.vsw)
+    gm_p = transconductance(pfet, "tt", vds_p)
+    matched = np.argmin(np.abs(gm_p[None, :] - gm_n[:, None]), axis=1)
+
+    # Most nfet units in series, for the largest overdrive, that keep both
+    # halves saturated at vsw at every corner
+    fits = np.ones(stacks.shape, dtype=bool)
+    for corner in kit.corners:
+        vdd = kit.vdd(corner)
+        with np.errstate(divide="ignore"):
+            low = 2 * bias / transconductance(nfet, corner, design.vsw)
+            high = vdd - 2 * bias / transconductance(pfet, corner, vdd - design.vsw)[matched]
+        fits &= (low <= design.vsw - MARGIN) & (high >= design.vsw + MARGIN)
+    if not np.any(fits):
+        raise SizingError(f"no source stack stays saturated at vsw {design.vsw} V")
+    index = int(np.nonzero(fits)[0][-1])
+    stack_n, stack_p = int(stacks[index]), int(stacks[matched[index]])
+    design.source = {"bias": bias, "stack_n": stack_n, "stack_p": stack_p}
+
+
+def source_point(kit, design, corner):
+    bias = design.source["bias"]
+    stack_n, stack_p = design.source["stack_n"], design.source["stack_p"]
+    vdd = kit.vdd(corner)
+    n = kit.nfet[SOURCE_LENGTH].at(corner, design.vsw, bias * stack_n)
+    p = kit.pfet[SOURCE_LENGTH].at(corner, vdd - design.vsw, bias * stack_p)
+    if any(np.isnan(v) for v in list(n.values()) + list(p.values())):
+        raise SizingError(f"transconductor bias is outside the L 1.00 tables at {corner}")
+    return {
+        "noise":     n["sid_a2hz"] / stack_n + p["sid_a2hz"] / stack_p,
+        "gm":        n["gm_s"] / stack_n + p["gm_s"] / stack_p,
+        "rout":      1.0 / (n["gds_s"] / stack_n + p["gds_s"] / stack_p),
+        "low":       2 * bias / (n["gm_s"] / stack_n),
+        "high":      vdd - 2 * bias / (p["gm_s"] / stack_p),
+        "output":    n["cdb_f"] + n["cgd_f"] + p["cdb_f"] + p["cgd_f"],
+        "input":     design.full_scale / (n["gm_s"] / stack_n + p["gm_s"] / stack_p),
+    }
+
+
+def node_capacitance(kit, design, corner, source):
+    """Summation-node capacitance without inputs, and the capacitance one input brings."""
+    level = design.vsw
+    units = design.units
+    base = (units["write"] * ((CELLS - 1) * kit.switches.nfet_cap(corner, level, False)
+                              + kit.switches.nfet_cap(corner, level, True))
+            + units["dump"] * kit.switches.nfet_cap(corner, level, False)
+            + INPUTS * units["mux"] * kit.switches.nfet_cap(corner, level, False)
+            + WIRE_NODE)
+    per_input = source["output"] + units["mux"] * (kit.switches.nfet_cap(corner, level, True)
+                                                   - kit.switches.nfet_cap(corner, level, False))
+    return base, per_input
+
+
+def vg_parasitic(kit, design, corner):
+    level = design.vsw
+    return (NODES * design.units["write"] * kit.switches.nfet_cap(corner, level, False)
+            + design.units["reset_vg"] * kit.switches.nfet_cap(corner, level, False) + WIRE_VG)
+
+
+def out_parasitic(kit, design, corner, switches):
+    level = vcm(kit, corner)
+    return sum(design.units[name] for name in switches) \
+        * kit.switches.nfet_cap(corner, min(level, 0.8), False) + WIRE_OUT
+
+
+def boot_vgs(kit, design, corner):
+    """Gate-to-source voltage of the bootstrapped switches after charge sharing."""
+    gate = kit.nfet[SWITCH_LENGTH].curves[(corner, 0.1)]["cgg_f"][-1]
+    largest = max(design.units[name] for name in ("boot_read", "boot_reset", "boot_flip", "boot_out"))
+    loaded = (largest + 3 * design.units["boot_aux"]) * gate + 2e-15
+    boot = design.units["boot_cap"] * kit.mim[corner]
+    return kit.vdd(corner) * boot / (boot + loaded)
+
+
+def read_figures(kit, design, corner, nin, pin, cls, current):
+    """Settling of the memory-cell read onto CH, vectorised."""
+    c_unit = kit.mim[corner]
+    point = amplifier_point(kit, corner, CELL_LENGTH, current, nin, pin, cls, c_unit)
+    cbf, ch = design.cbf * c_unit, design.ch * c_unit
+    c_vg = point["input"] + vg_parasitic(kit, design, corner)
+    feedback = cbf / (cbf + c_vg)
+    load = point["output"] + out_parasitic(kit, design, corner, ("boot_reset", "boot_read")) \
+        + ch + series(cbf, c_vg)
+    resistance = kit.switches.boot_ron(corner, boot_vgs(kit, design, corner), mid_levels(kit, corner)) \
+        / design.units["boot_read"] + kit.switches.nfet_ron(corner, design.vsw) / design.units["hold_vg"]
+    time = settle_time(load, feedback, point["gm"], current, SWING * ch / load,
+                       BOOT_TURN_ON, resistance * ch)
+    return time, dict(point, feedback=feedback, load=load, c_vg=c_vg, switch=resistance)
+
+
+def hold_figures(kit, design, corner, nin, pin, cls, current):
+    """Settling of the flip-around hold buffer into the output load, vectorised."""
+    c_unit = kit.mim[corner]
+    point = amplifier_point(kit, corner, HOLD_LENGTH, current, nin, pin, cls, c_unit)
+    ch = design.ch * c_unit
+    c_vgh = point["input"] + design.units["hold_vg"] * kit.switches.nfet_cap(corner, design.vsw, False) \
+        + WIRE_VG
+    feedback = ch / (ch + c_vgh)
+    load = point["output"] + out_parasitic(kit, design, corner, ("boot_flip", "boot_out", "boot_reset")) \
+        + LOAD + series(ch, c_vgh)
+    vgs = boot_vgs(kit, design, corner)
+    levels = mid_levels(kit, corner)
+    resistance_out = kit.switches.boot_ron(corner, vgs, levels) / design.units["boot_out"]
+    resistance_flip = kit.switches.boot_ron(corner, vgs, levels) / design.units["boot_flip"]
+    switch_tau = resistance_out * LOAD + resistance_flip * series(ch, c_vgh)
+    time = settle_time(load, feedback, point["gm"], current, SWING * LOAD / load,
+                       BOOT_TURN_ON, switch_tau)
+    return time, dict(point, feedback=feedback, load=load, c_vg=c_vgh,
+                      switch=resistance_out + resistance_flip)
+
+
+def size_amplifier(kit, design, name, limit, figures):
+    """Smallest current, then fastest unit counts, that settle at SETTLE_CORNERS."""
+    grid_n, grid_p, grid_c = np.meshgrid(INPUT_UNITS, INPUT_UNITS, LEVEL_SHIFT, indexing="ij")
+    grid_n, grid_p, grid_c = grid_n.ravel(), grid_p.ravel(), grid_c.ravel()
+
+    def worst(current):
+        slowest = np.zeros(grid_n.shape)
+        for corner in SETTLE_CORNERS:
+            time, _ = figures(kit, design, corner, grid_n, grid_p, grid_c, current)
+            slowest = np.maximum(slowest, np.nan_to_num(time, nan=np.inf))
+        return slowest
+
+    # Settling improves with current, so the smallest current is found by bisection
+    def fits(index):
+        slowest = worst(CURRENTS[index])
+        return float(slowest.min()) <= limit
+
+    low, high = 0, len(CURRENTS) - 1
+    if not fits(high):
+        return None
+    while low < high:
+        middle = (low + high) // 2
+        if fits(middle):
+            high = middle
+        else:
+            low = middle + 1
+    current = CURRENTS[high]
+    slowest = worst(current)
+    best = int(np.argmin(slowest))
+    length = CELL_LENGTH if name == "cell" else HOLD_LENGTH
+    return Amplifier(name, length, float(current), int(grid_n[best]), int(grid_p[best]),
+                     int(grid_c[best]))
+
+
+def size_switches(kit, design):
+    """Switch units from the on-resistance tables at their worst corner."""
+    units = design.units
+    units.update({"mux": 1, "dump": 1, "refresh": 1, "boot_aux": 1})
+    worst = {name: 0.0 for name in ("vsw",)}
+    for corner in kit.corners:
+        worst["vsw"] = max(worst["vsw"], kit.switches.nfet_ron(corner, design.vsw))
+
+    # Write switches: at least four units, and the node time constant
+    units.setdefault("write", WRITE_MIN)
+    units.setdefault("reset_vg", 2)
+    units.setdefault("hold_vg", 2)
+    for _ in range(3):
+        largest = 0.0
+        for corner in kit.corners:
+            source = source_point(kit, design, corner)
+            base, per_input = node_capacitance(kit, design, corner, source)
+            largest = max(largest, base + INPUTS * per_input)
+        units["write"] = max(WRITE_MIN, math.ceil(worst["vsw"] * largest / WRITE_RC))
+
+    # Virtual-ground reset within the 3 ns reset to 0.1 mV of a 0.4 V step
+    charge = 0.0
+    for corner in kit.corners:
+        c_unit = kit.mim[corner]
+        charge = max(charge, design.cbf * c_unit + vg_parasitic(kit, design, corner) + 50e-15)
+    units["reset_vg"] = max(1, math.ceil(worst["vsw"] * charge * math.log(SWING / 1e-4) / RESET_TIME))
+
+    # Hold virtual ground and the bootstrapped switches against SWITCH_RC
+    for name in ("boot_read", "boot_flip", "boot_reset", "boot_out", "boot_cap"):
+        units.setdefault(name, 4)
+    units["hold_vg"] = max(1, math.ceil(worst["vsw"] * max(design.ch * kit.mim[c] for c in kit.corners)
+                                        / SWITCH_RC))
+    for _ in range(3):
+        for name, capacitance in (("boot_read", design.ch), ("boot_flip", design.ch),
+                                  ("boot_reset", design.cbf), ("boot_out", None)):
+            needed = 1
+            for corner in kit.corners:
+                load = LOAD if capacitance is None else capacitance * kit.mim[corner]
+                ron = kit.switches.boot_ron(corner, boot_vgs(kit, design, corner),
+                                            mid_levels(kit, corner))
+                needed = max(needed, math.ceil(ron * load / SWITCH_RC))
+            units[name] = needed
+        gate = max(kit.nfet[SWITCH_LENGTH].curves[(c, 0.1)]["cgg_f"][-1] for c in kit.corners)
+        largest = max(units[name] for name in ("boot_read", "boot_reset", "boot_flip", "boot_out"))
+        loaded = (largest + 3 * units["boot_aux"]) * gate + 2e-15
+        low = min(kit.mim.values())
+        units["boot_cap"] = max(1, math.ceil(BOOT_RATIO / (1 - BOOT_RATIO) * loaded / low))
+
+
+# ---------------------------------------------------------------------------
+# Noise, gain and power
+# ---------------------------------------------------------------------------
+
+def noise_terms(kit, design, corner, cbf_scale=1.0):
+    """Output noise variance of each term of Section 7, in V^2."""
+    c_unit = kit.mim[corner]
+    kt = kit.kt(corner)
+    cbf = design.cbf * c_unit * cbf_scale
+    ch = design.ch * c_unit
+    source = source_point(kit, design, corner)
+    cell, hold = design.cell, design.hold
+
+    scaled = Design(design.vsw, design.cbf * cbf_scale, design.ch, units=design.units)
+    _, read = read_figures(kit, scaled, corner, cell.nin, cell.pin, cell.cls, cell.current)
+    _, buffer = hold_figures(kit, design, corner, hold.nin, hold.pin, hold.cls, hold.current)
+    base, per_input = node_capacitance(kit, design, corner, source)
+
+    # Write state: the nodes hang on the virtual ground
+    node_sum = NODES * base + INPUTS * per_input
+    node_worst = base + INPUTS * per_input
+    c_vg = read["c_vg"]
+    write_feedback = cbf / (cbf + c_vg + node_worst)
+    write_load = read["output"] + out_parasitic(kit, design, corner, ("boot_reset", "boot_read")) \
+        + series(cbf, c_vg + node_worst)
+    write_band = write_feedback * read["gm"] / write_load / 4
+    vg_variance = read["noise"] * write_band
+    read_band = read["feedback"] * read["gm"] / read["load"] / 4
+    hold_band = buffer["feedback"] * buffer["gm"] / buffer["load"] / 4
+
+    return {
+        "input":    INPUTS * source["noise"] * WINDOW / 2 / cbf ** 2,
+        "reset":    kt * (cbf + c_vg) / cbf ** 2,
+        "amplifier": read["noise"] * read_band / read["feedback"] ** 2,
+        "write":    (2 * kt * node_sum + 2 * node_worst ** 2 * vg_variance) / cbf ** 2,
+        "hold":     kt * (ch + buffer["c_vg"]) / ch ** 2,
+        "buffer":   buffer["noise"] * hold_band / buffer["feedback"] ** 2,
+    }
+
+
+def cell_gain(kit, design, corner, cbf_scale=1.0):
+    """Charge-to-output gain of a memory cell with its finite amplifier gain, in V/C."""
+    c_unit = kit.mim[corner]
+    cbf = design.cbf * c_unit * cbf_scale
+    scaled = Design(design.vsw, design.cbf * cbf_scale, design.ch, units=design.units)
+    cell, hold = design.cell, design.hold
+    _, read = read_figures(kit, scaled, corner, cell.nin, cell.pin, cell.cls, cell.current)
+    _, buffer = hold_figures(kit, design, corner, hold.nin, hold.pin, hold.cls, hold.current)
+    cell_error = (1 + read["c_vg"] / cbf) / read["gain"]
+    hold_error = (1 + buffer["c_vg"] / (design.ch * c_unit)) / buffer["gain"]
+    return float(1 / cbf / (1 + cell_error) / (1 + hold_error)), float(cell_error), float(hold_error)
+
+
+def nonlinearity(kit, design, corner):
+    """Best-fit deviation over the swing from the change of the gain error, in %."""
+    cell = design.cell
+    errors = []
+    for shift in (-SWING / 2, SWING / 2):
+        c_unit = kit.mim[corner]
+        point = amplifier_point(kit, corner, CELL_LENGTH, cell.current, cell.nin, cell.pin,
+                                cell.cls, c_unit)
+        n, p, ncas, pcas = telescopic_devices(kit, corner, CELL_LENGTH, cell.current, cell.nin,
+                                              cell.pin, shift)
+        rout = 1.0 / (cell.nin * ncas["gds_s"] * n["gds_s"] / ncas["gm_s"]
+                      + cell.pin * pcas["gds_s"] * p["gds_s"] / pcas["gm_s"])
+        cbf = design.cbf * c_unit
+        c_vg = point["input"] + vg_parasitic(kit, design, corner)
+        errors.append(float((1 + c_vg / cbf) / (point["gm"] * rout)))
+    return abs(errors[1] - errors[0]) / 6 * 100
+
+
+def supply(kit, design, corner):
+    """Supply current of the slice by consumer, in A."""
+    vdd = kit.vdd(corner)
+    units = design.units
+    gate = kit.nfet[SWITCH_LENGTH].curves[(corner, 0.1)]["cgg_f"][-1]
+    cell, hold = design.cell, design.hold
+    bias = BIAS_REFERENCE + 3 * BIAS_FRACTION * (cell.current + hold.current)
+
+    # Each phase line charges its gates and wire once a toggle. Write, reset
+    # and read phases toggle once a frame, the hold phases twice.
+    inputs = 4 * units["boot_aux"] * gate
+    lines = [
+        (8,     3 * units["write"] * gate,               1),
+        (CELLS, units["reset_vg"] * gate + inputs,       1),
+        (CELLS, inputs,                                  1),
+        (HOLDS, units["hold_vg"] * gate + inputs,        2),
+        (HOLDS, inputs,                                  2),
+        (HOLDS, inputs,                                  2),
+    ]
+    clock = BUFFER_FACTOR * sum(count * (load + WIRE_PHASE) * vdd * rate / FRAME
+                                for count, load, rate in lines)
+
+    # A turn-on moves the switch's gate charge out of the boot capacitor,
+    # which vdd restores while the switch is off
+    def charge(name):
+        return (units[name] + 2 * units["boot_aux"]) * gate * vdd
+
+    boot = (CELLS * (charge("boot_reset") + charge("boot_read"))
+            + HOLDS * 2 * (charge("boot_reset") + charge("boot_flip") + charge("boot_out"))) / FRAME
+    return {
+        "cell":   CELLS * cell.current,
+        "hold":   HOLDS * hold.current,
+        "bias":   bias,
+        "boot":   boot,
+        "clock":  clock,
+    }
+
+
+def area(kit, design):
+    """Drawn unit area of the slice times a routing factor, in um^2."""
+    units = design.units
+    nfet = lambda length: kit.area[("nfet", length)]
+    pfet = lambda length: kit.area[("pfet", length)]
+    mim = kit.area[("mim", 0.0)]
+    cell, hold = design.cell, design.hold
+    amplifiers = CELLS * (2 * cell.nin * nfet(cell.length) + 2 * cell.pin * pfet(cell.length)) \
+        + HOLDS * (2 * hold.nin * nfet(hold.length) + 2 * hold.pin * pfet(hold.length))
+    capacitors = mim * (CELLS * (design.cbf + 2 * cell.cls) + HOLDS * (design.ch + 2 * hold.cls)
+                        + 14 * units["boot_cap"])
+    boot = 14 * 10 * units["boot_aux"] * nfet(SWITCH_LENGTH) \
+        + (CELLS * (units["boot_reset"] + units["boot_read"])
+           + HOLDS * (units["boot_reset"] + units["boot_flip"] + units["boot_out"])) * nfet(SWITCH_LENGTH)
+    vsw = (INPUTS * NODES * units["mux"] + NODES * CELLS * units["write"] + NODES * units["dump"]
+           + CELLS * units["reset_vg"] + HOLDS * units["hold_vg"]) * nfet(SWITCH_LENGTH)
+    refresh = 2 * (CELLS + HOLDS) * units["refresh"] * (nfet(SWITCH_LENGTH) + pfet(SWITCH_LENGTH))
+    return ROUTING * (amplifiers + capacitors + boot + vsw + refresh)
+
+
+# ---------------------------------------------------------------------------
+# Search
+# ---------------------------------------------------------------------------
+
+def build(kit, vsw, cbf, ch):
+    """A complete design at one vsw, CBF and CH, or None if an amplifier cannot settle."""
+    design = Design(vsw, cbf, ch)
+    size_source(kit, design)
+    size_switches(kit, design)
+    design.cell = size_amplifier(kit, design, "cell", SETTLE_MARGIN * READ_TIME, read_figures)
+    design.hold = size_amplifier(kit, design, "hold", SETTLE_MARGIN * SLOT_TIME, hold_figures)
+    if design.cell is None or design.hold is None:
+        return None
+    evaluate(kit, design)
+    return design
+
+
+def evaluate(kit, design):
+    cell, hold = design.cell, design.hold
+    for corner in kit.corners:
+        read_time, read = read_figures(kit, design, corner, cell.nin, cell.pin, cell.cls,
+                                       cell.current)
+        hold_time, buffer = hold_figures(kit, design, corner, hold.nin, hold.pin, hold.cls,
+                                         hold.current)
+        if not (np.isfinite(read_time) and np.isfinite(hold_time)):
+            raise SizingError(f"amplifier bias is outside the device tables at {corner}")
+        terms = noise_terms(kit, design, corner)
+        gain, cell_error, hold_error = cell_gain(kit, design, corner)
+        source = source_point(kit, design, corner)
+        base, per_input = node_capacitance(kit, design, corner, source)
+        write_tau = kit.switches.nfet_ron(corner, design.vsw) / design.units["write"] \
+            * (base + INPUTS * per_input)
+        design.corners[corner] = {
+            "read_ns":       float(read_time) * 1e9,
+            "hold_ns":       float(hold_time) * 1e9,
+            "cell_gbw_mhz":  float(read["gm"] / read["load"] / 2 / math.pi) * 1e-6,
+            "hold_gbw_mhz":  float(buffer["gm"] / buffer["load"] / 2 / math.pi) * 1e-6,
+            "cell_gain":     float(read["gain"]),
+            "hold_gain":     float(buffer["gain"]),
+            "cell_noise_nv": math.sqrt(float(read["noise"])) * 1e9,
+            "cell_low_v":    float(read["low"]),
+            "cell_high_v":   kit.vdd(corner) - float(read["high"]),
+            "hold_low_v":    float(buffer["low"]),
+            "hold_high_v":   kit.vdd(corner) - float(buffer["high"]),
+            "cell_error_pct": cell_error * 100,
+            "hold_error_pct": hold_error * 100,
+            "gain":          gain,
+            "terms":         {name: math.sqrt(float(value)) for name, value in terms.items()},
+            "noise_mv":      math.sqrt(sum(float(v) for v in terms.values())) * 1e3,
+            "source":        source,
+            "write_tau_ns":  write_tau * 1e9,
+            "boot_vgs":      boot_vgs(kit, design, corner),
+            "boot_ron":      kit.switches.boot_ron(corner, boot_vgs(kit, design, corner),
+                                                   mid_levels(kit, corner)),
+            "nfet_ron":      kit.switches.nfet_ron(corner, design.vsw),
+            "tgate_ron":     kit.switches.tgate_ron(corner),
+            "nonlinearity":  nonlinearity(kit, design, corner),
+        }
+        faulted = noise_terms(kit, design, corner, cbf_scale=0.5)
+        halved, _, _ = cell_gain(kit, design, corner, cbf_scale=0.5)
+        design.faulted[corner] = {
+            "noise_mv":  math.sqrt(sum(float(v) for v in faulted.values())) * 1e3,
+            "gain_match_pct": abs(gain / halved - 1) * 100,
+        }
+    design.power = supply(kit, design, POWER_CORNER)
+    design.area = area(kit, design)
+    judge(kit, design)
+
+
+def budget(design):
+    return design.corners[BUDGET_CORNER]["noise_mv"] * 1e-3 * (1 + ESTIMATE_ERROR)
+
+
+def judge(kit, design):
+    """Each slice row as met or unmet by prediction, with the worst corner."""
+    rows = {}
+
+    def worst(key, corners):
+        corner = max(corners, key=lambda c: design.corners[c][key])
+        return design.corners[corner][key], corner
+
+    value, corner = worst("noise_mv", NOISE_CORNERS)
+    rows["noise"] = (value, "mV", LIMITS["noise"] * 1e3, corner)
+    power = sum(design.power.values()) * kit.vdd(POWER_CORNER)
+    rows["power"] = (power * 1e3, "mW", LIMITS["power"] * 1e3, POWER_CORNER)
+    rows["area"] = (design.area, "um2", LIMITS["area"], "all")
+    value, corner = worst("write_tau_ns", kit.corners)
+    rows["delay"] = (value, "ns", LIMITS["delay"] * 1e9, corner)
+    value, corner = worst("nonlinearity", kit.corners)
+    rows["nonlinearity"] = (value, "%", LIMITS["nonlinearity"], corner)
+    sigma = MIM_SIGMA_TWO * math.sqrt(2 / design.cbf) * math.sqrt(2)
+    rows["gain_mismatch"] = (sigma, "%", LIMITS["gain_mismatch"], "tt")
+    rows["gain_match"] = (0.0, "%", LIMITS["gain_match"], "all")
+    value, corner = worst("read_ns", SETTLE_CORNERS)
+    rows["read"] = (value, "ns", READ_TIME * 1e9, corner)
+    value, corner = worst("hold_ns", SETTLE_CORNERS)
+    rows["hold"] = (value, "ns", SLOT_TIME * 1e9, corner)
+    design.rows = {name: (value, unit, limit, corner, value <= limit)
+                   for name, (value, unit, limit, corner) in rows.items()}
+
+
+def search(kit):
+    """The smallest CBF for which some vsw and CH meet the noise budget and the
+    power row; for it the smallest such CH at each vsw, and of those the one
+    of least power. Without any, the candidate of least power, unmet."""
+    def meets(design):
+        return design is not None and budget(design) <= NOISE_BUDGET
+
+    fallback = None
+    for cbf in CAP_UNITS:
+        candidates = []
+        for vsw in VSW_CHOICES:
+            if not meets(build(kit, vsw, cbf, CAP_UNITS[-1])):
+                continue
+
+            # The budget falls as CH grows, so the smallest CH is found by bisection
+            low, high = 0, len(CAP_UNITS) - 1
+            while low < high:
+                middle = (low + high) // 2
+                if meets(build(kit, vsw, cbf, CAP_UNITS[middle])):
+                    high = middle
+                else:
+                    low = middle + 1
+            candidates.append(build(kit, vsw, cbf, CAP_UNITS[high]))
+
+        candidates.sort(key=lambda design: (sum(design.power.values()), design.ch, design.vsw))
+        passing = [design for design in candidates if design.rows["power"][4]]
+        if passing:
+            return passing[0]
+        if candidates and (fallback is None or sum(candidates[0].power.values())
+                           < sum(fallback.power.values())):
+            fallback = candidates[0]
+    if fallback is None:
+        raise SizingError(f"no CBF and CH up to {CAP_UNITS[-1]} units meet the noise budget")
+    return fallback
+
+
+# ---------------------------------------------------------------------------
+# Topology tables
+# ---------------------------------------------------------------------------
+
+def switch_table(kit, design):
+    """Every switch with its node, level, kind, units and worst on-resistance."""
+    units = design.units
+    vsw = f"vsw {design.vsw:.2f} V"
+    mid = f"{VCM_RATIO:g} vdd +/- {SWING / 2 + 0.05:.2f} V"
+
+    def nfet(name):
+        return max((kit.switches.nfet_ron(c, design.vsw) / units[name], c) for c in kit.corners)
+
+    def boot(name):
+        return max((kit.switches.boot_ron(c, boot_vgs(kit, design, c), mid_levels(kit, c))
+                    / units[name], c) for c in kit.corners)
+
+    def tgate(name):
+        return max((kit.switches.tgate_ron(c) / units[name], c) for c in kit.corners)
+
+    rows = [
+        ("profile multiplexer", INPUTS * NODES, "input to summation node", vsw, "nfet near vsw", "mux", nfet),
+        ("write W(j,i)", NODES * CELLS, "summation node to virtual ground", vsw, "nfet near vsw", "write", nfet),
+        ("dump", NODES, "summation node to vsw, park", vsw, "nfet near vsw", "dump", nfet),
+        ("virtual-ground reset", CELLS, "memory-cell virtual ground to vswN", vsw, "nfet near vsw", "reset_vg", nfet),
+        ("hold virtual ground", HOLDS, "hold virtual ground to vsw", vsw, "nfet near vsw", "hold_vg", nfet),
+        ("output reset", CELLS + HOLDS, "amplifier output to vcm", mid, "bootstrapped", "boot_reset", boot),
+        ("read", CELLS, "memory-cell output to CH", mid, "bootstrapped", "boot_read", boot),
+        ("flip", HOLDS, "CH to hold output", mid, "bootstrapped", "boot_flip", boot),
+        ("output", HOLDS, "hold output to slice output", mid, "bootstrapped", "boot_out", boot),
+        ("level-shift refresh", 2 * (CELLS + HOLDS), "amplifier gate to vbn or output", "0 to vdd",
+         "plain, park only", "refresh", tgate),
+    ]
+    table = []
+    for name, count, node, level, kind, key, lookup in rows:
+        ron, corner = lookup(key)
+        table.append((name, count, node, level, kind, units[key], ron, corner))
+    return table
+
+
+def capacitor_table(kit, design):
+    """Every capacitor with how each plate is set (R17)."""
+    units = design.units
+    return [
+        ("CBF", CELLS, design.cbf, "virtual ground to vswN in reset", "output to vcm in reset"),
+        ("CH", HOLDS, design.ch, "hold virtual ground to vsw while reading",
+         "memory-cell output while reading (overwritten by tracking)"),
+        ("memory-cell level shift, nfet", CELLS, design.cell.cls,
+         "virtual ground to vswN in park refresh", "gate to vbn in park refresh"),
+        ("memory-cell level shift, pfet", CELLS, design.cell.cls,
+         "virtual ground to vswN in park refresh", "gate to the amplifier output in park refresh"),
+        ("hold level shift, nfet", HOLDS, design.hold.cls,
+         "hold virtual ground to vsw in park refresh", "gate to vbn in park refresh"),
+        ("hold level shift, pfet", HOLDS, design.hold.cls,
+         "hold virtual ground to vsw in park refresh", "gate to the amplifier output in park refresh"),
+        ("boot capacitor", 14, units["boot_cap"], "bottom to ground while off", "top to vdd while off"),
+        ("summation node (parasitic)", NODES, 0, "to vsw by its dump switch in park",
+         "overwritten by the connected virtual ground in receive"),
+        ("output load (external)", 1, 0, "ground", "overwritten by the driving hold stage"),
+    ]
+
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+def parameters(design):
+    """Every sized value, by the name that the schematics and layouts use."""
+    units = design.units
+    values = [("vsw", f"{design.vsw:.3f}"), ("vcm", f"{{{VCM_RATIO:g}*vdd}}")]
+    for amplifier in (design.cell, design.hold):
+        prefix = amplifier.name
+        values += [
+            (f"{prefix}_current", f"{amplifier.current * 1e6:.0f}u"),
+            (f"{prefix}_nin_m", str(amplifier.nin)), (f"{prefix}_nin_l", f"{amplifier.length:.2f}"),
+            (f"{prefix}_ncas_m", str(amplifier.ncas)), (f"{prefix}_ncas_l", f"{amplifier.length:.2f}"),
+            (f"{prefix}_pcas_m", str(amplifier.pcas)), (f"{prefix}_pcas_l", f"{amplifier.length:.2f}"),
+            (f"{prefix}_pin_m", str(amplifier.pin)), (f"{prefix}_pin_l", f"{amplifier.length:.2f}"),
+            (f"{prefix}_cls_m", str(amplifier.cls)),
+        ]
+    values += [("cbf_m", str(design.cbf)), ("ch_m", str(design.ch))]
+    for name in ("boot_read", "boot_reset", "boot_flip", "boot_out", "boot_cap", "boot_aux",
+                 "reset_vg", "hold_vg", "write", "mux", "dump", "refresh"):
+        values.append((f"{name}_m", str(units[name])))
+    values += [
+        ("gm_full_scale", f"{design.full_scale * 1e9:.1f}n"),
+        ("gm_bias", f"{design.source['bias'] * 1e9:.1f}n"),
+        ("gm_nstack_m", str(design.source["stack_n"])),
+        ("gm_pstack_m", str(design.source["stack_p"])),
+        ("gm_l", f"{SOURCE_LENGTH:.2f}"),
+    ]
+    return values
+
+
+def write_parameters(design, folder):
+    values = parameters(design)
+    width = max(len(name) for name, _ in values)
+    rule = "=" * 75
+    spice = [f"* {rule}", "* slice_params.spice  Slice sizes from the sizing script", f"* {rule}", "",
+             "* Generated by python/tokmere/sizing.py (make sizing) from design/tables.", ""]
+    spice += [f".param {name:<{width}} = {value}" for name, value in values]
+    tcl = [f"# {rule}", "# slice_params.tcl  Slice sizes from the sizing script", f"# {rule}", "",
+           "# Generated by python/tokmere/sizing.py (make sizing) from design/tables.", "",
+           "namespace eval tokmere::slice {"]
+    for name, value in values:
+        if value.startswith("{"):
+            value = "{" + value + "}"
+        tcl.append(f"    variable {name:<{width}} {value}")
+    tcl.append("}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "slice_params.spice").write_text("\n".join(spice) + "\n")
+    (folder / "slice_params.tcl").write_text("\n".join(tcl) + "\n")
+
+
+def report(kit, design):
+    """The printout of the sizing, as lines."""
+    lines = []
+    out = lines.append
+    corners = list(kit.corners)
+
+    def table(title, header, rows):
+        out("")
+        out(title)
+        out("-" * len(title))
+        widths = [max(len(str(x)) for x in column) for column in zip(header, *rows)]
+        for row in [header] + rows:
+            out("  ".join(str(x).ljust(w) for x, w in zip(row, widths)).rstrip())
+
+    out("Tokmere slice sizing (make sizing)")
+    table("1. Choices", ["Quantity", "Value"], [
+        ["vsw", f"{design.vsw:.2f} V"],
+        ["vcm", f"{VCM_RATIO:g} x vdd"],
+        ["CBF", f"{design.cbf} MiM units, {design.cbf * kit.mim['tt'] * 1e15:.0f} fF at tt, "
+                f"{design.cbf * kit.mim[BUDGET_CORNER] * 1e15:.0f} fF at {BUDGET_CORNER}"],
+        ["CH", f"{design.ch} MiM units, {design.ch * kit.mim['tt'] * 1e15:.0f} fF at tt"],
+        ["Full-scale input current", f"{design.full_scale * 1e9:.0f} nA a transconductor"],
+        ["Transconductor bias", f"{design.source['bias'] * 1e9:.0f} nA, nfet {design.source['stack_n']} "
+                                f"and pfet {design.source['stack_p']} L 1.00 units in series"],
+        ["Memory-cell amplifier", f"{design.cell.current * 1e6:.0f} uA, nfet {design.cell.nin} and "
+                                  f"pfet {design.cell.pin} units of L {design.cell.length:.2f}, "
+                                  f"level shift {design.cell.cls} MiM units"],
+        ["Hold buffer", f"{design.hold.current * 1e6:.0f} uA, nfet {design.hold.nin} and "
+                        f"pfet {design.hold.pin} units of L {design.hold.length:.2f}, "
+                        f"level shift {design.hold.cls} MiM units"],
+    ])
+    table("2. Switches", ["Switch", "Count", "Node", "Level", "Kind", "Units", "Worst ron", "At"],
+          [[n, c, node, level, kind, u, f"{r:.0f} ohm", corner]
+           for n, c, node, level, kind, u, r, corner in switch_table(kit, design)])
+    table("3. Capacitors and their reset", ["Capacitor", "Count", "MiM units", "Plate one", "Plate two"],
+          [[n, c, u if u else "-", a, b] for n, c, u, a, b in capacitor_table(kit, design)])
+
+    keys = [("read_ns", "CH read settling, ns", "{:.2f}"), ("hold_ns", "Output settling, ns", "{:.2f}"),
+            ("cell_gbw_mhz", "Memory-cell gm/C, MHz", "{:.0f}"), ("hold_gbw_mhz", "Hold gm/C, MHz", "{:.0f}"),
+            ("cell_gain", "Memory-cell open-loop gain", "{:.0f}"), ("hold_gain", "Hold open-loop gain", "{:.0f}"),
+            ("cell_error_pct", "Memory-cell gain error, %", "{:.3f}"),
+            ("hold_error_pct", "Hold gain error, %", "{:.3f}"),
+            ("cell_noise_nv", "Memory-cell input noise, nV/rtHz", "{:.2f}"),
+            ("cell_low_v", "Memory-cell output low limit, V", "{:.2f}"),
+            ("cell_high_v", "Memory-cell output high limit, V", "{:.2f}"),
+            ("hold_low_v", "Hold output low limit, V", "{:.2f}"),
+            ("hold_high_v", "Hold output high limit, V", "{:.2f}"),
+            ("boot_vgs", "Bootstrapped gate-source, V", "{:.2f}"),
+            ("boot_ron", "Bootstrapped unit ron, ohm", "{:.0f}"),
+            ("nfet_ron", "nfet unit ron at vsw, ohm", "{:.0f}"),
+            ("tgate_ron", "Transmission-gate unit worst ron, ohm", "{:.0f}"),
+            ("write_tau_ns", "Summation-node time constant, ns", "{:.3f}"),
+            ("nonlinearity", "Nonlinearity, %", "{:.4f}")]
+    table("4. Amplifiers and switches by corner", ["Figure"] + corners,
+          [[label] + [fmt.format(design.corners[c][key]) for c in corners] for key, label, fmt in keys])
+
+    source_keys = [("noise", "Output noise, pA/rtHz", lambda v: f"{math.sqrt(v) * 1e12:.3f}"),
+                   ("rout", "Output resistance, Mohm", lambda v: f"{v * 1e-6:.1f}"),
+                   ("low", "Compliance low, V", lambda v: f"{v:.2f}"),
+                   ("high", "Compliance high, V", lambda v: f"{v:.2f}"),
+                   ("input", "Input full scale, mV peak", lambda v: f"{v * 1e3:.0f}")]
+    table("5. Transconductor by corner", ["Figure"] + corners,
+          [[label] + [fmt(float(design.corners[c]["source"][key])) for c in corners]
+           for key, label, fmt in source_keys])
+
+    terms = ["input", "reset", "amplifier", "write", "hold", "buffer"]
+    rows = [[term] + [f"{design.corners[c]['terms'][term] * 1e3:.3f}" for c in corners] for term in terms]
+    rows.append(["total"] + [f"{design.corners[c]['noise_mv']:.3f}" for c in corners])
+    table("6. Output noise by term, mV rms", ["Term"] + corners, rows)
+    out(f"Budget at {BUDGET_CORNER} with the kit's low capacitance and {ESTIMATE_ERROR * 100:.0f} % "
+        f"estimate error: {budget(design) * 1e3:.3f} mV against {NOISE_BUDGET * 1e3:.1f} mV.")
+
+    power = design.power
+    vdd = kit.vdd(POWER_CORNER)
+    rows = [[name, f"{value * 1e6:.1f}", f"{value * vdd * 1e3:.3f}"] for name, value in power.items()]
+    rows.append(["total", f"{sum(power.values()) * 1e6:.1f}", f"{sum(power.values()) * vdd * 1e3:.3f}"])
+    table(f"7. Supply at {POWER_CORNER}, {vdd:.2f} V", ["Consumer", "uA", "mW"], rows)
+
+    table("8. Slice rows by prediction", ["Row", "Predicted", "Limit", "Worst corner", "Verdict"],
+          [[name, f"{value:.4g} {unit}", f"{limit:g} {unit}", corner, "met" if met else "unmet"]
+           for name, (value, unit, limit, corner, met) in design.rows.items()])
+
+    table("9. Memory cell 1 with CBF halved", ["Figure"] + list(NOISE_CORNERS), [
+        ["noise, mV rms"] + [f"{design.faulted[c]['noise_mv']:.3f}" for c in NOISE_CORNERS],
+        ["gain_match, %"] + [f"{design.faulted[c]['gain_match_pct']:.1f}" for c in NOISE_CORNERS],
+    ])
+    out(f"Area estimate: {design.area:.0f} um2 (drawn units times a routing factor of {ROUTING:g}).")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tokmere.sizing")
+    parser.add_argument("--tables", type=Path, default=None, help="folder of the device tables")
+    parser.add_argument("--output", type=Path, default=DESIGN, help="folder of the parameter files")
+    arguments = parser.parse_args(argv)
+    try:
+        kit = Kit.load(arguments.tables)
+        design = search(kit)
+    except (SizingError, tables.TableError, corner_table.CornerError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    write_parameters(design, arguments.output)
+    lines = report(kit, design)
+    (arguments.output / "sizing_report.txt").write_text(
+        "Generated by python/tokmere/sizing.py (make sizing).\n\n" + "\n".join(lines) + "\n")
+    print("\n".join(lines))
+    unmet = [name for name, row in design.rows.items() if not row[4]]
+    if unmet:
+        print(f"sizing: unmet by prediction: {', '.join(unmet)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

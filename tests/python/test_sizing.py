@@ -1,0 +1,265 @@
+# ===========================================================================
+# test_sizing.py  Cases of the slice sizing script
+# ===========================================================================
+
+import math
+import re
+import shutil
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from tokmere import sizing, tables
+
+ROOT   = Path(__file__).resolve().parents[2]
+DESIGN = ROOT / "design"
+CASES  = ROOT / "tests" / "cases" / "sizing"
+
+
+class StubKit:
+    """Corners and supplies only, for the row verdicts."""
+    corners = {name: None for name in ("tt", "slow_hot", "fast_hot", "slow_cold", "fast_cold")}
+
+    @staticmethod
+    def vdd(corner):
+        return {"tt": 1.8, "slow_hot": 1.6, "slow_cold": 1.6}.get(corner, 1.95)
+
+
+def figures(**values):
+    """Corner figures of a design, all inside the rows unless given."""
+    base = {"noise_mv": 0.5, "write_tau_ns": 0.2, "nonlinearity": 0.01, "read_ns": 6.0,
+            "hold_ns": 15.0}
+    result = {}
+    for corner in StubKit.corners:
+        result[corner] = dict(base)
+        for key, by_corner in values.items():
+            if corner in by_corner:
+                result[corner][key] = by_corner[corner]
+    return result
+
+
+def judged(power=200e-6, **values):
+    design = sizing.Design(0.45, 5, 5)
+    design.corners = figures(**values)
+    design.power = {"cell": power}
+    design.area = 10000.0
+    sizing.judge(StubKit, design)
+    return design.rows
+
+
+def committed_design():
+    """The committed sizes, rebuilt from the tables."""
+    text = (DESIGN / "slice_params.spice").read_text()
+    values = dict(re.findall(r"^\.param\s+(\w+)\s+=\s+(\S+)", text, re.M))
+    kit = sizing.Kit.load()
+    design = sizing.build(kit, float(values["vsw"]), int(values["cbf_m"]), int(values["ch_m"]))
+    return kit, design
+
+
+# ---------------------------------------------------------------------------
+# Row verdicts
+# ---------------------------------------------------------------------------
+
+class Rows(unittest.TestCase):
+
+    def test_inside_every_row(self):
+        rows = judged()
+        self.assertTrue(all(row[4] for row in rows.values()), rows)
+
+    def test_noise_just_past(self):
+        row = judged(noise_mv={"fast_hot": 0.8001})["noise"]
+        self.assertFalse(row[4])
+        self.assertAlmostEqual(row[0], 0.8001)
+        self.assertEqual(row[3], "fast_hot")
+
+    def test_noise_just_inside(self):
+        self.assertTrue(judged(noise_mv={"fast_hot": 0.7999})["noise"][4])
+
+    def test_noise_ignores_cold_corners(self):
+        row = judged(noise_mv={"slow_cold": 0.9})["noise"]
+        self.assertTrue(row[4])
+        self.assertNotEqual(row[3], "slow_cold")
+
+    def test_power_just_past(self):
+        row = judged(power=0.6001e-3 / 1.8)["power"]
+        self.assertFalse(row[4])
+        self.assertAlmostEqual(row[0], 0.6001, places=6)
+
+    def test_delay_just_past(self):
+        row = judged(write_tau_ns={"slow_cold": 1.5001})["delay"]
+        self.assertFalse(row[4])
+        self.assertEqual(row[3], "slow_cold")
+
+    def test_nonlinearity_just_past(self):
+        self.assertFalse(judged(nonlinearity={"tt": 0.5001})["nonlinearity"][4])
+
+    def test_read_just_past(self):
+        row = judged(read_ns={"slow_hot": 8.001})["read"]
+        self.assertFalse(row[4])
+        self.assertAlmostEqual(row[0], 8.001)
+
+    def test_read_outside_settling_corners(self):
+        self.assertTrue(judged(read_ns={"tt": 9.0})["read"][4])
+
+    def test_hold_just_past(self):
+        self.assertFalse(judged(hold_ns={"fast_hot": 25.001})["hold"][4])
+
+    def test_worst_corner_both_orders(self):
+        first = judged(noise_mv={"tt": 0.5, "fast_hot": 0.7})["noise"]
+        second = judged(noise_mv={"tt": 0.7, "fast_hot": 0.5})["noise"]
+        self.assertEqual((first[0], first[3]), (0.7, "fast_hot"))
+        self.assertEqual((second[0], second[3]), (0.7, "tt"))
+
+    def test_settling_worst_corner_both_orders(self):
+        first = judged(read_ns={"slow_hot": 7.0, "fast_hot": 7.5})["read"]
+        second = judged(read_ns={"slow_hot": 7.5, "fast_hot": 7.0})["read"]
+        self.assertEqual(first[3], "fast_hot")
+        self.assertEqual(second[3], "slow_hot")
+
+    def test_budget_just_past(self):
+        design = sizing.Design(0.45, 5, 5)
+        design.corners = figures(noise_mv={"fast_hot": 0.6e3 / 1.1 * 1e-3 * 1.0001})
+        self.assertGreater(sizing.budget(design), sizing.NOISE_BUDGET)
+        design.corners = figures(noise_mv={"fast_hot": 0.6e3 / 1.1 * 1e-3 * 0.9999})
+        self.assertLess(sizing.budget(design), sizing.NOISE_BUDGET)
+
+
+# ---------------------------------------------------------------------------
+# Settling by hand
+# ---------------------------------------------------------------------------
+
+class Settling(unittest.TestCase):
+
+    def test_slewing_then_linear(self):
+        # Linear range 100 uA / (1 mS x 0.5) = 0.2 V, tau 1 pF / 0.5 mS = 2 ns,
+        # slewing (0.4 - 0.2) V x 1 pF / 100 uA = 2 ns, then 2 ns x ln(0.2 / 0.4 mV)
+        hand = 0.5e-9 + 2e-9 + 2e-9 * math.log(0.2 / 0.4e-3)
+        time = sizing.settle_time(1e-12, 0.5, 1e-3, 100e-6, 0.4, 0.5e-9, 0.0)
+        self.assertAlmostEqual(float(time), hand, delta=1e-13)
+
+    def test_linear_only(self):
+        hand = 2e-9 * math.log(0.1 / 0.4e-3) + 0.1e-9 * math.log(0.1 / 0.4e-3)
+        time = sizing.settle_time(1e-12, 0.5, 1e-3, 100e-6, 0.1, 0.0, 0.1e-9)
+        self.assertAlmostEqual(float(time), hand, delta=1e-13)
+
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+
+class Inputs(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="sizing_"))
+        for path in (DESIGN / "tables").glob("*.csv"):
+            shutil.copy(path, self.folder)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_missing_table(self):
+        (self.folder / "mim.csv").unlink()
+        with self.assertRaises(tables.TableError):
+            sizing.Kit.load(self.folder)
+
+    def test_garbled_table(self):
+        path = self.folder / "gmid_nfet_l0p15.csv"
+        lines = path.read_text().splitlines()
+        index = next(i for i, line in enumerate(lines) if line.startswith("tt,"))
+        fields = lines[index].split(",")
+        fields[4] = "1.2.3"
+        lines[index] = ",".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+        with self.assertRaises(tables.TableError):
+            sizing.Kit.load(self.folder)
+
+    def test_current_falling_with_vgs(self):
+        path = self.folder / "gmid_pfet_l0p50.csv"
+        lines = path.read_text().splitlines()
+        rows = [i for i, line in enumerate(lines) if line.startswith("tt,0.200,")]
+        first, second = lines[rows[30]].split(","), lines[rows[31]].split(",")
+        first[3], second[3] = second[3], first[3]
+        lines[rows[30]], lines[rows[31]] = ",".join(first), ",".join(second)
+        path.write_text("\n".join(lines) + "\n")
+        with self.assertRaises(sizing.SizingError):
+            sizing.Finger("pfet", 0.50, self.folder)
+
+    def test_garbled_footprint(self):
+        saved = sizing.FOOTPRINTS
+        sizing.FOOTPRINTS = CASES / "garbled_footprints.tcl"
+        try:
+            with self.assertRaises(sizing.SizingError):
+                sizing.footprints()
+        finally:
+            sizing.FOOTPRINTS = saved
+
+    def test_footprints_follow_the_leaves(self):
+        # nfet L 0.15 pitch 0.99 um and height 2.215 um, MiM pitch 6.48 um,
+        # read from the unit plans of the Tcl package
+        found = sizing.footprints()
+        self.assertAlmostEqual(found[("nfet", 0.15)], 0.99 * 2.215, places=6)
+        self.assertAlmostEqual(found[("mim", 0.0)], 6.48 ** 2, places=6)
+
+
+# ---------------------------------------------------------------------------
+# Noise by hand
+# ---------------------------------------------------------------------------
+
+class Noise(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.kit, cls.design = committed_design()
+
+    def test_input_current_noise(self):
+        # Output variance 4 x S x 12.5 ns / CBF^2, with S the two source
+        # stacks' drain noise read off the nearest table rows
+        corner = "fast_hot"
+        design, kit = self.design, self.kit
+        bias = design.source["bias"]
+        density = 0.0
+        for family, stack, vds in (("nfet", design.source["stack_n"], design.vsw),
+                                   ("pfet", design.source["stack_p"], kit.vdd(corner) - design.vsw)):
+            rows = tables.load(f"gmid_{family}_l1p00")
+            keep = np.array([c == corner for c in rows["corner"]])
+            grid = sorted(set(rows["vds_v"][keep]))
+            nearest = min(grid, key=lambda v: abs(v - vds))
+            keep &= rows["vds_v"] == nearest
+            index = np.argmin(np.abs(np.log(rows["id_a"][keep] / (bias * stack))))
+            density += rows["sid_a2hz"][keep][index] / stack
+        cbf = design.cbf * kit.mim[corner]
+        hand = math.sqrt(4 * density * 12.5e-9) / cbf
+        predicted = design.corners[corner]["terms"]["input"]
+        self.assertLess(abs(predicted / hand - 1), 0.25, (predicted, hand))
+
+    def test_reset_noise(self):
+        # kT/CBF, raised by the virtual-ground capacitance that shares the
+        # frozen charge, at most by half for these sizes
+        corner = "fast_hot"
+        cbf = self.design.cbf * self.kit.mim[corner]
+        hand = math.sqrt(1.380649e-23 * (85 + 273.15) / cbf)
+        predicted = self.design.corners[corner]["terms"]["reset"]
+        self.assertGreaterEqual(predicted / hand, 1.0)
+        self.assertLess(predicted / hand, 1.5)
+
+
+# ---------------------------------------------------------------------------
+# Rebuild
+# ---------------------------------------------------------------------------
+
+class Rebuild(unittest.TestCase):
+
+    def test_parameters_rebuild_identically(self):
+        folder = Path(tempfile.mkdtemp(prefix="sizing_"))
+        try:
+            self.assertEqual(sizing.main(["--output", str(folder)]), 0)
+            for name in ("slice_params.spice", "slice_params.tcl", "sizing_report.txt"):
+                self.assertEqual((folder / name).read_text(), (DESIGN / name).read_text(), name)
+        finally:
+            shutil.rmtree(folder)
+
+
+if __name__ == "__main__":
+    unittest.main()
