@@ -25,7 +25,7 @@ THICK    := mvnmos mvpmos mvnnmos nnmos mvnmosesd mvpmosesd mvvaractor \
 # Leaf units and four-unit rows are tiled inside rings, so ring-check skips them
 EXEMPT   := tok_nfet_hv_unit tok_pfet_hv_unit tok_nfet_hv_row4 tok_pfet_hv_row4
 
-.PHONY: all layout venv tables sizing feasibility unit-tests bench-tests python-tests \
+.PHONY: all layout units venv tables sizing feasibility unit-tests bench-tests python-tests \
         tap-check ring-check signoff test pending clean
 
 # ---------------------------------------------------------------------------
@@ -55,8 +55,14 @@ $(VENV)/.installed: python/requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r python/requirements.txt
 	touch $@
 
-# Device tables from ngspice sweeps at every corner, committed under design/
-tables: venv
+# Device tables from ngspice sweeps of the extracted units at every corner,
+# committed under design/
+units: layout
+	rm -rf build/units
+	$(MAGIC) layout/units.tcl </dev/null > build/units.log 2>&1 || { cat build/units.log; exit 1; }
+	@grep -q "is missing" build/units.log && { cat build/units.log; exit 1; } || true
+
+tables: venv units
 	$(VPYTHON) -m tokmere.tables
 
 sizing: venv
@@ -77,7 +83,7 @@ unit-tests: layout
 bench-tests:
 	$(PYTHON) tests/benches/bench_test.py
 
-python-tests: venv
+python-tests: venv units
 	$(VPYTHON) -m unittest discover --start-directory tests/python --top-level-directory .
 
 tap-check: layout

@@ -7,7 +7,7 @@
 namespace eval tokmere::slice {
     variable vsw           0.500
     variable vcm           {{0.5*vdd}}
-    variable cell_current  32u
+    variable cell_current  36u
     variable cell_nin_m    14
     variable cell_nin_l    0.15
     variable cell_ncas_m   14
@@ -41,9 +41,9 @@ namespace eval tokmere::slice {
     variable mux_m         1
     variable dump_m        1
     variable refresh_m     1
-    variable gm_full_scale 742.6n
-    variable gm_bias       557.0n
-    variable gm_nstack_m   19
+    variable gm_full_scale 774.9n
+    variable gm_bias       581.2n
+    variable gm_nstack_m   18
     variable gm_pstack_m   12
     variable gm_l          1.00
 }

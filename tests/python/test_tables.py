@@ -199,9 +199,14 @@ class Figures(unittest.TestCase):
         # parameter of its own. Its nominal values in the sky130A combined
         # capacitor parameters are sw_cap_mim_ca = 2e-15 F/um2 and
         # sw_cap_mim_dw = 0.15 um, so dw adds Ca dw / 2 per um of perimeter.
+        # The table is made on the extracted unit, whose wiring adds a
+        # capacitance between the plates that is read from its netlist.
         area_f, dw_um = 2e-15, 0.15
         area, perimeter = 5.0 * 5.0, 4 * 5.0
-        expected = area_f * (area + dw_um / 2 * perimeter + dw_um ** 2)
+        netlist = (tables.LEAF / "tok_mim_unit.spice").read_text()
+        wiring = re.findall(r"^C\w+\s+(?:BOT\s+TOP|TOP\s+BOT)\s+(\S+)f\s*$", netlist, re.M)
+        self.assertEqual(len(wiring), 1, netlist)
+        expected = area_f * (area + dw_um / 2 * perimeter + dw_um ** 2) + float(wiring[0]) * 1e-15
         unit = tables.select(tables.mim(), "tt")["c_unit_f"][0]
         self.assertAlmostEqual(unit / expected, 1.0, delta=0.005)
 
