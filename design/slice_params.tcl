@@ -7,43 +7,43 @@
 namespace eval tokmere::slice {
     variable vsw           0.500
     variable vcm           {{0.5*vdd}}
-    variable cell_current  36u
-    variable cell_nin_m    14
+    variable cell_current  17u
+    variable cell_nin_m    10
     variable cell_nin_l    0.15
-    variable cell_ncas_m   14
+    variable cell_ncas_m   10
     variable cell_ncas_l   0.15
-    variable cell_pcas_m   10
+    variable cell_pcas_m   6
     variable cell_pcas_l   0.15
-    variable cell_pin_m    10
+    variable cell_pin_m    6
     variable cell_pin_l    0.15
     variable cell_cls_m    6
-    variable hold_current  16u
-    variable hold_nin_m    8
+    variable hold_current  13u
+    variable hold_nin_m    6
     variable hold_nin_l    0.50
-    variable hold_ncas_m   8
+    variable hold_ncas_m   6
     variable hold_ncas_l   0.50
-    variable hold_pcas_m   6
+    variable hold_pcas_m   5
     variable hold_pcas_l   0.50
-    variable hold_pin_m    6
+    variable hold_pin_m    5
     variable hold_pin_l    0.50
     variable hold_cls_m    6
-    variable cbf_m         7
-    variable ch_m          5
-    variable boot_read_m   5
-    variable boot_reset_m  7
-    variable boot_flip_m   5
+    variable cbf_m         8
+    variable ch_m          3
+    variable boot_read_m   3
+    variable boot_reset_m  8
+    variable boot_flip_m   3
     variable boot_out_m    8
     variable boot_cap_m    3
     variable boot_aux_m    1
-    variable reset_vg_m    5
-    variable hold_vg_m     11
+    variable reset_vg_m    6
+    variable hold_vg_m     7
     variable write_m       4
     variable mux_m         1
     variable dump_m        1
     variable refresh_m     1
-    variable gm_full_scale 774.9n
-    variable gm_bias       581.2n
-    variable gm_nstack_m   18
-    variable gm_pstack_m   12
+    variable gm_full_scale 885.7n
+    variable gm_bias       664.2n
+    variable gm_nstack_m   16
+    variable gm_pstack_m   10
     variable gm_l          1.00
 }

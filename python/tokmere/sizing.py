@@ -74,6 +74,10 @@ WIRE_OUT       = 10e-15
 WIRE_NODE      = 20e-15
 WIRE_PHASE     = 30e-15
 BOOT_TURN_ON   = 0.5e-9
+
+# An inverter amplifier whose input swings past its overdrive delivers more
+# than its quiescent current; the slewing phase takes twice that current
+SLEW_FACTOR    = 2.0
 ROUTING        = 2.0
 BUFFER_FACTOR  = 2.0
 
@@ -276,6 +280,7 @@ def series(first, second):
 def settle_time(load, feedback, gm, current, initial, turn_on, switch_tau):
     """Slewing then single-pole settling to SETTLE x SWING, in seconds."""
     target = SETTLE * SWING
+    current = SLEW_FACTOR * current
     linear = current / (gm * feedback)
     tau = load / (feedback * gm) + switch_tau
     slewing = np.where(initial > linear, (initial - linear) * load / current, 0.0)
@@ -646,6 +651,30 @@ def nonlinearity(kit, design, corner):
     return abs(errors[1] - errors[0]) / 6 * 100
 
 
+def clock_lines(kit, design, corner):
+    """Each phase line with its count, gate load, toggles a frame and supply current.
+
+    A line charges its gates and wire once a toggle, and its buffer chain
+    draws BUFFER_FACTOR times that. Write, reset and read phases toggle once
+    a frame, the hold phases twice.
+    """
+    vdd = kit.vdd(corner)
+    units = design.units
+    gate = kit.nfet[SWITCH_LENGTH].curves[(corner, 0.1)]["cgg_f"][-1]
+    inputs = 4 * units["boot_aux"] * gate
+    lines = [
+        ("write phase",            8,     3 * units["write"] * gate,         1),
+        ("reset phase",            CELLS, units["reset_vg"] * gate + inputs, 1),
+        ("read phase",             CELLS, inputs,                            1),
+        ("hold track phase",       HOLDS, units["hold_vg"] * gate + inputs,  2),
+        ("hold flip phase",        HOLDS, inputs,                            2),
+        ("hold output phase",      HOLDS, inputs,                            2),
+    ]
+    return [(name, count, load, rate,
+             BUFFER_FACTOR * count * (load + WIRE_PHASE) * vdd * rate / FRAME)
+            for name, count, load, rate in lines]
+
+
 def supply(kit, design, corner):
     """Supply current of the slice by consumer, in A."""
     vdd = kit.vdd(corner)
@@ -654,19 +683,7 @@ def supply(kit, design, corner):
     cell, hold = design.cell, design.hold
     bias = BIAS_REFERENCE + 3 * BIAS_FRACTION * (cell.current + hold.current)
 
-    # Each phase line charges its gates and wire once a toggle. Write, reset
-    # and read phases toggle once a frame, the hold phases twice.
-    inputs = 4 * units["boot_aux"] * gate
-    lines = [
-        (8,     3 * units["write"] * gate,               1),
-        (CELLS, units["reset_vg"] * gate + inputs,       1),
-        (CELLS, inputs,                                  1),
-        (HOLDS, units["hold_vg"] * gate + inputs,        2),
-        (HOLDS, inputs,                                  2),
-        (HOLDS, inputs,                                  2),
-    ]
-    clock = BUFFER_FACTOR * sum(count * (load + WIRE_PHASE) * vdd * rate / FRAME
-                                for count, load, rate in lines)
+    clock = sum(line[4] for line in clock_lines(kit, design, corner))
 
     # A turn-on moves the switch's gate charge out of the boot capacitor,
     # which vdd restores while the switch is off
@@ -806,20 +823,19 @@ def judge(kit, design):
 
 
 def search(kit):
-    """The smallest CBF for which some vsw and CH meet the noise budget and the
-    power row; for it the smallest such CH at each vsw, and of those the one
-    of least power. Without any, the candidate of least power, unmet."""
+    """The pair CBF and CH of least total capacitance that meets the noise
+    budget, at the vsw of least power. For each CBF the smallest CH is found
+    by bisection, because the budget falls as CH grows."""
     def meets(design):
         return design is not None and budget(design) <= NOISE_BUDGET
 
-    fallback = None
+    best = None
     for cbf in CAP_UNITS:
-        candidates = []
+        if best is not None and cbf + CAP_UNITS[0] > best[0][0]:
+            break
         for vsw in VSW_CHOICES:
             if not meets(build(kit, vsw, cbf, CAP_UNITS[-1])):
                 continue
-
-            # The budget falls as CH grows, so the smallest CH is found by bisection
             low, high = 0, len(CAP_UNITS) - 1
             while low < high:
                 middle = (low + high) // 2
@@ -827,18 +843,13 @@ def search(kit):
                     high = middle
                 else:
                     low = middle + 1
-            candidates.append(build(kit, vsw, cbf, CAP_UNITS[high]))
-
-        candidates.sort(key=lambda design: (sum(design.power.values()), design.ch, design.vsw))
-        passing = [design for design in candidates if design.rows["power"][4]]
-        if passing:
-            return passing[0]
-        if candidates and (fallback is None or sum(candidates[0].power.values())
-                           < sum(fallback.power.values())):
-            fallback = candidates[0]
-    if fallback is None:
+            found = build(kit, vsw, cbf, CAP_UNITS[high])
+            rank = (found.cbf + found.ch, sum(found.power.values()), found.cbf, found.vsw)
+            if best is None or rank < best[0]:
+                best = (rank, found)
+    if best is None:
         raise SizingError(f"no CBF and CH up to {CAP_UNITS[-1]} units meet the noise budget")
-    return fallback
+    return best[1]
 
 
 # ---------------------------------------------------------------------------
@@ -1033,9 +1044,18 @@ def report(kit, design):
     rows.append(["total", f"{sum(power.values()) * 1e6:.1f}", f"{sum(power.values()) * vdd * 1e3:.3f}"])
     table(f"7. Supply at {POWER_CORNER}, {vdd:.2f} V", ["Consumer", "uA", "mW"], rows)
 
+    table(f"7.1 Clock lines at {POWER_CORNER}", ["Line", "Count", "Gates, fF", "Wire, fF", "Toggles a frame",
+                                                  "Current, uA"],
+          [[name, count, f"{load * 1e15:.1f}", f"{WIRE_PHASE * 1e15:.0f}", rate, f"{current * 1e6:.1f}"]
+           for name, count, load, rate, current in clock_lines(kit, design, POWER_CORNER)])
+
     table("8. Slice rows by prediction", ["Row", "Predicted", "Limit", "Worst corner", "Verdict"],
           [[name, f"{value:.4g} {unit}", f"{limit:g} {unit}", corner, "met" if met else "unmet"]
            for name, (value, unit, limit, corner, met) in design.rows.items()])
+
+    out("The gain_match row is zero by symmetry, because the four cells are drawn alike. The droop,")
+    out("pattern, noise_model, model_gain and model_delay rows are not predicted here; they need the")
+    out("slice testbenches and the Verilog-A model of later steps.")
 
     table("9. Memory cell 1 with CBF halved", ["Figure"] + list(NOISE_CORNERS), [
         ["noise, mV rms"] + [f"{design.faulted[c]['noise_mv']:.3f}" for c in NOISE_CORNERS],

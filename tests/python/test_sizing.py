@@ -133,10 +133,11 @@ class Rows(unittest.TestCase):
 class Settling(unittest.TestCase):
 
     def test_slewing_then_linear(self):
-        # Linear range 100 uA / (1 mS x 0.5) = 0.2 V, tau 1 pF / 0.5 mS = 2 ns,
-        # slewing (0.4 - 0.2) V x 1 pF / 100 uA = 2 ns, then 2 ns x ln(0.2 / 0.4 mV)
+        # Slewing current 2 x 50 uA, linear range 100 uA / (1 mS x 0.5) = 0.2 V,
+        # tau 1 pF / 0.5 mS = 2 ns, slewing (0.4 - 0.2) V x 1 pF / 100 uA = 2 ns,
+        # then 2 ns x ln(0.2 / 0.4 mV)
         hand = 0.5e-9 + 2e-9 + 2e-9 * math.log(0.2 / 0.4e-3)
-        time = sizing.settle_time(1e-12, 0.5, 1e-3, 100e-6, 0.4, 0.5e-9, 0.0)
+        time = sizing.settle_time(1e-12, 0.5, 1e-3, 50e-6, 0.4, 0.5e-9, 0.0)
         self.assertAlmostEqual(float(time), hand, delta=1e-13)
 
     def test_linear_only(self):
