@@ -62,8 +62,10 @@ tables: venv
 sizing: venv
 	$(VPYTHON) -m tokmere.sizing
 
+# FEASIBILITY_ARGS="--params FILE" runs on a parameter file other than
+# design/slice_params.spice
 feasibility: venv
-	$(VPYTHON) -m tokmere.feasibility
+	$(VPYTHON) -m tokmere.feasibility $(FEASIBILITY_ARGS)
 
 # ---------------------------------------------------------------------------
 # Checks
