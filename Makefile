@@ -68,8 +68,10 @@ tables: venv units
 sizing: venv
 	$(VPYTHON) -m tokmere.sizing
 
+# FEASIBILITY_ARGS="--params FILE" runs on a parameter file other than
+# design/slice_params.spice
 feasibility: venv
-	$(VPYTHON) -m tokmere.feasibility
+	$(VPYTHON) -m tokmere.feasibility $(FEASIBILITY_ARGS)
 
 # ---------------------------------------------------------------------------
 # Checks
