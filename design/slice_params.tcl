@@ -7,7 +7,7 @@
 namespace eval tokmere::slice {
     variable vsw           0.500
     variable vcm           {{0.5*vdd}}
-    variable cell_current  17u
+    variable cell_current  19u
     variable cell_nin_m    10
     variable cell_nin_l    0.15
     variable cell_ncas_m   10
@@ -27,23 +27,23 @@ namespace eval tokmere::slice {
     variable hold_pin_m    5
     variable hold_pin_l    0.50
     variable hold_cls_m    6
-    variable cbf_m         8
+    variable cbf_m         9
     variable ch_m          3
     variable boot_read_m   3
-    variable boot_reset_m  8
+    variable boot_reset_m  9
     variable boot_flip_m   3
     variable boot_out_m    8
     variable boot_cap_m    3
     variable boot_aux_m    1
-    variable reset_vg_m    6
-    variable hold_vg_m     7
+    variable reset_vg_m    7
+    variable hold_vg_m     3
     variable write_m       4
     variable mux_m         1
     variable dump_m        1
     variable refresh_m     1
-    variable gm_full_scale 885.7n
-    variable gm_bias       664.2n
-    variable gm_nstack_m   16
-    variable gm_pstack_m   10
+    variable gm_full_scale 996.4n
+    variable gm_bias       747.3n
+    variable gm_nstack_m   14
+    variable gm_pstack_m   9
     variable gm_l          1.00
 }

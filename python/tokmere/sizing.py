@@ -93,6 +93,12 @@ BIAS_REFERENCE = 5e-6
 BOOT_RATIO     = 0.85
 SWITCH_RC      = 0.1e-9
 WRITE_RC       = 0.3e-9
+
+# The hold virtual-ground switch's channel charge lands on CH when it opens
+# and shows as an output offset (35 mV at fast_hot with 11 units in the read
+# feasibility study), so it is sized to a looser time constant than the
+# other switches
+HOLD_VG_RC     = 0.3e-9
 WRITE_MIN      = 4
 INPUT_UNITS    = np.array([2, 3, 4, 5, 6, 8, 10, 12, 14, 16, 20, 24, 28, 32])
 LEVEL_SHIFT    = np.array([1, 2, 3, 4, 5, 6])
@@ -562,7 +568,7 @@ def size_switches(kit, design):
     for name in ("boot_read", "boot_flip", "boot_reset", "boot_out", "boot_cap"):
         units.setdefault(name, 4)
     units["hold_vg"] = max(1, math.ceil(worst["vsw"] * max(design.ch * kit.mim[c] for c in kit.corners)
-                                        / SWITCH_RC))
+                                        / HOLD_VG_RC))
     for _ in range(3):
         for name, capacitance in (("boot_read", design.ch), ("boot_flip", design.ch),
                                   ("boot_reset", design.cbf), ("boot_out", None)):
