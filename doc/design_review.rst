@@ -21,12 +21,11 @@ The status of every finding is the one at step 3 of the order of work (the
 Tokmere architecture, Section 13, Order of work). Step 3 adds the sizing
 script, the device tables and the read feasibility run, which Section 2.1
 lists. A finding covered by step 3 names the make target and its test or
-printout. The figures of these runs are added to this document when the
-runs are final, so none of them is given here. A finding that is still
-pending names the later step that covers it.
+printout, and Section 4.2 gives the figures of these runs. A finding that
+is still pending names the later step that covers it.
 
 Several findings replaced part of the fix of an earlier one. Each entry
-gives the fix as it now stands in the design, and Section 4.2 lists the
+gives the fix as it now stands in the design, and Section 4.3 lists the
 changes. The reference design is the one described in A 1.2-mW/Channel
 Pitch-Matched Transceiver ASIC Employing a Boxcar-Integration-Based RX
 Micro-Beamformer for High-Resolution 3-D Ultrasound Imaging.
@@ -593,7 +592,54 @@ architecture, Section 9, Own checks, and is not a row of the locked slice
 specification.
 
 
-4.2 Fixes changed by later findings
+4.2 Figures of step 3
+---------------------
+
+The figures below come from ``make sizing`` (``design/sizing_report.txt``)
+and ``make feasibility`` (``design/feasibility/read_report.txt``) at the
+committed sizes. The Tokmere slice sizing datasheet, Sections 5 to 7, gives
+them in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 30
+
+   * - Finding
+     - Figure
+     - Run
+   * - R1
+     - nfet unit at vsw 0.50 V: 3330 ohm at slow_hot, the worst corner.
+       Every mid-rail switch is bootstrapped, and only the park refresh
+       gates are transmission gates.
+     - ``make tables``, ``make sizing``
+   * - R2, R15, R18
+     - Memory-cell amplifier of 19 uA: CH settled to 0.4 mV in 5.28 ns at
+       slow_hot and 3.06 ns at fast_hot, rising, against 8 ns. Output
+       settled in 18.53 ns at fast_hot against 25 ns. Predicted slice
+       power 0.303 mW at 1.8 V.
+     - ``make feasibility``, ``make sizing``
+   * - R8
+     - Output noise at fast_hot with the kit's low capacitance 0.527 mV,
+       0.580 mV with the 10 % estimate error, against the 0.6 mV budget.
+     - ``make sizing``
+   * - R14
+     - Write-opening term 0.131 mV at fast_hot, with CBF of 9 MiM units.
+     - ``make sizing``
+   * - R17
+     - Switch table and capacitor reset table printed. The hold stage is
+       held in reset from its slot to its next read, which removes a
+       +0.16 % gain error from refresh-gate leakage at fast_hot.
+     - ``make sizing``, ``make feasibility``
+   * - R21
+     - Halved CBF of cell 1: noise 0.817 mV at fast_hot, gain_match 49.8 %.
+     - ``make sizing``
+   * - R22
+     - Bootstrapped switches: largest edge peak 2.170 V at fast_hot, longest
+       time above 1.951 V 0.164 ns, against 0.2 ns.
+     - ``make feasibility``
+
+
+4.3 Fixes changed by later findings
 -----------------------------------
 
 The later findings replaced parts of earlier fixes, as listed in the table

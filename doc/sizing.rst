@@ -246,3 +246,351 @@ extracted figure in step 6.
    * - Clock buffer factor
      - 2
      - clock current
+
+
+5. Results
+==========
+
+The sizes below are those of ``make sizing`` on the committed tables, as
+written in ``design/slice_params.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Value
+   * - vsw
+     - 0.50 V
+   * - vcm
+     - half of vdd
+   * - CBF
+     - 9 MiM units, 498 fF at tt, 430 fF at fast_hot
+   * - CH
+     - 3 MiM units, 166 fF at tt
+   * - Full-scale input current
+     - 996 nA a transconductor
+   * - Transconductor
+     - 747 nA bias, nfet 14 and pfet 9 units of L 1.00 in series
+   * - Memory-cell amplifier
+     - 19 uA, nfet 10 and pfet 6 units of L 0.15, level shift 6 MiM units
+   * - Hold buffer
+     - 13 uA, nfet 6 and pfet 5 units of L 0.50, level shift 6 MiM units
+   * - Write switches
+     - 4 units
+   * - Bootstrapped switches
+     - read and flip 3 units, output 8, output reset 9, boot capacitor 3 MiM units
+
+The predicted output noise by term is given in the table below, in mV rms.
+The budget at fast_hot is 0.527 mV x 1.10 = 0.580 mV against 0.6 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Term
+     - tt
+     - slow_hot
+     - fast_hot
+   * - input
+     - 0.275
+     - 0.234
+     - 0.321
+   * - reset
+     - 0.098
+     - 0.099
+     - 0.115
+   * - amplifier
+     - 0.238
+     - 0.229
+     - 0.263
+   * - write
+     - 0.106
+     - 0.102
+     - 0.131
+   * - hold
+     - 0.184
+     - 0.184
+     - 0.220
+   * - buffer
+     - 0.149
+     - 0.155
+     - 0.162
+   * - total
+     - 0.457
+     - 0.430
+     - 0.527
+
+The slice rows that the script predicts are given below with their worst
+corner. All are met by prediction. The droop, pattern, noise_model,
+model_gain and model_delay rows are not predicted, because they need the
+slice testbenches and the Verilog-A model of later steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 20 30
+
+   * - Row
+     - Predicted
+     - Limit
+     - Worst corner
+   * - noise
+     - 0.527 mV
+     - 0.8 mV
+     - fast_hot
+   * - power
+     - 0.303 mW
+     - 0.6 mW
+     - tt, at 1.8 V
+   * - area
+     - 15991 um2
+     - 40000 um2
+     - all
+   * - delay
+     - 0.048 ns
+     - 1.5 ns
+     - slow_hot
+   * - nonlinearity
+     - 0.017 %
+     - 0.5 %
+     - fast_cold
+   * - gain_mismatch
+     - 0.041 %
+     - 1 %
+     - tt
+   * - gain_match
+     - 0 %
+     - 1 %
+     - all
+
+The supply current at tt is 76.0 uA for the four memory-cell amplifiers,
+26.0 uA for the two hold buffers, 17.0 uA for the bias, 5.4 uA for the
+bootstrapped switches and 44.0 uA for the clock lines, 168.4 uA in all.
+
+With CBF of memory cell 1 halved (R21), its gain doubles and its noise
+rises to 0.700, 0.632 and 0.817 mV at tt, slow_hot and fast_hot. The
+gain_match row then reads 49.8 to 49.9 %. The noise row is predicted to
+fail at fast_hot alone, by 2 %, and the gain_match row at every corner.
+
+
+6. Predictions against simulation
+=================================
+
+``tests/python/test_amplifier.py`` simulates the memory-cell amplifier of
+``design/feasibility/amplifier.spice`` at the committed sizes at slow_hot,
+with the loads and parasitic estimates that the script assumes, and compares
+three figures with the script. Each must agree within a factor of 1.5, so
+that an error of a factor of 2 fails. The results of the last run of
+``make python-tests`` are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - Simulated
+     - Predicted
+     - Ratio
+   * - Gain-bandwidth with the read's load, open loop
+     - 261 MHz
+     - 270 MHz
+     - 0.97
+   * - Input noise density at 10 MHz
+     - 10.70 nV/rtHz
+     - 10.49 nV/rtHz
+     - 1.02
+   * - Read settling to 0.4 mV, switch turn-on left out
+     - 5.27 ns
+     - 6.57 ns
+     - 0.80
+
+The script's settling is slower than the simulation, because it adds the
+switch's time constant to the amplifier's and limits slewing to twice the
+quiescent current. ``tests/python/test_sizing.py`` compares the input
+current noise and the reset noise with a hand calculation at fast_hot,
+and the settling formula with a worked case.
+
+
+7. Read feasibility study
+=========================
+
+7.1 Figures
+-----------
+
+``make feasibility`` runs ``design/feasibility/read.sp`` with the sizes of
+``design/slice_params.spice`` at tt, slow_hot and fast_hot, and writes
+``design/feasibility/read_report.txt``. The deck holds one memory cell and
+one hold stage with the telescopic amplifiers of
+``design/feasibility/amplifier.spice``, five bootstrapped switches of
+``design/feasibility/boot_switch.spice`` and transistor-level bias
+replicas. It writes -200, +200 and -200 mV samples, so that CH and the
+output step by 400 mV in both directions. The figures of the last run
+(248 s wall time) are given below, beside the script's predictions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_hot
+     - Limit
+   * - CH settling, rising and falling, ns
+     - 3.34, 2.98
+     - 5.28, 4.78
+     - 3.06, 2.63
+     - 8
+   * - CH settling predicted by make sizing, ns
+     - 5.28
+     - 7.07
+     - 5.09
+     - 8
+   * - Output settling, rising and falling, ns
+     - 16.66, 14.01
+     - 17.89, 15.36
+     - 18.53, 15.66
+     - 25
+   * - Output settling predicted, ns
+     - 19.94
+     - 21.50
+     - 21.87
+     - 25
+   * - Gain error, memory-cell output to slice output, %
+     - -0.027
+     - -0.036
+     - -0.081
+     - 
+   * - Gain error of the hold stage alone, %
+     - -0.028
+     - -0.039
+     - -0.089
+     - 
+   * - Hold gain error predicted, %
+     - -0.050
+     - -0.075
+     - -0.065
+     - 
+   * - Offset, memory-cell output to slice output, mV
+     - +14.0
+     - +9.8
+     - +18.0
+     - 
+   * - Supply, memory-cell amplifier, uA
+     - 20.4
+     - 20.4
+     - 21.4
+     - 
+   * - Supply, hold amplifier, uA
+     - 14.1
+     - 13.9
+     - 14.0
+     - 
+   * - Supply, bias of both amplifiers, uA
+     - 10.0
+     - 10.0
+     - 10.0
+     - 
+   * - Supply, five bootstrapped switches, uA
+     - 2.4
+     - 2.1
+     - 3.2
+     - 
+
+The read settles with 2.7 ns to spare at slow_hot, and the script's
+prediction is 1.3 to 1.7 times slower than the simulation. The memory-cell
+amplifier draws 20.4 uA against 19 uA sized, because its bias replica sits
+at another drain voltage. Scaled to the slice, the study's currents give
+about 4 x 20.4 + 2 x 14.1 uA for the amplifiers, 14 x 0.5 uA for the
+bootstrapped switches and the script's 44 uA of clock drive and 17 uA of
+bias, about 178 uA or 0.32 mW at 1.8 V.
+
+7.2 Static error
+----------------
+
+Beyond the hold stage's own gain error, the chain from the held level to the
+output adds at most 0.008 % of gain error at the three corners. A first
+build of the study left the hold stage open between its slot and its next
+read, and then showed +0.16 % at fast_hot beyond the hold stage's own error
+(+0.47 % with the start values of the study). Runs with one element at a
+time made ideal found the cause. The open hold amplifier's output rises to
+about 1.9 V after its slot, and the pfet of the refresh gate from GP to the
+output, with its source at the output and its gate at vdd, leaks charge onto
+GP until the next read. GP then starts the next slot about 0.9 mV higher,
+and the output moves by -K x dGP with
+
+  K = gm,p (CH + Cls (2 - an - ap)) / (CH (gm,n an + gm,p ap)),
+  an = Cls / (Cls + Cgg,n), ap = Cls / (Cls + Cgg,p).
+
+With the study's operating point this predicts +0.136 % against +0.162 %
+measured. Ideal refresh gates remove the error, and so does holding the
+hold stage in reset from its slot until its next read, which the design
+does (Section 3.3). The earlier feasibility deck of the Tokmere
+architecture, Section 7, is not in the repository, so its 0.2 % cannot be
+traced to this mechanism; it is the one mechanism of that size that this
+study found.
+
+The offset of 9.8 to 18.0 mV is the channel charge of the hold
+virtual-ground switch, which lands on CH when the switch opens: with that
+switch ideal, the offset is 0.23 mV at fast_hot. Three units of W 1 um and
+L 0.15 um hold about 3.6 fC of channel charge at fast_hot
+(8.4 fF/um2 x 0.45 um2 x 0.95 V), half of which goes to the side of CH, and
+their gate overlap of about 0.3 fF per um of width couples about 1.7 fC more
+as the gate falls by 1.95 V. The 3.5 fC give about 26 mV on 136 fF, against
+18 mV measured. With 11 units the offset was
+36 mV, so the switch is sized to a time constant of 0.3 ns rather than
+0.1 ns. The offset is the same for every sample of a hold stage and is
+not a gain error.
+
+7.3 Bootstrapped-switch voltages
+--------------------------------
+
+While a switch is on, its boot voltage (1.52, 1.68 and 1.79 V at slow_hot,
+tt and fast_hot between gate and source of the switch device) appears
+between the gate and the signal nodes, and no terminal pair exceeds vdd
+once the edges have passed. The edges overshoot, as listed below. No pair
+spends more than 0.2 ns above 1.951 V at any of the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Corner
+     - Largest peak
+     - Longest time above 1.951 V
+   * - tt
+     - 2.079 V, gate to source of MN6
+     - 0.050 ns, MN6
+   * - slow_hot
+     - 1.905 V, drain to source of MN8C
+     - none
+   * - fast_hot
+     - 2.170 V, drain to gate of MP7
+     - 0.164 ns, MP1 and MP4
+
+At the fast corners vdd is 1.95 V itself, so every pair that a switch holds
+at vdd sits within microvolts of 1.95 V for whole frames. The study judges
+the time above 1.951 V for that reason and prints the time above 1.95 V
+beside it. The own stress row of step 4 must settle how it treats a pair
+held at the supply.
+
+
+8. Limitations
+==============
+
+The limitations below hold for the sizing and the study as they stand.
+
+- The noise at 10 MHz is used as white noise over the whole band, although
+  the nfet's part of it is mostly flicker noise.
+- The tables are made with the source at the rail, so the body effect of
+  the cascodes is not in the sizing.
+- Units in series are treated as one device of their summed length.
+- The wiring and turn-on figures of Section 4.5 are estimates.
+- The level-shift refresh gate of one unit measures 1.25 Mohm at
+  slow_cold. With 332 fF of level shift its time constant is 0.41 us, so
+  the park refresh state must last at least 4 us to settle to 0.1 mV.
+- ngspice leaves out the unit count m of an instance of a subcircuit that
+  holds further subcircuit instances. An m on a tok unit cell therefore has
+  no effect, and the study writes every multiplied device with the kit's
+  device directly.
+- slow_cold, fast_cold and Monte Carlo were not run in the study.

@@ -5,10 +5,8 @@
 import argparse
 import itertools
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from tokmere import corners as kit
+from tokmere import ngspice
 
 ROOT    = kit.ROOT
 DECK    = ROOT / "design" / "feasibility" / "read.sp"
@@ -69,8 +68,6 @@ DIAGNOSTICS = {
     "open, ideal refresh switches":   {**OPEN, "ideal_refresh": "1"},
 }
 
-ERROR = re.compile(r"^[ \t]*(error|fatal)\b|error:|aborted|unable to open|could not find|"
-                   r"timestep too small|no such|failed|singular", re.I | re.M)
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 LEVELS  = ["cell_plus_v", "cell_minus_v", "ch_plus_v", "ch_minus_v", "out_plus_v", "out_minus_v"]
@@ -135,20 +132,13 @@ def run(corner_name, name, settings, params, runs=RUNS):
     # The deck includes design/slice_params.spice, which ngspice finds here
     # before it searches the project root
     shutil.copyfile(params, folder / "design" / "slice_params.spice")
-    (folder / ".spiceinit").write_text(kit.spiceinit([f"setcs sourcepath = ( $sourcepath {ROOT} )"]))
-    (folder / "deck.sp").write_text(deck_text(kit.corner(corner_name), settings))
-
     started = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    try:
+        text = ngspice.run(folder, deck_text(kit.corner(corner_name), settings),
+                           [f"setcs sourcepath = ( $sourcepath {ROOT} )"])
+    except ngspice.NgspiceError as error:
+        raise FeasibilityError(f"{corner_name} {name}: {error}") from None
     seconds = time.monotonic() - started
-    text = done.stdout + done.stderr
-    (folder / "ngspice.out").write_text(text)
-    if match := ERROR.search(text):
-        raise FeasibilityError(f"{corner_name} {name}: ngspice: "
-                               f"{text[match.start():].splitlines()[0].strip()}")
-    if done.returncode != 0:
-        raise FeasibilityError(f"{corner_name} {name}: ngspice exit code {done.returncode}")
     try:
         figures = parse_printed(text, PRINTED)
     except FeasibilityError as error:

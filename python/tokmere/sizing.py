@@ -228,8 +228,7 @@ def mim_units(folder=None):
 def footprints():
     """Pitch and height of each unit finger and of the MiM unit, from the drawn leaves."""
     try:
-        done = subprocess.run(["tclsh", str(FOOTPRINTS)], capture_output=True, text=True,
-                              cwd=ROOT, timeout=60)
+        done = subprocess.run(["tclsh", str(FOOTPRINTS)], capture_output=True, text=True, cwd=ROOT)
     except FileNotFoundError:
         raise SizingError("tclsh is missing") from None
     if done.returncode != 0:

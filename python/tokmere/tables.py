@@ -3,17 +3,16 @@
 # ===========================================================================
 
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from tokmere.corners import ROOT, SPECIFICATION, CornerError, corners, header, spiceinit
+from tokmere import ngspice
+from tokmere.corners import ROOT, SPECIFICATION, CornerError, corners, header
 
 TABLES    = ROOT / "design" / "tables"
 RUNS      = ROOT / "build" / "tables"
@@ -27,9 +26,6 @@ WORKERS   = 2
 PROBE_HZ  = 1e6
 NOISE_HZ  = 10e6
 
-ERROR = re.compile(r"^[ \t]*(error|fatal)\b|error:|aborted|unable to open|could not find|"
-                   r"timestep too small|no such|failed|singular matrix|no convergence",
-                   re.I | re.M)
 POINT = re.compile(r"^point (\d+)\s*$")
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -340,8 +336,8 @@ def jobs(table):
 # ---------------------------------------------------------------------------
 
 def errors(text):
-    if match := ERROR.search(text):
-        raise TableError(f"ngspice: {text[match.start():].splitlines()[0].strip()}")
+    if line := ngspice.first_error(text):
+        raise TableError(f"ngspice: {line}")
 
 
 def parse(text, count, names):
@@ -385,21 +381,12 @@ def run(job):
     folder = RUNS / job["run"]
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit(["set numdgt=12"]))
     (folder / "header.spice").write_text(header(job["corner"]))
-    (folder / "deck.sp").write_text(job["deck"])
-
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    text = done.stdout + done.stderr
-    (folder / "ngspice.out").write_text(text)
     names = [column for column in columns(job["table"]) if column not in job["rows"][0]]
     try:
-        errors(text)
-        if done.returncode != 0:
-            raise TableError(f"ngspice exit code {done.returncode}")
+        text = ngspice.run(folder, job["deck"], ["set numdgt=12"])
         figures = parse(text, len(job["rows"]), names)
-    except TableError as error:
+    except (TableError, ngspice.NgspiceError) as error:
         raise TableError(f"{job['run']}: {error} (see {folder / 'ngspice.out'})") from None
     return [row | point for row, point in zip(job["rows"], figures)]
 

@@ -3,16 +3,14 @@
 # ===========================================================================
 
 import math
-import os
 import re
 import shutil
-import subprocess
 import unittest
 from pathlib import Path
 
 import numpy as np
 
-from tokmere import corners, sizing
+from tokmere import corners, ngspice, sizing
 
 ROOT       = Path(__file__).resolve().parents[2]
 AMPLIFIER  = ROOT / "design" / "feasibility" / "amplifier.spice"
@@ -25,26 +23,14 @@ BIAS_BRANCH = 2e-6
 # A factor of 2 in any figure must fail, so each ratio is held within 1.5
 RATIO      = 1.5
 
-ERROR = re.compile(r"^[ \t]*(error|fatal)\b|error:|aborted|unable to open|could not find|"
-                   r"timestep too small|no such|singular matrix", re.I | re.M)
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
 def run(name, lines):
-    """Printed figures of one single-threaded ngspice run."""
-    if shutil.which("ngspice") is None:
-        raise AssertionError("ngspice is not on the path")
+    """Printed figures of one single-threaded ngspice run, with its folder."""
     folder = RUNS / name
     shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(corners.spiceinit(["set numdgt=8"]))
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=600)
-    output = done.stdout + done.stderr
-    (folder / "ngspice.out").write_text(output)
-    if done.returncode != 0 or ERROR.search(output):
-        raise AssertionError(f"ngspice failed in {folder}: {output[-2000:]}")
+    output = ngspice.run(folder, "\n".join(lines) + "\n", ["set numdgt=8"])
     return {name.lower(): float(value) for name, value in VALUE.findall(output)}, folder
 
 

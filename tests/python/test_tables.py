@@ -5,12 +5,11 @@
 import os
 import re
 import shutil
-import subprocess
 import unittest
 from pathlib import Path
 
-from tokmere import tables
-from tokmere.corners import ROOT, corners, spiceinit
+from tokmere import ngspice, tables
+from tokmere.corners import ROOT, corners
 from tokmere.tables import TableError
 
 CASES = ROOT / "tests" / "cases" / "tables"
@@ -170,9 +169,7 @@ class Figures(unittest.TestCase):
         typical, level = corners()["tt"], 0.45
         folder = RUNS / "ron_nfet"
         shutil.rmtree(folder, ignore_errors=True)
-        folder.mkdir(parents=True)
-        (folder / ".spiceinit").write_text(spiceinit(["set numdgt=12"]))
-        (folder / "deck.sp").write_text("\n".join([
+        output = ngspice.run(folder, "\n".join([
             "* ron_nfet operating point",
             f".lib {library} tt",
             f".temp {typical['temp']:g}",
@@ -181,12 +178,7 @@ class Figures(unittest.TestCase):
             f"va a 0 {level + 0.005:.4f}",
             f"vb b 0 {level - 0.005:.4f}",
             f"vg g 0 {typical['vdd']:g}",
-            ".control", "op", "print i(vb)", ".endc", ".end", ""]))
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-        output = done.stdout + done.stderr
-        self.assertEqual(done.returncode, 0, output)
-        self.assertNotRegex(output, tables.ERROR)
+            ".control", "op", "print i(vb)", ".endc", ".end", ""]), ["set numdgt=12"])
         match = re.search(r"^i\(vb\) = (\S+)$", output, re.M)
         self.assertIsNotNone(match, output)
 
