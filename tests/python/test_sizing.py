@@ -40,11 +40,11 @@ def figures(**values):
     return result
 
 
-def judged(power=200e-6, **values):
-    design = sizing.Design(0.45, 5, 5)
+def judged(power=200e-6, area=10000.0, cbf=5, **values):
+    design = sizing.Design(0.45, cbf, 5)
     design.corners = figures(**values)
     design.power = {"cell": power}
-    design.area = 10000.0
+    design.area = area
     sizing.judge(StubKit, design)
     return design.rows
 
@@ -94,6 +94,18 @@ class Rows(unittest.TestCase):
 
     def test_nonlinearity_just_past(self):
         self.assertFalse(judged(nonlinearity={"tt": 0.5001})["nonlinearity"][4])
+
+    def test_area_just_past(self):
+        self.assertFalse(judged(area=40000.1)["area"][4])
+        self.assertTrue(judged(area=39999.9)["area"][4])
+
+    def test_gain_mismatch_just_past(self):
+        # sigma = 0.061 % x sqrt(2 / CBF) x sqrt(2) reaches 1.001 % at
+        # CBF = 2 / (1.001 / (0.061 x sqrt(2)))^2 units
+        units = 2 / (1.001 / (sizing.MIM_SIGMA_TWO * math.sqrt(2))) ** 2
+        row = judged(cbf=units)["gain_mismatch"]
+        self.assertFalse(row[4])
+        self.assertAlmostEqual(row[0], 1.001, places=6)
 
     def test_read_just_past(self):
         row = judged(read_ns={"slow_hot": 8.001})["read"]
