@@ -391,13 +391,13 @@ def run(job):
     return [row | point for row, point in zip(job["rows"], figures)]
 
 
-def run_all(queue):
+def run_all(todo):
     """Rows of every job by table. The first failure stops the rest."""
     tables = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = [pool.submit(run, job) for job in queue]
+        futures = [pool.submit(run, job) for job in todo]
         try:
-            for job, future in zip(queue, futures):
+            for job, future in zip(todo, futures):
                 tables.setdefault(job["table"], []).extend(future.result())
         except BaseException:
             for future in futures:
@@ -545,9 +545,9 @@ def main():
     try:
         table = corners()
         order = {name: index for index, name in enumerate(table)}
-        queue = jobs(table)
-        print(f"tables: {len(queue)} ngspice runs, {WORKERS} at a time, under {RUNS}")
-        write(run_all(queue), order)
+        todo = jobs(table)
+        print(f"tables: {len(todo)} ngspice runs, {WORKERS} at a time, under {RUNS}")
+        write(run_all(todo), order)
     except (TableError, CornerError, OSError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1
