@@ -302,7 +302,6 @@ class Amplifier:
     nin: int
     pin: int
     cls: int
-    figures: dict = field(default_factory=dict)
 
     @property
     def ncas(self):
@@ -343,7 +342,6 @@ def amplifier_point(kit, corner, length, current, nin, pin, cls, c_unit):
         "output":   nin * (ncas["cdb_f"] + ncas["cgd_f"]) + pin * (pcas["cdb_f"] + pcas["cgd_f"]),
         "low":      2 * current / (nin * n["gm_s"]) + 2 * current / (nin * ncas["gm_s"]),
         "high":     2 * current / (pin * p["gm_s"]) + 2 * current / (pin * pcas["gm_s"]),
-        "gate":     gate_n + gate_p,
     }
 
 
@@ -540,9 +538,7 @@ def size_switches(kit, design):
     """Switch units from the on-resistance tables at their worst corner."""
     units = design.units
     units.update({"mux": 1, "dump": 1, "refresh": 1, "boot_aux": 1})
-    worst = {name: 0.0 for name in ("vsw",)}
-    for corner in kit.corners:
-        worst["vsw"] = max(worst["vsw"], kit.switches.nfet_ron(corner, design.vsw))
+    ron_vsw = max(kit.switches.nfet_ron(corner, design.vsw) for corner in kit.corners)
 
     # Write switches: at least four units, and the node time constant
     units.setdefault("write", WRITE_MIN)
@@ -554,19 +550,19 @@ def size_switches(kit, design):
             source = source_point(kit, design, corner)
             base, per_input = node_capacitance(kit, design, corner, source)
             largest = max(largest, base + INPUTS * per_input)
-        units["write"] = max(WRITE_MIN, math.ceil(worst["vsw"] * largest / WRITE_RC))
+        units["write"] = max(WRITE_MIN, math.ceil(ron_vsw * largest / WRITE_RC))
 
     # Virtual-ground reset within the 3 ns reset to 0.1 mV of a 0.4 V step
     charge = 0.0
     for corner in kit.corners:
         c_unit = kit.mim[corner]
         charge = max(charge, design.cbf * c_unit + vg_parasitic(kit, design, corner) + 50e-15)
-    units["reset_vg"] = max(1, math.ceil(worst["vsw"] * charge * math.log(SWING / 1e-4) / RESET_TIME))
+    units["reset_vg"] = max(1, math.ceil(ron_vsw * charge * math.log(SWING / 1e-4) / RESET_TIME))
 
     # Hold virtual ground and the bootstrapped switches against SWITCH_RC
     for name in ("boot_read", "boot_flip", "boot_reset", "boot_out", "boot_cap"):
         units.setdefault(name, 4)
-    units["hold_vg"] = max(1, math.ceil(worst["vsw"] * max(design.ch * kit.mim[c] for c in kit.corners)
+    units["hold_vg"] = max(1, math.ceil(ron_vsw * max(design.ch * kit.mim[c] for c in kit.corners)
                                         / HOLD_VG_RC))
     for _ in range(3):
         for name, capacitance in (("boot_read", design.ch), ("boot_flip", design.ch),

@@ -16,7 +16,7 @@ from tokmere.corners import ROOT, SPECIFICATION, CornerError, corners, header
 
 TABLES    = ROOT / "design" / "tables"
 RUNS      = ROOT / "build" / "tables"
-LEAF      = ROOT / "build" / "units"
+UNITS     = ROOT / "build" / "units"
 GENERATOR = "python/tokmere/tables.py"
 WORKERS   = 2
 
@@ -184,16 +184,16 @@ def ac_lines(driven, figures):
 
 
 def deck(title, cell, netlist, points):
-    if not (LEAF / f"{cell}.spice").is_file():
-        raise TableError(f"{LEAF / cell}.spice is missing; make units extracts it")
+    if not (UNITS / f"{cell}.spice").is_file():
+        raise TableError(f"{UNITS / cell}.spice is missing; make units extracts it")
     control = [".control", *[line for point in points for line in point], ".endc"]
-    return "\n".join([f"* {title}", ".include header.spice", f".include {LEAF / cell}.spice",
+    return "\n".join([f"* {title}", ".include header.spice", f".include {UNITS / cell}.spice",
                       *netlist, *control, ".end", ""])
 
 
 def device_instance(cell, device):
     """Name of the one device instance in an extracted unit, in lower case."""
-    path = LEAF / f"{cell}.spice"
+    path = UNITS / f"{cell}.spice"
     if not path.is_file():
         raise TableError(f"{path} is missing; make units extracts it")
     found = re.findall(rf"^(X\w+)\s.*\s{device}\s", path.read_text(), re.M | re.I)

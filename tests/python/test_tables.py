@@ -195,7 +195,7 @@ class Figures(unittest.TestCase):
         # capacitance between the plates that is read from its netlist.
         area_f, dw_um = 2e-15, 0.15
         area, perimeter = 5.0 * 5.0, 4 * 5.0
-        netlist = (tables.LEAF / "tok_mim_unit.spice").read_text()
+        netlist = (tables.UNITS / "tok_mim_unit.spice").read_text()
         wiring = re.findall(r"^C\w+\s+(?:BOT\s+TOP|TOP\s+BOT)\s+(\S+)f\s*$", netlist, re.M)
         self.assertEqual(len(wiring), 1, netlist)
         expected = area_f * (area + dw_um / 2 * perimeter + dw_um ** 2) + float(wiring[0]) * 1e-15
