@@ -33,7 +33,7 @@ namespace eval tokmere::slice {
     variable boot_reset_m  9
     variable boot_flip_m   3
     variable boot_out_m    8
-    variable boot_cap_m    3
+    variable boot_cap_m    4
     variable boot_aux_m    1
     variable reset_vg_m    7
     variable hold_vg_m     3

@@ -209,7 +209,8 @@ The write switches have at least four units (R9) and a summation-node time
 constant of at most 0.3 ns at every corner. The virtual-ground reset settles
 a 0.4 V step to 0.1 mV within the 3 ns reset. The other switches meet a
 time constant of 0.1 ns with their capacitor. The boot capacitor keeps at
-least 85 % of vdd across the largest switch's gate. Each clock line charges
+least 85 % of vdd across the largest switch's gate, in whole groups of two
+units of the capacitor array. Each clock line charges
 its gates and 30 fF of wire once a toggle, and its buffer draws twice that.
 
 4.5 Estimates
@@ -279,7 +280,7 @@ written in ``design/slice_params.spice``.
    * - Write switches
      - 4 units
    * - Bootstrapped switches
-     - read and flip 3 units, output 8, output reset 9, boot capacitor 3 MiM units
+     - read and flip 3 units, output 8, output reset 9, boot capacitor 4 MiM units
 
 The predicted output noise by term is given in the table below, in mV rms.
 The budget at fast_hot is 0.527 mV x 1.10 = 0.580 mV against 0.6 mV.
@@ -343,7 +344,7 @@ slice testbenches and the Verilog-A model of later steps.
      - 0.6 mW
      - tt, at 1.8 V
    * - area
-     - 15991 um2
+     - 17167 um2
      - 40000 um2
      - all
    * - delay

@@ -578,7 +578,8 @@ def size_switches(kit, design):
         largest = max(units[name] for name in ("boot_read", "boot_reset", "boot_flip", "boot_out"))
         loaded = (largest + 3 * units["boot_aux"]) * gate + 2e-15
         low = min(kit.mim.values())
-        units["boot_cap"] = max(1, math.ceil(BOOT_RATIO / (1 - BOOT_RATIO) * loaded / low))
+        # Round up to whole groups of the capacitor array, two units each
+        units["boot_cap"] = 2 * max(1, math.ceil(BOOT_RATIO / (1 - BOOT_RATIO) * loaded / low / 2))
 
 
 # ---------------------------------------------------------------------------
