@@ -3,7 +3,8 @@
 # ===========================================================================
 
 package ifneeded tokmere 0.1 [list apply {{dir} {
-    foreach file {grid.tcl rules.tcl draw.tcl spice.tcl mos.tcl tile.tcl switch.tcl mim.tcl caparray.tcl tap.tcl ring.tcl} {
+    foreach file {grid.tcl rules.tcl draw.tcl spice.tcl mos.tcl tile.tcl switch.tcl mim.tcl caparray.tcl tap.tcl ring.tcl
+                  route.tcl} {
         source [file join $dir $file]
     }
     package provide tokmere 0.1

@@ -76,10 +76,13 @@ foreach {name value source} {
     m4.via3.enclose             0.065  met4.3
     m2.width                    0.14   met2.1
     m2.space                    0.14   met2.2
+    m2.area                     0.0676 met2.6
     m3.width                    0.30   met3.1
     m3.space                    0.30   met3.2
+    m3.area                     0.24   met3.6
     m4.width                    0.30   met4.1
     m4.space                    0.30   met4.2
+    m4.area                     0.24   met4.4a
     capm.width                  1.00   capm.1
     capm.space                  0.84   capm.2a
     m3.capm.enclose             0.14   capm.3

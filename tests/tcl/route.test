@@ -1,0 +1,69 @@
+# ===========================================================================
+# route.test  Via stacks and wire boxes of block routing
+# ===========================================================================
+
+source [file join [file dirname [info script]] support.tcl]
+
+# ---------------------------------------------------------------------------
+# tokmere::via_stack_plan
+# ---------------------------------------------------------------------------
+
+# via1 0.15 with end enclosure 0.085 on both metals, tile 0.15 + 2 x 0.055
+test via_stack_plan-one-level {m1 to m2 pads and one via1 tile} -body {
+    set sides {}
+    foreach square [tokmere::via_stack_plan m1 m2] {
+        lappend sides [lindex $square 1]
+    }
+    list [lmap square [tokmere::via_stack_plan m1 m2] {lindex $square 0}] $sides
+} -match glob -result {{m1 m2 via1} {0.32* 0.32* 0.26*}}
+
+# The m2 pad takes via2's end enclosure, 0.2 + 2 x 0.085, over via1's 0.32
+test via_stack_plan-shared-pad {m2 pad of m1 to m3 is the larger of its two vias} -body {
+    set plan [tokmere::via_stack_plan m1 m3]
+    set side [lindex [lsearch -inline -index 0 $plan m2] 1]
+    expr {abs($side - 0.37) < 1e-9}
+} -result 1
+
+test via_stack_plan-three-levels {m1 to m4 holds four pads and three tiles} -body {
+    lmap square [tokmere::via_stack_plan m1 m4] {lindex $square 0}
+} -result {m1 m2 m3 m4 via1 via2 via3}
+
+# A pass-through m3 pad of 0.38 um would break met3.6, 0.24 um2
+test via_stack_plan-minimum-area {m3 pad of m1 to m4 grows to 0.49 um} -body {
+    set plan [tokmere::via_stack_plan m1 m4]
+    lindex [lsearch -inline -index 0 $plan m3] 1
+} -match numbers -result 0.49
+
+test via_stack_plan-upper-not-above {m3 to m2 fails} -body {
+    tokmere::via_stack_plan m3 m2
+} -returnCodes error -result {tokmere::via_stack_plan: m2 is not above m3}
+
+test via_stack_plan-unknown-layer {m7 fails} -body {
+    tokmere::via_stack_plan m1 m7
+} -returnCodes error -result {tokmere: layer 'm7' is not one of m1 m2 m3 m4}
+
+# ---------------------------------------------------------------------------
+# tokmere::wire_box
+# ---------------------------------------------------------------------------
+
+test wire_box-horizontal {half width past both ends, either order} -body {
+    concat [tokmere::wire_box 0 1 2 1 0.3] [tokmere::wire_box 2 1 0 1 0.3]
+} -match numbers -result {-0.15 0.85 2.15 1.15 -0.15 0.85 2.15 1.15}
+
+test wire_box-vertical {vertical leg} -body {
+    tokmere::wire_box 1 3 1 0 0.2
+} -match numbers -result {0.9 -0.1 1.1 3.1}
+
+test wire_box-diagonal {a diagonal leg fails} -body {
+    tokmere::wire_box 0 0 1 1 0.3
+} -returnCodes error -result {tokmere::wire_box: (0, 0) to (1, 1) is neither horizontal nor vertical}
+
+test wire_box-zero-width {a width of zero fails} -body {
+    tokmere::wire_box 0 0 1 0 0
+} -returnCodes error -result {tokmere::wire_box: width '0' is not a positive length}
+
+test wire_box-garbled-width {a width that is no number fails} -body {
+    tokmere::wire_box 0 0 1 0 wide
+} -returnCodes error -result {tokmere::wire_box: width 'wide' is not a positive length}
+
+cleanupTests
