@@ -15,6 +15,8 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 PACKAGE  := $(wildcard tcl/tokmere/*.tcl) $(wildcard tcl/leaf/*.tcl)
 STAMP    := build/mag/.built
+CELLS    := tok_bias tok_gm
+SLICE    := build/mag/.slice_built
 SEGMENTS := $(foreach family,ptap ntap ptap_hv ntap_hv,\
                 $(foreach shape,corner edge,build/mag/tok_$(family)_$(shape).mag))
 
@@ -34,13 +36,21 @@ EXEMPT   := tok_nfet_hv_unit tok_pfet_hv_unit tok_nfet_hv_row4 tok_pfet_hv_row4
 
 all: layout signoff
 
-layout: $(STAMP)
+layout: $(STAMP) $(SLICE)
 
 $(STAMP): layout/leaf.tcl layout/primitives.tcl $(PACKAGE)
 	rm -rf build/mag build/spice
 	mkdir -p build/mag build/spice
 	$(MAGIC) layout/leaf.tcl </dev/null > build/leaf.log 2>&1 || { cat build/leaf.log; exit 1; }
 	$(MAGIC) layout/primitives.tcl </dev/null > build/primitives.log 2>&1 || { cat build/primitives.log; exit 1; }
+	touch $@
+
+# Slice cells on the leaf cells above. A new leaf build empties build/mag,
+# this stamp with it, so the cells are redrawn after every leaf build.
+$(SLICE): $(STAMP) $(foreach cell,$(CELLS),layout/$(cell).tcl) design/slice_params.tcl
+	for cell in $(CELLS); do \
+	    $(MAGIC) layout/$$cell.tcl </dev/null > build/$$cell.log 2>&1 || { cat build/$$cell.log; exit 1; }; \
+	done
 	touch $@
 
 # ---------------------------------------------------------------------------

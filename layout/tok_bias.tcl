@@ -1,0 +1,180 @@
+# ===========================================================================
+# tok_bias.tcl  Layout of the bias block
+# ===========================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root tcl]
+package require tokmere
+set tokmere::build_folder [file join $root build]
+magic::addpath [file join $root build mag]
+
+# ---------------------------------------------------------------------------
+# Tiles
+# ---------------------------------------------------------------------------
+
+# name family length rows roles straps buses left right ports. Dummies D
+# close every row. The reference diode is split over both nfet mirrors,
+# because one nfet tile holds at most three straps.
+set tiles {
+    tok_bias_nmirror_a nfet 1.00 {DCBACBAABCABCD}
+        {A {IREF IREF VSS} B {PB IREF VSS} C {VBPC_CELL IREF VSS} D {VSS VSS VSS}}
+        {IREF PB VBPC_CELL} {IREF} {IREF} {PB VBPC_CELL} {IREF PB VBPC_CELL VSS}
+    tok_bias_nmirror_b nfet 1.00 {DEAEEAEEAEEAED}
+        {A {IREF IREF VSS} E {VBPC_HOLD IREF VSS} D {VSS VSS VSS}}
+        {IREF VBPC_HOLD} {IREF} {IREF} {VBPC_HOLD} {IREF VBPC_HOLD VSS}
+    tok_bias_replica_cell nfet 0.15 {DRSD}
+        {R {NRC VBN_CELL VSS} S {VBN_CELL VBNC_CELL NRC} D {VSS VSS VSS}}
+        {VBN_CELL NRC} {VBN_CELL VBNC_CELL} {VBN_CELL} {NRC VBNC_CELL} {VBN_CELL VBNC_CELL VSS}
+    tok_bias_ngate_cell nfet 0.15 {DGD}
+        {G {VBNC_CELL VBNC_CELL NSC} D {VSS VSS VSS}}
+        {VBNC_CELL NSC} {VBNC_CELL} {VBNC_CELL} {NSC} {VBNC_CELL NSC VSS}
+    tok_bias_replica_hold nfet 0.50 {DRSD}
+        {R {NRH VBN_HOLD VSS} S {VBN_HOLD VBNC_HOLD NRH} D {VSS VSS VSS}}
+        {VBN_HOLD NRH} {VBN_HOLD VBNC_HOLD} {VBN_HOLD} {NRH VBNC_HOLD} {VBN_HOLD VBNC_HOLD VSS}
+    tok_bias_ngate_hold nfet 0.50 {DGD}
+        {G {VBNC_HOLD VBNC_HOLD NSH} D {VSS VSS VSS}}
+        {VBNC_HOLD NSH} {VBNC_HOLD} {VBNC_HOLD} {NSH} {VBNC_HOLD NSH VSS}
+    tok_bias_pgate_cell pfet 0.15 {DGD}
+        {G {VBPC_CELL VBPC_CELL PSC} D {VDD VDD VDD}}
+        {VBPC_CELL PSC} {VBPC_CELL} {VBPC_CELL} {PSC} {VBPC_CELL PSC VDD}
+    tok_bias_pgate_hold pfet 0.50 {DGD}
+        {G {VBPC_HOLD VBPC_HOLD PSH} D {VDD VDD VDD}}
+        {VBPC_HOLD PSH} {VBPC_HOLD} {VBPC_HOLD} {PSH} {VBPC_HOLD PSH VDD}
+    tok_bias_pmirror pfet 1.00 {DEFBCAEFCBEACFBED DFBECAFCBEFACBEFD}
+        {A {PB PB VDD} B {VBN_CELL PB VDD} C {VBNC_CELL PB VDD}
+         E {VBN_HOLD PB VDD} F {VBNC_HOLD PB VDD} D {VDD VDD VDD}}
+        {PB VBN_CELL VBNC_CELL VBN_HOLD VBNC_HOLD} {PB} {PB VBN_CELL VBNC_CELL}
+        {VBN_HOLD VBNC_HOLD} {PB VBN_CELL VBNC_CELL VBN_HOLD VBNC_HOLD VDD}
+}
+
+# Series drop units of the cascode gates: name family length count, and
+# the nets of the stack's D and G
+set stacks {
+    tok_bias_ndrop_cell nfet 1.00 7 NSC VBNC_CELL
+    tok_bias_ndrop_hold nfet 1.00 7 NSH VBNC_HOLD
+    tok_bias_pdrop_cell pfet 1.00 3 PSC VBPC_CELL
+    tok_bias_pdrop_hold pfet 1.00 5 PSH VBPC_HOLD
+}
+
+# ---------------------------------------------------------------------------
+# Arrangement
+# ---------------------------------------------------------------------------
+
+# Cells from left to right on one baseline, nfet cells first. The n-well
+# runs unbroken under the pfet cells.
+set nfet_cells {
+    tok_bias_nmirror_a tok_bias_nmirror_b
+    tok_bias_replica_cell tok_bias_ngate_cell tok_bias_ndrop_cell
+    tok_bias_replica_hold tok_bias_ngate_hold tok_bias_ndrop_hold
+}
+set pfet_cells {
+    tok_bias_pgate_cell tok_bias_pdrop_cell tok_bias_pgate_hold tok_bias_pdrop_hold
+    tok_bias_pmirror
+}
+
+# Clear space between cells, and between the two groups for the n-well
+set cell_gap    1.0
+set group_gap   2.0
+set channel_gap 1.0
+
+# Track order of the channel
+set nets {
+    IREF PB VBN_CELL VBNC_CELL VBPC_CELL VBN_HOLD VBNC_HOLD VBPC_HOLD NSC NSH PSC PSH
+}
+set ports {IREF VBN_CELL VBNC_CELL VBPC_CELL VBN_HOLD VBNC_HOLD VBPC_HOLD VDD VSS}
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+
+proc build_cells {tiles stacks} {
+    set net_of [dict create]
+    foreach {name family length rows roles straps buses left right ports} $tiles {
+        set body [dict get $tokmere::mirror_rails $family]
+        set nets [dict create roles $roles body $body straps $straps buses $buses \
+                      left $left right $right]
+        set plan [tokmere::tile_plan $family $length $rows $nets]
+        tokmere::draw_tile $name $plan $ports
+        tokmere::finish_cell $name tok_bias.tcl [tokmere::tile_devices $plan]
+        foreach port $ports {
+            dict set net_of $name $port $port
+        }
+    }
+    foreach {name family length count drain gate} $stacks {
+        tokmere::stack $name $family $length $count
+        dict set net_of $name D $drain
+        dict set net_of $name G $gate
+        dict set net_of $name [dict get $tokmere::mirror_rails $family] \
+                               [dict get $tokmere::mirror_rails $family]
+    }
+    return $net_of
+}
+
+proc build {tiles stacks nfet_cells pfet_cells cell_gap group_gap channel_gap nets ports} {
+    set net_of [build_cells $tiles $stacks]
+
+    # Places and ports of the cells, read before the top cell is opened
+    set x 0.0
+    set placed {}
+    foreach group [list $nfet_cells $pfet_cells] {
+        set group_x0 $x
+        foreach cell $group {
+            lassign [dict get [tokmere::core_facts $cell] box] x0 y0 x1 y1
+            lappend placed [list $cell [expr {$x - $x0}] $y1 [tokmere::port_boxes $cell]]
+            set x [expr {$x + $x1 - $x0 + $cell_gap}]
+        }
+        lappend spans [list $group_x0 [expr {$x - $cell_gap}]]
+        set x [expr {$x - $cell_gap + $group_gap}]
+    }
+
+    tokmere::new_cell tok_bias
+    set top 0.0
+    set connections {}
+    set rails [dict create]
+    foreach entry $placed {
+        lassign $entry cell dx height boxes
+        tokmere::instance $cell $cell $dx 0.0
+        set top [expr {max($top, $height)}]
+        dict for {port box} $boxes {
+            lassign $box layer x0 y0 x1 y1
+            set net [dict get $net_of $cell $port]
+            set moved [list [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
+            if {$net in {VDD VSS}} {
+                dict set rails $net $moved
+            } else {
+                lappend connections [list $net $layer {*}$moved]
+            }
+        }
+    }
+
+    # Rails joined along each group, n-well unbroken under the pfet group
+    lassign [lindex $spans 0] x0 x1
+    lassign [dict get $rails VSS] - y0 - y1
+    dict set rails VSS [list $x0 $y0 $x1 $y1]
+    lassign [lindex $spans 1] x0 x1
+    lassign [dict get $rails VDD] - y0 - y1
+    dict set rails VDD [list $x0 $y0 $x1 $y1]
+    set well [tokmere::finger_plan pfet 1.00]
+    tokmere::rect nwell $x0 0.0 $x1 [dict get $well height]
+
+    # Channel over the cells, ports on its tracks and on the rails
+    set plan [tokmere::channel_route [expr {$top + $channel_gap}] $nets $connections]
+    foreach port $ports {
+        if {$port in {VDD VSS}} {
+            tokmere::pin $port m1 {*}[dict get $rails $port]
+        } else {
+            tokmere::pin $port m4 {*}[dict get $plan boxes $port]
+        }
+    }
+    tokmere::save_cell tok_bias [file join $tokmere::build_folder mag]
+    puts "cell: tok_bias"
+}
+
+# Magic exits with 0 after a script error, so report and exit here
+if {[catch {build $tiles $stacks $nfet_cells $pfet_cells $cell_gap $group_gap \
+                  $channel_gap $nets $ports} message]} {
+    puts stderr "tok_bias.tcl: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+exit 0
