@@ -27,7 +27,7 @@ THICK    := mvnmos mvpmos mvnnmos nnmos mvnmosesd mvpmosesd mvvaractor \
 # Leaf units and four-unit rows are tiled inside rings, so ring-check skips them
 EXEMPT   := tok_nfet_hv_unit tok_pfet_hv_unit tok_nfet_hv_row4 tok_pfet_hv_row4
 
-.PHONY: all layout units venv tables sizing feasibility unit-tests bench-tests python-tests \
+.PHONY: all layout units venv tables sizing feasibility bias unit-tests bench-tests python-tests \
         tap-check ring-check signoff test pending clean
 
 # ---------------------------------------------------------------------------
@@ -82,6 +82,11 @@ sizing: venv
 # design/slice_params.spice
 feasibility: venv
 	$(VPYTHON) -m tokmere.feasibility $(FEASIBILITY_ARGS)
+
+# Bias design study on the schematic's netlist in build/spice; BIAS_ARGS
+# takes --netlist FILE for another netlist with the same device names
+bias: venv
+	$(VPYTHON) -m tokmere.bias $(BIAS_ARGS)
 
 # ---------------------------------------------------------------------------
 # Checks
