@@ -25,6 +25,11 @@ the sky130A PDK under `PDK_ROOT`.
 | `make` | Builds every layout into build/ and runs every signoff configuration. |
 | `make test` | Runs the unit tests, the testbench cases, the tests of the design scripts, the own checks and every signoff configuration, then prints signoff/pending. |
 
+The schematics of the slice cells are drawn in xschem with the PDK's symbols.
+`make netlist` writes each one's netlist into build/spice/ with the PDK's
+xschem set-up, and fails for a cell whose schematic is missing. The Python
+tests and signoff make the netlists first.
+
 The design scripts run in a Python virtual environment under build/venv,
 which `make venv` creates with the packages of python/requirements.txt. The
 commands below rebuild the design files that are committed under design/.
@@ -65,8 +70,9 @@ The folders are listed below.
 | tcl/checks/ | Own layout checks in Magic Tcl |
 | layout/ | Build scripts of the leaf cells and of the reference instances |
 | spice/leaf/ | Schematics of the leaf cells, written apart from their layouts |
+| xschem/ | xschem schematics and symbols of the slice cells |
 | benches/ | ngspice testbenches that signoff runs on the extracted cells |
-| python/tokmere/ | Design scripts: corners, device tables, sizing, read feasibility |
+| python/tokmere/ | Design scripts: corners, device tables, sizing, read feasibility, schematic netlist check |
 | design/ | Sizing parameters and report, device tables and the read feasibility study, generated and committed |
 | signoff/ | Configurations, locked specifications and the pending list |
 | tests/ | Unit tests, check tests, testbench cases, planted faults and their cases |
