@@ -60,8 +60,9 @@ set stacks {
 # Arrangement
 # ---------------------------------------------------------------------------
 
-# Cells from left to right on one baseline, nfet cells first. The n-well
-# runs unbroken under the pfet cells.
+# Cells from left to right, the nfet cells in a row under the channel and
+# the pfet cells in a row over it. The n-well runs unbroken under the pfet
+# row.
 set nfet_cells {
     tok_bias_nmirror_a tok_bias_nmirror_b
     tok_bias_replica_cell tok_bias_ngate_cell tok_bias_ndrop_cell
@@ -72,9 +73,8 @@ set pfet_cells {
     tok_bias_pmirror
 }
 
-# Clear space between cells, and between the two groups for the n-well
+# Clear space between cells, and between the channel and each row
 set cell_gap    1.0
-set group_gap   2.0
 set channel_gap 1.0
 
 # Track order of the channel
@@ -110,55 +110,101 @@ proc build_cells {tiles stacks} {
     return $net_of
 }
 
-proc build {tiles stacks nfet_cells pfet_cells cell_gap group_gap channel_gap nets ports} {
-    set net_of [build_cells $tiles $stacks]
-
-    # Places and ports of the cells, read before the top cell is opened
-    set x 0.0
-    set placed {}
-    foreach group [list $nfet_cells $pfet_cells] {
-        set group_x0 $x
-        foreach cell $group {
-            lassign [dict get [tokmere::core_facts $cell] box] x0 y0 x1 y1
-            lappend placed [list $cell [expr {$x - $x0}] $y1 [tokmere::port_boxes $cell]]
-            set x [expr {$x + $x1 - $x0 + $cell_gap}]
-        }
-        lappend spans [list $group_x0 [expr {$x - $cell_gap}]]
-        set x [expr {$x - $cell_gap + $group_gap}]
-    }
-
-    tokmere::new_cell tok_bias
-    set top 0.0
+# Instances, channel connections, rails and row spans of the rows placed
+# at their origins, in top-cell um.
+proc place {rows origins net_of} {
+    set instances {}
     set connections {}
     set rails [dict create]
-    foreach entry $placed {
-        lassign $entry cell dx height boxes
-        tokmere::instance $cell $cell $dx 0.0
-        set top [expr {max($top, $height)}]
-        dict for {port box} $boxes {
-            lassign $box layer x0 y0 x1 y1
-            set net [dict get $net_of $cell $port]
-            set moved [list [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
-            if {$net in {VDD VSS}} {
-                dict set rails $net $moved
-            } else {
-                lappend connections [list $net $layer {*}$moved]
+    set spans {}
+    foreach entry $rows origin $origins {
+        lassign $entry row row_width
+        lassign $origin row_x row_y
+        set row_x [tokmere::snap $row_x]
+        lappend spans [list $row_x [expr {$row_x + $row_width}] $row_y]
+        foreach placed $row {
+            lassign $placed cell dx boxes
+            set dx [tokmere::snap [expr {$row_x + $dx}]]
+            lappend instances [list $cell $cell $dx $row_y]
+            dict for {port box} $boxes {
+                lassign $box layer x0 y0 x1 y1
+                set net [dict get $net_of $cell $port]
+                set moved [list [expr {$x0 + $dx}] [expr {$y0 + $row_y}] \
+                                [expr {$x1 + $dx}] [expr {$y1 + $row_y}]]
+                if {$net in {VDD VSS}} {
+                    dict set rails $net $moved
+                } else {
+                    lappend connections [list $net $layer {*}$moved]
+                }
             }
         }
     }
+    return [dict create instances $instances connections $connections rails $rails spans $spans]
+}
 
-    # Rails joined along each group, n-well unbroken under the pfet group
-    lassign [lindex $spans 0] x0 x1
-    lassign [dict get $rails VSS] - y0 - y1
-    dict set rails VSS [list $x0 $y0 $x1 $y1]
-    lassign [lindex $spans 1] x0 x1
-    lassign [dict get $rails VDD] - y0 - y1
-    dict set rails VDD [list $x0 $y0 $x1 $y1]
+proc build {tiles stacks nfet_cells pfet_cells cell_gap channel_gap nets ports} {
+    set net_of [build_cells $tiles $stacks]
+
+    # Sizes and ports of the cells, read before the top cell is opened
+    set rows {}
+    foreach group [list $nfet_cells $pfet_cells] {
+        set x 0.0
+        set height 0.0
+        set row {}
+        foreach cell $group {
+            lassign [dict get [tokmere::core_facts $cell] box] x0 y0 x1 y1
+            lappend row [list $cell [expr {$x - $x0}] [tokmere::port_boxes $cell]]
+            set x [expr {$x + $x1 - $x0 + $cell_gap}]
+            set height [expr {max($height, $y1)}]
+        }
+        lappend rows [list $row [expr {$x - $cell_gap}] $height]
+    }
+
+    # The nfet row under the channel and the pfet row over it, centred
+    lassign [lindex $rows 0] - bottom_width bottom_height
+    lassign [lindex $rows 1] - top_width
+    set width [expr {max($bottom_width, $top_width)}]
+    set base  [expr {$bottom_height + $channel_gap}]
+    set last  [expr {$base + ([llength $nets] - 1) * $tokmere::channel_pitch}]
+    set top_x [tokmere::snap [expr {($width - $top_width) / 2.0}]]
+    set top_y [tokmere::snap [expr {$last + $tokmere::channel_width / 2.0 + $channel_gap}] up]
+    set bottom_x [tokmere::snap [expr {($width - $bottom_width) / 2.0}]]
+
+    # A line down from the pfet row may meet a line up from the nfet row, so
+    # the pfet row moves along in steps of the track pitch until none meet
+    set found 0
+    foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6} {
+        set origins [list [list $bottom_x 0.0] \
+                          [list [expr {$top_x + $step * $tokmere::channel_pitch}] $top_y]]
+        set layout [place $rows $origins $net_of]
+        if {![catch {tokmere::channel_plan $base $nets [dict get $layout connections]} message]} {
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
+        error "no place of the pfet row keeps the channel's lines apart: $message"
+    }
+
+    tokmere::new_cell tok_bias
+    foreach entry [dict get $layout instances] {
+        tokmere::instance {*}$entry
+    }
+    set rails [dict get $layout rails]
+    set spans [dict get $layout spans]
+
+    # Rails joined along each row, n-well unbroken under the pfet row
+    foreach net {VSS VDD} span $spans {
+        lassign $span x0 x1
+        lassign [dict get $rails $net] - y0 - y1
+        dict set rails $net [list $x0 $y0 $x1 $y1]
+    }
+    lassign [lindex $spans 1] x0 x1 y
     set well [tokmere::finger_plan pfet 1.00]
-    tokmere::rect nwell $x0 0.0 $x1 [dict get $well height]
+    tokmere::rect nwell $x0 $y $x1 [expr {$y + [dict get $well height]}]
 
-    # Channel over the cells, ports on its tracks and on the rails
-    set plan [tokmere::channel_route [expr {$top + $channel_gap}] $nets $connections]
+    # Channel between the rows, ports on its tracks and on the rails
+    set plan [tokmere::channel_route $base $nets [dict get $layout connections]]
     foreach port $ports {
         if {$port in {VDD VSS}} {
             tokmere::pin $port m1 {*}[dict get $rails $port]
@@ -171,8 +217,8 @@ proc build {tiles stacks nfet_cells pfet_cells cell_gap group_gap channel_gap ne
 }
 
 # Magic exits with 0 after a script error, so report and exit here
-if {[catch {build $tiles $stacks $nfet_cells $pfet_cells $cell_gap $group_gap \
-                  $channel_gap $nets $ports} message]} {
+if {[catch {build $tiles $stacks $nfet_cells $pfet_cells $cell_gap $channel_gap \
+                  $nets $ports} message]} {
     puts stderr "tok_bias.tcl: $message"
     puts stderr $::errorInfo
     exit 1

@@ -24,11 +24,11 @@ proc tokmere::boxes_too_close {a b space} {
 
 # Plan of a channel whose first track lies at y = BASE. Each net of NETS
 # that has a connection gets one metal-4 track, in the order given, and
-# each connection one metal-3 line up to its track. A connection is
-# {net layer x0 y0 x1 y1} in um, the layer as m3 or as Magic's metal3
-# of a label: a metal-3 box is a riser that its line
-# continues from the top, and a metal-1 or metal-2 box is reached by a via
-# stack at its centre.
+# each connection one metal-3 line to its track. A connection is
+# {net layer x0 y0 x1 y1} in um, the layer as m3 or as Magic's metal3 of
+# a label. A metal-3 box is a riser whose line continues from the end that
+# faces the channel, and a metal-1 or metal-2 box is reached by a via stack
+# at its centre. Cells may lie under the channel and over it.
 proc tokmere::channel_plan {base nets connections} {
     variable channel_width
     variable channel_pitch
@@ -53,7 +53,7 @@ proc tokmere::channel_plan {base nets connections} {
         }
     }
 
-    # One line a connection, from its riser top or via stack to the track
+    # One line a connection, from its riser end or via stack to the track
     set lines  {}
     set stacks {}
     set vias   {}
@@ -65,29 +65,36 @@ proc tokmere::channel_plan {base nets connections} {
         lassign $connection net layer x0 y0 x1 y1
         set layer [string map {metal m} $layer]
         set x [expr {($x0 + $x1) / 2.0}]
+        set track [dict get $tracks $net]
         switch -- $layer {
             m3 {
                 if {$x1 - $x0 < $channel_width - 1e-9} {
                     error "tokmere::channel_plan: riser of $net at x $x is narrower than $channel_width um"
                 }
-                set start $y1
+                set low  $y0
+                set high $y1
                 set line_half [expr {($x1 - $x0) / 2.0}]
             }
             m1 - m2 {
-                set start [expr {($y0 + $y1) / 2.0}]
+                set low  [expr {($y0 + $y1) / 2.0}]
+                set high $low
                 set line_half $half
-                lappend stacks [list $net $x $start $layer]
+                lappend stacks [list $net $x $low $layer]
             }
             default {
                 error "tokmere::channel_plan: connection of $net is on $layer, not m1, m2 or m3"
             }
         }
-        set track [dict get $tracks $net]
-        if {$start > $track - $end} {
-            error "tokmere::channel_plan: connection of $net at y $start reaches past its track at $track"
+
+        # Up from a cell under the channel, down from a cell over it
+        if {$high <= $track - $end + 1e-9} {
+            set line [list [expr {$x - $line_half}] $high [expr {$x + $line_half}] [expr {$track + $end}]]
+        } elseif {$low >= $track + $end - 1e-9} {
+            set line [list [expr {$x - $line_half}] [expr {$track - $end}] [expr {$x + $line_half}] $low]
+        } else {
+            error "tokmere::channel_plan: connection of $net from y $low to $high crosses its track at $track"
         }
-        lappend lines [list $net [list [expr {$x - $line_half}] $start \
-                                       [expr {$x + $line_half}] [expr {$track + $end}]]]
+        lappend lines [list $net $line]
         lappend vias [list $x $track]
         tokmere::widen spans $net $x $end
     }

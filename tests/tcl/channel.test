@@ -67,9 +67,20 @@ test channel_plan-narrow-riser {a riser narrower than a via3 tile fails} -body {
     tokmere::channel_plan 10.0 {A} {{A m3 0.0 0.0 0.3 5.0}}
 } -returnCodes error -result {tokmere::channel_plan: riser of A at x 0.15 is narrower than 0.33 um}
 
-test channel_plan-above-track {a connection above its track fails} -body {
-    tokmere::channel_plan 10.0 {A} {{A m3 0.0 0.0 0.33 9.9}}
-} -returnCodes error -result {tokmere::channel_plan: connection of A at y 9.9 reaches past its track at 10.0}
+test channel_plan-from-above {a riser over the channel continues from its bottom} -body {
+    set plan [tokmere::channel_plan 10.0 {A} {{A m3 0.0 12.0 0.33 15.0}}]
+    lindex [dict get $plan lines] 0 1
+} -match numbers -result {0.0 9.81 0.33 12.0}
+
+# The line must end 0.19 um past the track, so a riser top at 9.82 is too high
+test channel_plan-riser-at-track {a riser up to 0.19 um under its track passes} -body {
+    set plan [tokmere::channel_plan 10.0 {A} {{A m3 0.0 0.0 0.33 9.81}}]
+    lindex [dict get $plan lines] 0 1
+} -match numbers -result {0.0 9.81 0.33 10.19}
+
+test channel_plan-crossing-track {a riser that reaches its track fails} -body {
+    tokmere::channel_plan 10.0 {A} {{A m3 0.0 0.0 0.33 9.82}}
+} -returnCodes error -result {tokmere::channel_plan: connection of A from y 0.0 to 9.82 crosses its track at 10.0}
 
 test channel_plan-wrong-layer {a metal-4 connection fails} -body {
     tokmere::channel_plan 10.0 {A} {{A m4 0.0 0.0 0.33 5.0}}
