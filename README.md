@@ -66,15 +66,15 @@ The folders are listed below.
 
 | Path | Content |
 |---|---|
-| tcl/tokmere/ | The tokmere package: grid, rules, drawing, MOS units, switch, capacitor, tap segments, mirrors, pairs, capacitor arrays, guard rings |
+| tcl/tokmere/ | The tokmere package: grid, rules, drawing, MOS units, switch, capacitor, tap segments, mirrors, pairs, capacitor arrays, guard rings, series stacks, routing channel |
 | tcl/leaf/ | One script per leaf cell |
 | tcl/checks/ | Own layout checks in Magic Tcl |
-| layout/ | Build scripts of the leaf cells and of the reference instances |
+| layout/ | Build scripts of the leaf cells, the reference instances and the slice cells |
 | spice/leaf/ | Schematics of the leaf cells, written apart from their layouts |
 | xschem/ | xschem schematics and symbols of the slice cells |
 | benches/ | ngspice testbenches that signoff runs on the extracted cells |
 | python/tokmere/ | Design scripts: corners, device tables, sizing, read feasibility, schematic netlist check |
-| design/ | Sizing parameters and report, device tables and the read feasibility study, generated and committed |
+| design/ | Sizing parameters and report, device tables, the read feasibility study and the bias study, generated and committed |
 | signoff/ | Configurations, locked specifications and the pending list |
 | tests/ | Unit tests, check tests, testbench cases, planted faults and their cases |
 | doc/ | Datasheets and the design review table |
