@@ -73,7 +73,7 @@ The folders are listed below.
 | spice/leaf/ | Schematics of the leaf cells, written apart from their layouts |
 | xschem/ | xschem schematics and symbols of the slice cells |
 | benches/ | ngspice testbenches that signoff runs on the extracted cells |
-| python/tokmere/ | Design scripts: corners, device tables, sizing, read feasibility, schematic netlist check |
+| python/tokmere/ | Design scripts: corners, device tables, sizing, read feasibility, schematic netlist check, bias study |
 | design/ | Sizing parameters and report, device tables, the read feasibility study and the bias study, generated and committed |
 | signoff/ | Configurations, locked specifications and the pending list |
 | tests/ | Unit tests, check tests, testbench cases, planted faults and their cases |
