@@ -14,7 +14,8 @@ magic::addpath [file join $root build mag]
 
 # name family length rows roles straps buses left right ports. Dummies D
 # close every row. The reference diode is split over both nfet mirrors,
-# because one nfet tile holds at most three straps.
+# because one nfet tile holds at most three straps. The second pfet row is
+# the first reversed with E and F exchanged, since their counts are odd.
 set tiles {
     tok_bias_nmirror_a nfet 1.00 {DCBACBAABCABCD}
         {A {IREF IREF VSS} B {PB IREF VSS} C {VBPC_CELL IREF VSS} D {VSS VSS VSS}}
@@ -87,6 +88,7 @@ set ports {IREF VBN_CELL VBNC_CELL VBPC_CELL VBN_HOLD VBNC_HOLD VBPC_HOLD VDD VS
 # Build
 # ---------------------------------------------------------------------------
 
+# Draw the tiles and stacks, and return the top-cell net of each port
 proc build_cells {tiles stacks} {
     set net_of [dict create]
     foreach {name family length rows roles straps buses left right ports} $tiles {
