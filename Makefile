@@ -15,6 +15,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 PACKAGE  := $(wildcard tcl/tokmere/*.tcl) $(wildcard tcl/leaf/*.tcl)
 STAMP    := build/mag/.built
+BOOT     := build/mag/.boot_switch
 SEGMENTS := $(foreach family,ptap ntap ptap_hv ntap_hv,\
                 $(foreach shape,corner edge,build/mag/tok_$(family)_$(shape).mag))
 
@@ -34,13 +35,19 @@ EXEMPT   := tok_nfet_hv_unit tok_pfet_hv_unit tok_nfet_hv_row4 tok_pfet_hv_row4
 
 all: layout signoff
 
-layout: $(STAMP)
+layout: $(STAMP) $(BOOT)
 
 $(STAMP): layout/leaf.tcl layout/primitives.tcl $(PACKAGE)
 	rm -rf build/mag build/spice
 	mkdir -p build/mag build/spice
 	$(MAGIC) layout/leaf.tcl </dev/null > build/leaf.log 2>&1 || { cat build/leaf.log; exit 1; }
 	$(MAGIC) layout/primitives.tcl </dev/null > build/primitives.log 2>&1 || { cat build/primitives.log; exit 1; }
+	touch $@
+
+# Bootstrapped switches on the leaf cells above. The script writes no
+# build/spice/CELL.spice of its three cells, which is the schematic's.
+$(BOOT): layout/tok_boot_switch.tcl $(STAMP)
+	$(MAGIC) layout/tok_boot_switch.tcl </dev/null > build/boot_switch.log 2>&1 || { cat build/boot_switch.log; exit 1; }
 	touch $@
 
 # ---------------------------------------------------------------------------

@@ -114,6 +114,29 @@ proc tokmere::wire {layer points {width {}}} {
     }
 }
 
+# Via tile alone, centred on (x, y), between two adjacent metals, for a
+# point where a wire of each metal passes over the tile and carries its own
+# end enclosure. A via stack's square pads are wider than a riser and would
+# reach the neighbouring riser.
+proc tokmere::via_joint_tile {lower upper} {
+    variable metals
+    variable vias_above
+    set first [tokmere::metal_index $lower]
+    set last  [tokmere::metal_index $upper]
+    if {$last != $first + 1} {
+        error "tokmere::via_joint_tile: $upper is not the metal above $lower"
+    }
+    set via [dict get $vias_above $lower]
+    return [list $via [expr {[tokmere::rule $via.size] + 2 * [tokmere::rule $lower.$via.enclose]}]]
+}
+
+proc tokmere::via_joint {x y lower upper} {
+    lassign [tokmere::via_joint_tile $lower $upper] layer side
+    set half [expr {$side / 2.0}]
+    tokmere::rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+                         [expr {$x + $half}] [expr {$y + $half}]
+}
+
 # ---------------------------------------------------------------------------
 # Subcell ports
 # ---------------------------------------------------------------------------

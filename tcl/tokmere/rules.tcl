@@ -29,6 +29,8 @@ foreach {name value source} {
     nwell.dnwell.enclose        0.40   nwell.5a
     nwell.dnwell.overlap        1.03   nwell.6
     dnwell.width                3.00   dnwell.2
+    dnwell.space                6.30   dnwell.3
+    nwell.dnwell.space          4.50   nwell.7
     mvwelldiff.ptap.space       0.76   difftap.20
     mvdiff.lvnwell.space        0.825  hvi.5
     hvi.space                   0.70   hvi.5

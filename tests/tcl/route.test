@@ -43,6 +43,31 @@ test via_stack_plan-unknown-layer {m7 fails} -body {
 } -returnCodes error -result {tokmere: layer 'm7' is not one of m1 m2 m3 m4}
 
 # ---------------------------------------------------------------------------
+# tokmere::via_joint_tile
+# ---------------------------------------------------------------------------
+
+# Cut with the lower metal's enclosure on every side, no pads
+test via_joint_tile-each-level {via1 0.26, via2 0.28, via3 0.32} -body {
+    set sides {}
+    foreach {lower upper} {m1 m2 m2 m3 m3 m4} {
+        lappend sides {*}[tokmere::via_joint_tile $lower $upper]
+    }
+    set sides
+} -match glob -result {via1 0.26* via2 0.28* via3 0.32*}
+
+test via_joint_tile-two-levels {m2 to m4 fails} -body {
+    tokmere::via_joint_tile m2 m4
+} -returnCodes error -result {tokmere::via_joint_tile: m4 is not the metal above m2}
+
+test via_joint_tile-reversed {m4 to m3 fails} -body {
+    tokmere::via_joint_tile m4 m3
+} -returnCodes error -result {tokmere::via_joint_tile: m3 is not the metal above m4}
+
+test via_joint_tile-unknown-layer {m5 fails} -body {
+    tokmere::via_joint_tile m4 m5
+} -returnCodes error -result {tokmere: layer 'm5' is not one of m1 m2 m3 m4}
+
+# ---------------------------------------------------------------------------
 # tokmere::wire_box
 # ---------------------------------------------------------------------------
 
