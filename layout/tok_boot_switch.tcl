@@ -198,11 +198,16 @@ proc boot::track {y xs} {
     }
 }
 
+# Side of the square pad on metal LAYER of a via stack from LOWER to UPPER.
+proc boot::pad {lower upper layer} {
+    return [lindex [lsearch -inline -index 0 [tokmere::via_stack_plan $lower $upper] $layer] 1]
+}
+
 # Height of a via stack on a metal-1 rail. Its metal-1 pad is taller than
 # the rail, so the pad's top is flush with the rail's and the rest hangs
 # below, where the tile has no other metal 1.
 proc boot::rail_y {box upper} {
-    set pad [lindex [lsearch -inline -index 0 [tokmere::via_stack_plan m1 $upper] m1] 1]
+    set pad [boot::pad m1 $upper m1]
     return [expr {[lindex $box 3] - $pad / 2.0}]
 }
 
@@ -227,6 +232,109 @@ proc boot::extend {box y} {
 }
 
 # ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+
+# Origins of the cells of tok_boot_switch_wN in top-cell um, with their
+# facts, the rail height and the track heights. Lower row: the drive ring,
+# the substrate tile and the switch ring. Middle row: the supply and
+# top-plate tiles. Upper row: the capacitor.
+proc boot::floorplan {ring} {
+    variable track_pitch
+    variable line_width
+    variable overshoot
+    set plan [dict create]
+    foreach {key cell} [list drive tok_boot_aux_ring switch $ring substrate tok_boot_substrate \
+                             supply tok_boot_supply plate tok_boot_top_plate capacitor tok_boot_cap] {
+        dict set plan $key facts [boot::facts $cell]
+        dict set plan $key cell $cell
+    }
+    set drive  [dict get $plan drive facts]
+    set switch [dict get $plan switch facts]
+
+    # A ring's box is its n-well frame, which reaches past its deep n-well
+    set enclose   [tokmere::rule nwell.dnwell.enclose]
+    set rings_gap [expr {[tokmere::rule dnwell.space] - 2 * $enclose}]
+
+    # Rings with deep n-wells one spacing apart and rails in line
+    lassign [dict get $drive box] x0 y0 x1 y1
+    set drive_x [expr {-$x0}]
+    set drive_y [expr {-$y0}]
+    set drive_right [expr {$drive_x + $x1}]
+    set drive_top   [expr {$drive_y + $y1}]
+    lassign [dict get $switch box] x0 - - y1
+    set switch_x [tokmere::snap [expr {$drive_right + $rings_gap - $x0}] up]
+    set switch_y [expr {$drive_y + [lindex [dict get $drive ports CB] 2] \
+                                 - [lindex [dict get $switch ports CB] 2]}]
+    set switch_left [expr {$switch_x + $x0}]
+    set switch_top  [expr {$switch_y + $y1}]
+    dict set plan drive  origin [list $drive_x $drive_y]
+    dict set plan switch origin [list $switch_x $switch_y]
+
+    # Body wire along the rails, as high as a rail, under the rail stacks
+    lassign [boot::port $drive CB $drive_x $drive_y] - rail_y0 - rail_y1
+    set rail_y [boot::rail_y [list 0 $rail_y0 0 $rail_y1] m3]
+    dict set plan rail_y      $rail_y
+    dict set plan rail_height [expr {$rail_y1 - $rail_y0}]
+    set wire_top [expr {$rail_y + ($rail_y1 - $rail_y0) / 2.0}]
+
+    # Substrate tile centred between the rings, its rail stack clear of
+    # the body wire
+    set substrate [dict get $plan substrate facts]
+    lassign [dict get $substrate ports VSS] - units_x0 units_y0 units_x1 units_y1
+    set pad [boot::pad m1 m3 m2]
+    set hang [expr {$units_y1 - [boot::rail_y [list 0 $units_y0 0 $units_y1] m3] + $pad / 2.0}]
+    set substrate_x [tokmere::snap [expr {($drive_right + $switch_left - $units_x1 - $units_x0) / 2.0}]]
+    set substrate_y [tokmere::snap [expr {$wire_top + [tokmere::rule m2.space] + $hang - $units_y1}] up]
+    dict set plan substrate origin [list $substrate_x $substrate_y]
+
+    # Tracks above every riser end of the row, lowest first
+    set riser_top 0.0
+    foreach key {drive switch substrate} {
+        lassign [dict get $plan $key origin] dx dy
+        dict for {port box} [dict get $plan $key facts ports] {
+            if {[lindex $box 0] eq "metal3"} {
+                set riser_top [expr {max($riser_top, [lindex $box 4] + $dy)}]
+            }
+        }
+    }
+    set y [tokmere::snap [expr {$riser_top + $track_pitch / 2.0}] up]
+    foreach net {IN Y CB G X ON VDD} {
+        dict set plan tracks $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+
+    # P-fet row: n-wells clear of both deep n-wells, and of each other, on
+    # the leftmost track's end
+    set supply [dict get $plan supply facts]
+    set plate  [dict get $plan plate facts]
+    set row_y [expr {max($drive_top, $switch_top) + [tokmere::rule nwell.dnwell.space] - $enclose}]
+    set row_y [tokmere::snap [expr {max($row_y, $y)}] up]
+    lassign [dict get $supply box] x0 - supply_width supply_top
+    set supply_x [tokmere::snap [expr {$overshoot - $x0}] up]
+    set plate_x  [tokmere::snap [expr {$supply_x + $supply_width + [tokmere::rule nwell.space]}] up]
+    dict set plan supply origin [list $supply_x $row_y]
+    dict set plan plate  origin [list $plate_x  $row_y]
+    set row_top [expr {$row_y + max($supply_top, [lindex [dict get $plate box] 3])}]
+
+    # Capacitor above, with the joints to metal 2 under its dummy row. Metal
+    # 3 keeps 1.34 um from the MiM, which lies inside a unit by its margin.
+    set joint_y [tokmere::snap [expr {$row_top + 0.4}]]
+    set cap_y   [tokmere::snap [expr {$joint_y + $line_width / 2.0 + $overshoot \
+                                      + [tokmere::rule m3.capm.space] \
+                                      - [dict get [tokmere::mim_plan] margin]}] up]
+    dict set plan joint_y $joint_y
+    dict set plan capacitor origin [list 0.0 $cap_y]
+    return $plan
+}
+
+# Port box of a planned cell in top-cell um.
+proc boot::at {plan key port} {
+    lassign [dict get $plan $key origin] dx dy
+    return [boot::port [dict get $plan $key facts] $port $dx $dy]
+}
+
+# ---------------------------------------------------------------------------
 # Switch cell
 # ---------------------------------------------------------------------------
 
@@ -238,13 +346,12 @@ proc boot::body_wire {x0 x1 y width} {
     tokmere::wire m2 [list $x0 $y $x1 $y] $width
 }
 
-# Draw tok_boot_switch_wN around a switch of the given units. The shared
-# cells (drive ring, substrate, supply and top-plate tiles, capacitor) must
-# be drawn already. Ports IN OUT ON ONB VDD VSS.
+# Draw tok_boot_switch_wN with a switch of the given units; the shared
+# cells must be drawn already. Ports IN OUT ON ONB VDD VSS.
 proc boot::switch_cell {units} {
-    variable track_pitch
     variable plate_width
     variable line_width
+    variable length
     set name   tok_boot_switch_w$units
     set device tok_boot_msw_w$units
     set ring   tok_boot_msw_ring_w$units
@@ -252,91 +359,36 @@ proc boot::switch_cell {units} {
     boot::switch_tile $device $units
     tokmere::guard_ring $ring $device ntap 1
 
-    set drive     [boot::facts tok_boot_aux_ring]
-    set switch    [boot::facts $ring]
-    set substrate [boot::facts tok_boot_substrate]
-    set supply    [boot::facts tok_boot_supply]
-    set plate     [boot::facts tok_boot_top_plate]
-    set capacitor [boot::facts tok_boot_cap]
-
-    # Row of the rings: deep n-wells one spacing apart, rails in line. A
-    # ring's box is its n-well frame, which reaches past the deep n-well.
-    set rings_gap [expr {[tokmere::rule dnwell.space] - 2 * [tokmere::rule nwell.dnwell.enclose]}]
-    lassign [dict get $drive box] box_x0 box_y0 drive_x1 drive_y1
-    set drive_x [expr {-$box_x0}]
-    set drive_y [expr {-$box_y0}]
-    set drive_right [expr {$drive_x + $drive_x1}]
-    lassign [dict get $switch box] box_x0 - switch_x1 switch_y1
-    set switch_x [tokmere::snap [expr {$drive_right + $rings_gap - $box_x0}] up]
-    set switch_y [expr {$drive_y + [lindex [dict get $drive ports CB] 2] \
-                                 - [lindex [dict get $switch ports CB] 2]}]
-    set switch_left [expr {$switch_x + $box_x0}]
-    lassign [boot::port $drive CB $drive_x $drive_y] drive_rail_x0 rail_y0 drive_rail_x1 rail_y1
-    lassign [boot::port $switch CB $switch_x $switch_y] switch_rail_x0
-    set rail_y [boot::rail_y [list 0 $rail_y0 0 $rail_y1] m3]
-
-    # Substrate tile between the rings, its rail clear of the body wire
-    set unit_pitch [dict get [tokmere::finger_plan nfet 0.15] pitch]
-    set units_width [expr {4 * $unit_pitch}]
-    set substrate_x [tokmere::snap [expr {($drive_right + $switch_left - $units_width) / 2.0}]]
-    set substrate_y [tokmere::snap [expr {$rail_y1 + [tokmere::rule m2.space] + 0.06}] up]
-
-    # Tracks above the risers of the row, lowest first
-    set riser_top 0.0
-    foreach {facts dx dy} [list $drive $drive_x $drive_y $switch $switch_x $switch_y \
-                                $substrate $substrate_x $substrate_y] {
-        dict for {port box} [dict get $facts ports] {
-            if {[lindex $box 0] eq "metal3"} {
-                set riser_top [expr {max($riser_top, [lindex $box 4] + $dy)}]
-            }
-        }
-    }
-    set tracks [dict create]
-    set y [tokmere::snap [expr {$riser_top + 0.4}] up]
-    foreach net {IN Y CB G X ON VDD} {
-        dict set tracks $net $y
-        set y [expr {$y + $track_pitch}]
-    }
-
-    # Row of the p-fets: n-wells clear of both deep n-wells and of each other
-    set row_y [expr {max($drive_y1 + $drive_y, $switch_y1 + $switch_y) \
-                     + [tokmere::rule nwell.dnwell.space] - [tokmere::rule nwell.dnwell.enclose]}]
-    set row_y [tokmere::snap [expr {max($row_y, $y)}] up]
-    set supply_x 1.2
-    set supply_width [expr {[lindex [dict get $supply box] 2]}]
-    set plate_x [expr {ceil(($supply_x + $supply_width + [tokmere::rule nwell.space]) * 10) / 10.0}]
-    set row_top [expr {$row_y + max([lindex [dict get $supply box] 3], [lindex [dict get $plate box] 3])}]
-
-    # Capacitor above, joints to metal 2 under its dummy row. Metal 3 keeps
-    # 1.34 um from the MiM, which lies inside each unit by its margin.
-    set unit    [tokmere::mim_plan]
-    set joint_y [tokmere::snap [expr {$row_top + 0.4}]]
-    set cap_y   [tokmere::snap [expr {$joint_y + $line_width / 2.0 + $boot::overshoot \
-                                      + [tokmere::rule m3.capm.space] - [dict get $unit margin]}] up]
-    set cap_x    0.0
+    set plan    [boot::floorplan $ring]
+    set tracks  [dict get $plan tracks]
+    set rail_y  [dict get $plan rail_y]
+    set joint_y [dict get $plan joint_y]
+    set n_pitch [dict get [tokmere::finger_plan nfet $length] pitch]
+    set p_pitch [dict get [tokmere::finger_plan pfet $length] pitch]
+    set rail_pad  [boot::pad m1 m3 m3]
+    set line_pad3 [boot::pad m2 m4 m3]
+    set line_pad4 [boot::pad m2 m4 m4]
 
     tokmere::new_cell $name
-    tokmere::instance tok_boot_aux_ring drive     $drive_x     $drive_y
-    tokmere::instance $ring               switch    $switch_x    $switch_y
-    tokmere::instance tok_boot_substrate  substrate $substrate_x $substrate_y
-    tokmere::instance tok_boot_supply     supply    $supply_x    $row_y
-    tokmere::instance tok_boot_top_plate  plate     $plate_x     $row_y
-    tokmere::instance tok_boot_cap        capacitor $cap_x       $cap_y
+    foreach key {drive switch substrate supply plate capacitor} {
+        tokmere::instance [dict get $plan $key cell] $key {*}[dict get $plan $key origin]
+    }
 
-    # Ports at the lower edge, on metal 3 stubs
+    # Ports
     set stubs [dict create]
-    dict set stubs IN  [boot::extend [boot::port $switch IN $switch_x $switch_y] 0.0]
-    dict set stubs OUT [boot::extend [boot::port $switch OUT $switch_x $switch_y] 0.0]
-    dict set stubs ON  [boot::extend [boot::port $drive ON $drive_x $drive_y] 0.0]
-    dict set stubs ONB [boot::extend [boot::port $substrate ONB $substrate_x $substrate_y] 0.0]
+    foreach {port key} {IN switch OUT switch ON drive ONB substrate} {
+        dict set stubs $port [boot::extend [boot::at $plan $key $port] 0.0]
+    }
 
-    # VDD from the drive ring's lower edge, VSS from the substrate rail
-    lassign [boot::middle [boot::port $drive WELL $drive_x $drive_y]] - ring_y
-    set x [expr {[lindex [boot::middle [boot::port $drive X $drive_x $drive_y]] 0] + 0.9}]
-    tokmere::via_stack $x $ring_y m1 m3
-    boot::vertical m3 $x $ring_y 0.0
+    # VDD from the drive ring's lower edge under the core's first unit
+    lassign [boot::middle [boot::at $plan drive WELL]] - y
+    set x [expr {[lindex [boot::at $plan drive CB] 0] + $n_pitch / 2.0}]
+    tokmere::via_stack $x $y m1 m3
+    boot::vertical m3 $x $y 0.0
     dict set stubs VDD $x
-    set rail [boot::port $substrate VSS $substrate_x $substrate_y]
+
+    # VSS from the middle of the substrate rail
+    set rail [boot::at $plan substrate VSS]
     lassign [boot::middle $rail] x
     set y [boot::rail_y $rail m3]
     tokmere::via_stack $x $y m1 m3
@@ -349,80 +401,93 @@ proc boot::switch_cell {units} {
         tokmere::pin $port m3 [expr {$x - $half}] 0.0 [expr {$x + $half}] 0.6
     }
 
-    # Body wire, and CB up from the drive rail
-    set spine_x [expr {$drive_rail_x1 - 0.66}]
-    boot::body_wire [expr {$switch_rail_x0 + $unit_pitch / 2.0}] $spine_x $rail_y [expr {$rail_y1 - $rail_y0}]
+    # CB: body wire, and a spine up from the drive rail clear of its IN riser
+    set spine_x [expr {[lindex [boot::at $plan drive IN] 0] - [tokmere::rule m3.space] - $rail_pad / 2.0}]
+    boot::body_wire [expr {[lindex [boot::at $plan switch CB] 0] + $n_pitch / 2.0}] \
+        $spine_x $rail_y [dict get $plan rail_height]
     tokmere::via_stack $spine_x $rail_y m1 m3
     boot::vertical m3 $spine_x $rail_y [dict get $tracks CB]
 
-    # Rail stacks of the p-fet tiles
-    set supply_rail_y [boot::rail_y [boot::port $supply VDD $supply_x $row_y] m3]
-    set supply_vdd_x [expr {$supply_x + $supply_width - 0.54}]
-    tokmere::via_stack $supply_vdd_x $supply_rail_y m1 m3
-    boot::vertical m3 $supply_vdd_x $supply_rail_y [dict get $tracks VDD]
-    set plate_rail_y [boot::rail_y [boot::port $plate CT $plate_x $row_y] m3]
-    set plate_ct_x [expr {$plate_x + 3.0}]
-    tokmere::via_stack $plate_ct_x $plate_rail_y m1 m3
-    boot::vertical m3 $plate_ct_x $plate_rail_y $joint_y
+    # CB: from its track to the bottom lines, clear of the drive's VDD riser
+    set cb_x [expr {[lindex [boot::at $plan drive VDD] 2] + [tokmere::rule m3.space] + $half}]
+    set cb_x [tokmere::snap $cb_x up]
+    set bottom1 [boot::middle [boot::at $plan capacitor BOT1]]
+    set bottom2 [boot::middle [boot::at $plan capacitor BOT2]]
+    boot::vertical m3 $cb_x [dict get $tracks CB] $joint_y
+    tokmere::via_joint $cb_x $joint_y m2 m3
+    boot::vertical m2 $cb_x $joint_y [lindex $bottom1 1] $plate_width
 
-    # Ring drops to VDD
-    set drive_top  [boot::ring_top $drive $drive_y]
-    set switch_top [boot::ring_top $switch $switch_y]
-    set drive_drop_x [expr {$spine_x - 1.4}]
-    set switch_drop_x [expr {($switch_left + $switch_x + $switch_x1) / 2.0}]
-    foreach x [list $drive_drop_x $switch_drop_x] y [list $drive_top $switch_top] {
-        tokmere::via_stack $x $y m1 m3
-        boot::vertical m3 $x $y [dict get $tracks VDD]
+    # CT: from the top-plate rail to the first group's top line, between
+    # its outer stub and the second group's line, the stack's metal-3 pad
+    # 1.34 um above the dummy row's MiM
+    set unit [tokmere::mim_plan]
+    lassign [dict get $plan capacitor origin] - cap_y
+    lassign [boot::at $plan plate CT] plate_x0 - plate_x1
+    set line_x0 [lindex [boot::at $plan capacitor TOP1] 0]
+    set line_x1 [lindex [boot::at $plan capacitor TOP2] 0]
+    set low  [expr {max($plate_x0 + [tokmere::rule m3.space] + $rail_pad / 2.0, \
+                        $line_x0 + $tokmere::caparray_line_width + [tokmere::rule m4.space] + $line_pad4 / 2.0)}]
+    set high [expr {min($plate_x1 - [tokmere::rule m3.space] - $rail_pad / 2.0, \
+                        $line_x1 - [tokmere::rule m4.space] - $line_pad4 / 2.0)}]
+    if {$low > $high} {
+        error "boot::switch_cell: no room for CT between x = $low and $high um"
     }
+    set ct_x [tokmere::snap [expr {($low + $high) / 2.0}]]
+    set ct_y [tokmere::snap [expr {$cap_y + [dict get $unit pitch] - [dict get $unit margin] \
+                                   + [tokmere::rule m3.capm.space] + $line_pad3 / 2.0}] up]
+    set y [boot::rail_y [boot::at $plan plate CT] m3]
+    tokmere::via_stack $ct_x $y m1 m3
+    boot::vertical m3 $ct_x $y $joint_y
+    tokmere::via_joint $ct_x $joint_y m2 m3
+    boot::vertical m2 $ct_x $joint_y $ct_y $plate_width
+    tokmere::via_stack $ct_x $ct_y m2 m4
 
-    # Capacitor groups joined, dummies to VDD
-    set top1 [boot::port $capacitor TOP1 $cap_x $cap_y]
-    set top2 [boot::port $capacitor TOP2 $cap_x $cap_y]
-    set bottom1 [boot::port $capacitor BOT1 $cap_x $cap_y]
-    set bottom2 [boot::port $capacitor BOT2 $cap_x $cap_y]
-    set centre_x [expr {$cap_x + [lindex [boot::middle [dict get $capacitor box]] 0]}]
-    tokmere::wire m4 [list $centre_x [lindex [boot::middle $top1] 1] $centre_x [lindex [boot::middle $top2] 1]] $plate_width
-    tokmere::wire m2 [list $centre_x [lindex [boot::middle $bottom1] 1] $centre_x [lindex [boot::middle $bottom2] 1]] $plate_width
-    lassign [boot::middle [boot::port $capacitor DUM $cap_x $cap_y]] dummy_x dummy_y
+    # Groups joined in the middle of the channel
+    set top1 [boot::middle [boot::at $plan capacitor TOP1]]
+    set top2 [boot::middle [boot::at $plan capacitor TOP2]]
+    lassign [boot::middle [dict get $plan capacitor facts box]] x
+    tokmere::wire m4 [list $x [lindex $top1 1] $x [lindex $top2 1]] $plate_width
+    tokmere::wire m2 [list $x [lindex $bottom1 1] $x [lindex $bottom2 1]] $plate_width
+
+    # VDD: dummies through the first bridge, where metal 3 holds a via2
+    lassign [boot::middle [boot::at $plan capacitor DUM]] dummy_x dummy_y
     tokmere::via_joint $dummy_x $dummy_y m2 m3
     boot::vertical m2 $dummy_x $dummy_y $joint_y $plate_width
     tokmere::via_joint $dummy_x $joint_y m2 m3
     boot::vertical m3 $dummy_x $joint_y [dict get $tracks VDD]
 
-    # CT from the top-plate rail to the top lines
-    # The stack's metal-3 pad keeps 1.34 um from the dummy row's MiM
-    set pad [lindex [lsearch -inline -index 0 [tokmere::via_stack_plan m2 m4] m3] 1]
-    set top_y [tokmere::snap [expr {$cap_y + [dict get $unit pitch] - [dict get $unit margin] \
-                                    + [tokmere::rule m3.capm.space] + $pad / 2.0}] up]
-    tokmere::via_joint $plate_ct_x $joint_y m2 m3
-    boot::vertical m2 $plate_ct_x $joint_y $top_y $plate_width
-    tokmere::via_stack $plate_ct_x $top_y m2 m4
+    # VDD: supply rail under its last dummy
+    set rail [boot::at $plan supply VDD]
+    set supply_x [expr {[lindex $rail 2] - $p_pitch / 2.0}]
+    set y [boot::rail_y $rail m3]
+    tokmere::via_stack $supply_x $y m1 m3
+    boot::vertical m3 $supply_x $y [dict get $tracks VDD]
 
-    # CB from its track to the bottom lines
-    set drive_vdd [boot::port $drive VDD $drive_x $drive_y]
-    set cb_x [expr {[lindex $drive_vdd 2] + 0.55}]
-    boot::vertical m3 $cb_x [dict get $tracks CB] $joint_y
-    tokmere::via_joint $cb_x $joint_y m2 m3
-    boot::vertical m2 $cb_x $joint_y [lindex [boot::middle $bottom1] 1] $plate_width
+    # VDD: upper edges of both rings
+    set drive_x  [expr {([lindex [boot::at $plan drive G] 2] + $spine_x) / 2.0}]
+    lassign [boot::at $plan switch CB] x0 - x1
+    set switch_x [expr {($x0 + $x1) / 2.0}]
+    foreach key {drive switch} x [list $drive_x $switch_x] {
+        set y [boot::ring_top [dict get $plan $key facts] [lindex [dict get $plan $key origin] 1]]
+        tokmere::via_stack $x $y m1 m3
+        boot::vertical m3 $x $y [dict get $tracks VDD]
+    }
 
     # Tracks
-    set risers [dict create]
-    foreach {facts dx dy port net} [list \
-        $drive $drive_x $drive_y IN IN   $switch $switch_x $switch_y IN IN \
-        $drive $drive_x $drive_y Y Y     $substrate $substrate_x $substrate_y Y Y \
-        $substrate $substrate_x $substrate_y CB CB \
-        $drive $drive_x $drive_y G G     $switch $switch_x $switch_y G G \
-        $plate $plate_x $row_y G G \
-        $drive $drive_x $drive_y X X     $supply $supply_x $row_y X X \
-        $plate $plate_x $row_y X X \
-        $drive $drive_x $drive_y ON ON   $supply $supply_x $row_y ON ON \
-        $drive $drive_x $drive_y VDD VDD $plate $plate_x $row_y VDD VDD] {
-        dict lappend risers $net [boot::extend [boot::port $facts $port $dx $dy] [dict get $tracks $net]]
+    set joints [dict create CB [list $spine_x $cb_x] VDD [list $dummy_x $supply_x $drive_x $switch_x]]
+    foreach {key ports} {
+        drive     {IN Y G X ON VDD}
+        switch    {IN G}
+        substrate {Y CB}
+        supply    {X ON}
+        plate     {G X VDD}
+    } {
+        foreach port $ports {
+            dict lappend joints $port [boot::extend [boot::at $plan $key $port] [dict get $tracks $port]]
+        }
     }
-    dict lappend risers CB $spine_x $cb_x
-    dict lappend risers VDD $supply_vdd_x $drive_drop_x $switch_drop_x $dummy_x
     dict for {net y} $tracks {
-        boot::track $y [dict get $risers $net]
+        boot::track $y [dict get $joints $net]
     }
 
     tokmere::save_cell $name [file join $tokmere::build_folder mag]
