@@ -30,9 +30,12 @@ proc boot::tile {name family rows nets ports} {
 }
 
 # Switch device MSW, body CB, for the isolated p-well of its own ring.
+# Neighbouring units face each other with the same terminal, which keeps
+# IN and OUT columns apart.
 proc boot::switch_tile {name units} {
-    return [boot::tile $name nfet [list D[string repeat S $units]D] {
-        roles  {S {IN G OUT} D {CB CB CB}}
+    set row [string range [string repeat ST $units] 0 [expr {$units - 1}]]
+    return [boot::tile $name nfet [list D${row}D] {
+        roles  {S {IN G OUT} T {OUT G IN} D {CB CB CB}}
         body   CB
         straps {IN OUT}
         buses  {G}
