@@ -9,10 +9,19 @@ set tokmere::build_folder [file join $root build]
 magic::addpath [file join $root build mag]
 
 namespace eval boot {
-    # Switch widths in nfet units: read and flip, output, output reset
-    variable widths {3 8 9}
-    variable length 0.15
+    # Switch units of the read and flip, output and output-reset switches
+    variable widths    {3 8 9}
+    variable length    0.15
     variable generator layout/tok_boot_switch.tcl
+
+    # Metal-3 lines and metal-4 tracks are as wide as a tile's riser
+    variable line_width  0.33
+    variable plate_width 0.30
+    variable track_pitch 0.80
+    variable port_length 0.60
+
+    # Reach of a wire past a via joint's centre, for the end enclosure
+    variable overshoot   0.05
 }
 
 # ---------------------------------------------------------------------------
@@ -29,9 +38,8 @@ proc boot::tile {name family rows nets ports} {
     return $plan
 }
 
-# Switch device MSW, body CB, for the isolated p-well of its own ring.
-# Neighbouring units face each other with the same terminal, which keeps
-# IN and OUT columns apart.
+# MSW, body CB. Neighbouring units turn the same terminal to each other,
+# so that no IN column faces an OUT column.
 proc boot::switch_tile {name units} {
     set row [string range [string repeat ST $units] 0 [expr {$units - 1}]]
     return [boot::tile $name nfet [list D${row}D] {
@@ -44,9 +52,9 @@ proc boot::switch_tile {name units} {
     } {IN G OUT CB}]
 }
 
-# The other devices on CB, in two tiles that share the G riser between
-# them, because one nfet unit holds at most three straps.
-proc boot::drive_tiles {} {
+# The other devices on CB in two tiles, because one nfet unit holds at most
+# three straps. They share the G riser between them.
+proc boot::aux_tiles {} {
     set outer [boot::tile tok_boot_aux_x nfet {DFSD} {
         roles  {F {X G CB} S {X ON CB} D {CB CB CB}}
         body   CB
@@ -66,7 +74,7 @@ proc boot::drive_tiles {} {
     return [list $outer $inner]
 }
 
-# MB2 and MN8 in the substrate, body VSS.
+# MB2 and MN8, body VSS.
 proc boot::substrate_tile {} {
     return [boot::tile tok_boot_substrate nfet {DMND} {
         roles  {M {CB ONB VSS} N {Y ONB VSS} D {VSS VSS VSS}}
@@ -78,7 +86,7 @@ proc boot::substrate_tile {} {
     } {CB Y ONB VSS}]
 }
 
-# MP1 and MP4 in the n-well on CT.
+# MP1 and MP4, body CT.
 proc boot::top_plate_tile {} {
     return [boot::tile tok_boot_top_plate pfet {DPQD} {
         roles  {P {CT G VDD} Q {G X CT} D {CT CT CT}}
@@ -90,7 +98,7 @@ proc boot::top_plate_tile {} {
     } {G X VDD CT}]
 }
 
-# MP7 in a VDD n-well.
+# MP7, body VDD.
 proc boot::supply_tile {} {
     return [boot::tile tok_boot_supply pfet {DRD} {
         roles  {R {X ON VDD} D {VDD VDD VDD}}
@@ -102,26 +110,22 @@ proc boot::supply_tile {} {
     } {X ON VDD}]
 }
 
-# ---------------------------------------------------------------------------
-# Drive core
-# ---------------------------------------------------------------------------
-
-# Both drive tiles as one core for the second isolated p-well. Ports IN G X
-# ON Y VDD CB.
-proc boot::drive_core {name} {
+# Both auxiliary tiles as the core of the second isolated p-well. Ports IN
+# G X ON Y VDD CB.
+proc boot::aux_core {name} {
     variable generator
-    lassign [boot::drive_tiles] outer_plan inner_plan
+    lassign [boot::aux_tiles] outer_plan inner_plan
     set outer [tokmere::port_boxes tok_boot_aux_x]
     set inner [tokmere::port_boxes tok_boot_aux_g]
 
-    # The inner tile's G riser lies on the outer tile's
+    # Inner G riser on the outer one
     set dx [expr {[lindex [dict get $outer G] 1] - [lindex [dict get $inner G] 1]}]
 
     tokmere::new_cell $name
     tokmere::instance tok_boot_aux_x outer 0.0 0.0
     tokmere::instance tok_boot_aux_g inner $dx 0.0
 
-    # Ports on the risers, and on the rail joined across the riser gap
+    # Ports, the rails joined across the riser
     foreach {port boxes shift} [list IN $inner $dx G $outer 0.0 X $outer 0.0 ON $outer 0.0 \
                                      Y $inner $dx VDD $inner $dx] {
         lassign [dict get $boxes $port] layer x0 y0 x1 y1
@@ -142,19 +146,8 @@ proc boot::drive_core {name} {
 }
 
 # ---------------------------------------------------------------------------
-# Routing
+# Geometry
 # ---------------------------------------------------------------------------
-
-namespace eval boot {
-    # Vertical wires on metal 3 and tracks on metal 4 are as wide as a
-    # tile's riser; metal 2 carries the plates' nets under the dummy row
-    variable line_width  0.33
-    variable plate_width 0.30
-    variable track_pitch 0.80
-
-    # Wires reach this far past a via joint's centre, for the end enclosure
-    variable overshoot   0.05
-}
 
 # Bounding box and port boxes of a drawn cell, in its own um.
 proc boot::facts {cell} {
@@ -178,7 +171,30 @@ proc boot::middle {box} {
     return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
 }
 
-# Vertical wire from y0 to y1 at x, past both ends by the overshoot.
+# Side of the pad on metal LAYER of a via stack from LOWER to UPPER.
+proc boot::pad {lower upper layer} {
+    return [lindex [lsearch -inline -index 0 [tokmere::via_stack_plan $lower $upper] $layer] 1]
+}
+
+# Height of a via stack on a metal-1 rail. The pad is taller than the rail,
+# so its top is set flush with the rail's, and the rest hangs below it,
+# where a tile has no other metal 1.
+proc boot::rail_y {box upper} {
+    return [expr {[lindex $box 3] - [boot::pad m1 $upper m1] / 2.0}]
+}
+
+# Height of the middle of a ring's upper edge. The ring's n-well frame
+# reaches as far past the ring below as above.
+proc boot::ring_top {facts dy} {
+    lassign [dict get $facts box] - y0 - y1
+    return [expr {$dy + $y1 + $y0 - $tokmere::ring_width / 2.0}]
+}
+
+# ---------------------------------------------------------------------------
+# Wires
+# ---------------------------------------------------------------------------
+
+# Vertical wire at x from y0 to y1 and past both ends by the overshoot.
 proc boot::vertical {layer x y0 y1 {width {}}} {
     variable line_width
     variable overshoot
@@ -189,7 +205,7 @@ proc boot::vertical {layer x y0 y1 {width {}}} {
                                $x [expr {max($y0, $y1) + $overshoot}]] $width
 }
 
-# Metal-4 track at y with a via joint onto each metal-3 line at the given x.
+# Metal-4 track at y with a via joint onto the metal-3 line at each x.
 proc boot::track {y xs} {
     variable line_width
     variable overshoot
@@ -201,28 +217,7 @@ proc boot::track {y xs} {
     }
 }
 
-# Side of the square pad on metal LAYER of a via stack from LOWER to UPPER.
-proc boot::pad {lower upper layer} {
-    return [lindex [lsearch -inline -index 0 [tokmere::via_stack_plan $lower $upper] $layer] 1]
-}
-
-# Height of a via stack on a metal-1 rail. Its metal-1 pad is taller than
-# the rail, so the pad's top is flush with the rail's and the rest hangs
-# below, where the tile has no other metal 1.
-proc boot::rail_y {box upper} {
-    set pad [boot::pad m1 $upper m1]
-    return [expr {[lindex $box 3] - $pad / 2.0}]
-}
-
-# Height of the middle of a ring's upper edge, from the ring's box, whose
-# n-well frame reaches as far past the ring below as above.
-proc boot::ring_top {facts dy} {
-    lassign [dict get $facts box] - y0 - y1
-    return [expr {$dy + $y1 + $y0 - $tokmere::ring_width / 2.0}]
-}
-
-# Riser of a placed cell carried on metal 3 to the given y, where a track
-# or a port stub takes it.
+# Metal-3 riser carried on to height y; returns its x.
 proc boot::extend {box y} {
     lassign $box x0 y0 x1 y1
     set x [expr {($x0 + $x1) / 2.0}]
@@ -238,62 +233,63 @@ proc boot::extend {box y} {
 # Floorplan
 # ---------------------------------------------------------------------------
 
-# Origins of the cells of tok_boot_switch_wN in top-cell um, with their
-# facts, the rail height and the track heights. Lower row: the drive ring,
-# the substrate tile and the switch ring. Middle row: the supply and
-# top-plate tiles. Upper row: the capacitor.
+# Cells, origins and routing heights of tok_boot_switch_wN in top-cell um.
+# Lower row: auxiliary ring, substrate tile, switch ring. Middle row:
+# supply and top-plate tiles. Upper row: the capacitor.
 proc boot::floorplan {ring} {
     variable track_pitch
     variable line_width
+    variable plate_width
     variable overshoot
     set plan [dict create]
-    foreach {key cell} [list drive tok_boot_aux_ring switch $ring substrate tok_boot_substrate \
+    foreach {key cell} [list aux tok_boot_aux_ring switch $ring substrate tok_boot_substrate \
                              supply tok_boot_supply plate tok_boot_top_plate capacitor tok_boot_cap] {
         dict set plan $key facts [boot::facts $cell]
         dict set plan $key cell $cell
     }
-    set drive  [dict get $plan drive facts]
-    set switch [dict get $plan switch facts]
+    set aux       [dict get $plan aux facts]
+    set switch    [dict get $plan switch facts]
+    set substrate [dict get $plan substrate facts]
+    set supply    [dict get $plan supply facts]
+    set plate     [dict get $plan plate facts]
 
     # A ring's box is its n-well frame, which reaches past its deep n-well
     set enclose   [tokmere::rule nwell.dnwell.enclose]
     set rings_gap [expr {[tokmere::rule dnwell.space] - 2 * $enclose}]
 
-    # Rings with deep n-wells one spacing apart and rails in line
-    lassign [dict get $drive box] x0 y0 x1 y1
-    set drive_x [expr {-$x0}]
-    set drive_y [expr {-$y0}]
-    set drive_right [expr {$drive_x + $x1}]
-    set drive_top   [expr {$drive_y + $y1}]
+    # Rings, deep n-wells one spacing apart, rails in line
+    lassign [dict get $aux box] x0 y0 x1 y1
+    set aux_x     [expr {-$x0}]
+    set aux_y     [expr {-$y0}]
+    set aux_right [expr {$aux_x + $x1}]
+    set aux_top   [expr {$aux_y + $y1}]
     lassign [dict get $switch box] x0 - - y1
-    set switch_x [tokmere::snap [expr {$drive_right + $rings_gap - $x0}] up]
-    set switch_y [expr {$drive_y + [lindex [dict get $drive ports CB] 2] \
-                                 - [lindex [dict get $switch ports CB] 2]}]
+    set switch_x    [tokmere::snap [expr {$aux_right + $rings_gap - $x0}] up]
+    set switch_y    [expr {$aux_y + [lindex [dict get $aux ports CB] 2] \
+                                  - [lindex [dict get $switch ports CB] 2]}]
     set switch_left [expr {$switch_x + $x0}]
     set switch_top  [expr {$switch_y + $y1}]
-    dict set plan drive  origin [list $drive_x $drive_y]
+    dict set plan aux    origin [list $aux_x $aux_y]
     dict set plan switch origin [list $switch_x $switch_y]
 
-    # Body wire along the rails, as high as a rail, under the rail stacks
-    lassign [boot::port $drive CB $drive_x $drive_y] - rail_y0 - rail_y1
+    # Body wire as high as a rail, on the rail stacks' height
+    lassign [boot::port $aux CB $aux_x $aux_y] - rail_y0 - rail_y1
     set rail_y [boot::rail_y [list 0 $rail_y0 0 $rail_y1] m3]
     dict set plan rail_y      $rail_y
     dict set plan rail_height [expr {$rail_y1 - $rail_y0}]
     set wire_top [expr {$rail_y + ($rail_y1 - $rail_y0) / 2.0}]
 
-    # Substrate tile centred between the rings, its rail stack clear of
-    # the body wire
-    set substrate [dict get $plan substrate facts]
+    # Substrate tile between the rings, its rail stack clear of the wire
     lassign [dict get $substrate ports VSS] - units_x0 units_y0 units_x1 units_y1
-    set pad [boot::pad m1 m3 m2]
-    set hang [expr {$units_y1 - [boot::rail_y [list 0 $units_y0 0 $units_y1] m3] + $pad / 2.0}]
-    set substrate_x [tokmere::snap [expr {($drive_right + $switch_left - $units_x1 - $units_x0) / 2.0}]]
+    set hang [expr {$units_y1 - [boot::rail_y [list 0 $units_y0 0 $units_y1] m3] \
+                    + [boot::pad m1 m3 m2] / 2.0}]
+    set substrate_x [tokmere::snap [expr {($aux_right + $switch_left - $units_x1 - $units_x0) / 2.0}]]
     set substrate_y [tokmere::snap [expr {$wire_top + [tokmere::rule m2.space] + $hang - $units_y1}] up]
     dict set plan substrate origin [list $substrate_x $substrate_y]
 
-    # Tracks above every riser end of the row, lowest first
+    # Tracks from half a pitch above the row's highest riser
     set riser_top 0.0
-    foreach key {drive switch substrate} {
+    foreach key {aux switch substrate} {
         lassign [dict get $plan $key origin] dx dy
         dict for {port box} [dict get $plan $key facts ports] {
             if {[lindex $box 0] eq "metal3"} {
@@ -307,22 +303,21 @@ proc boot::floorplan {ring} {
         set y [expr {$y + $track_pitch}]
     }
 
-    # P-fet row: n-wells clear of both deep n-wells, and of each other, on
-    # the leftmost track's end
-    set supply [dict get $plan supply facts]
-    set plate  [dict get $plan plate facts]
-    set row_y [expr {max($drive_top, $switch_top) + [tokmere::rule nwell.dnwell.space] - $enclose}]
+    # P-fet row, n-wells clear of both deep n-wells and of each other
+    set row_y [expr {max($aux_top, $switch_top) + [tokmere::rule nwell.dnwell.space] - $enclose}]
     set row_y [tokmere::snap [expr {max($row_y, $y)}] up]
-    lassign [dict get $supply box] x0 - supply_width supply_top
-    set supply_x [tokmere::snap [expr {$overshoot - $x0}] up]
+    lassign [boot::middle [lrange [dict get $supply ports ON] 1 end]] on_x
+    lassign [dict get $supply box] - - supply_width supply_top
+    set supply_x [tokmere::snap [expr {$line_width / 2.0 + $overshoot - $on_x}] up]
     set plate_x  [tokmere::snap [expr {$supply_x + $supply_width + [tokmere::rule nwell.space]}] up]
     dict set plan supply origin [list $supply_x $row_y]
     dict set plan plate  origin [list $plate_x  $row_y]
     set row_top [expr {$row_y + max($supply_top, [lindex [dict get $plate box] 3])}]
 
-    # Capacitor above, with the joints to metal 2 under its dummy row. Metal
-    # 3 keeps 1.34 um from the MiM, which lies inside a unit by its margin.
-    set joint_y [tokmere::snap [expr {$row_top + 0.4}]]
+    # Capacitor with metal-2 joints under it. Metal 3 keeps 1.34 um from
+    # the MiM, which lies inside a unit by the unit's margin.
+    set joint_y [tokmere::snap [expr {$row_top + [tokmere::rule m2.space] \
+                                      + $plate_width / 2.0 + $overshoot}] up]
     set cap_y   [tokmere::snap [expr {$joint_y + $line_width / 2.0 + $overshoot \
                                       + [tokmere::rule m3.capm.space] \
                                       - [dict get [tokmere::mim_plan] margin]}] up]
@@ -341,19 +336,21 @@ proc boot::at {plan key port} {
 # Switch cell
 # ---------------------------------------------------------------------------
 
-# MSW's body joins CB by this one wire between the two rings, from the
-# switch rail at (x0, y) to the drive rail at (x1, y). The planted fault of
-# the stress row removes it and draws the switch ring without deep n-well.
+# The only join of MSW's body to CB, from the switch rail at (x0, y) to
+# the auxiliary rail at (x1, y). The planted fault of the stress row
+# deletes this call and draws the switch ring with deep 0.
 proc boot::body_wire {x0 x1 y width} {
     tokmere::via_stack $x0 $y m1 m2
     tokmere::wire m2 [list $x0 $y $x1 $y] $width
 }
 
-# Draw tok_boot_switch_wN with a switch of the given units; the shared
-# cells must be drawn already. Ports IN OUT ON ONB VDD VSS.
+# Draw tok_boot_switch_wN with a switch of the given units, on the shared
+# cells drawn before. Ports IN OUT ON ONB VDD VSS.
 proc boot::switch_cell {units} {
     variable plate_width
     variable line_width
+    variable port_length
+    variable overshoot
     variable length
     set name   tok_boot_switch_w$units
     set device tok_boot_msw_w$units
@@ -362,30 +359,33 @@ proc boot::switch_cell {units} {
     boot::switch_tile $device $units
     tokmere::guard_ring $ring $device ntap 1
 
-    set plan    [boot::floorplan $ring]
-    set tracks  [dict get $plan tracks]
-    set rail_y  [dict get $plan rail_y]
-    set joint_y [dict get $plan joint_y]
-    set n_pitch [dict get [tokmere::finger_plan nfet $length] pitch]
-    set p_pitch [dict get [tokmere::finger_plan pfet $length] pitch]
+    set plan      [boot::floorplan $ring]
+    set tracks    [dict get $plan tracks]
+    set rail_y    [dict get $plan rail_y]
+    set joint_y   [dict get $plan joint_y]
+    set n_pitch   [dict get [tokmere::finger_plan nfet $length] pitch]
+    set p_pitch   [dict get [tokmere::finger_plan pfet $length] pitch]
     set rail_pad  [boot::pad m1 m3 m3]
     set line_pad3 [boot::pad m2 m4 m3]
     set line_pad4 [boot::pad m2 m4 m4]
+    set m3_space  [tokmere::rule m3.space]
+    set m4_space  [tokmere::rule m4.space]
+    set half      [expr {$line_width / 2.0}]
 
     tokmere::new_cell $name
-    foreach key {drive switch substrate supply plate capacitor} {
+    foreach key {aux switch substrate supply plate capacitor} {
         tokmere::instance [dict get $plan $key cell] $key {*}[dict get $plan $key origin]
     }
 
-    # Ports
+    # Port stubs to the lower edge
     set stubs [dict create]
-    foreach {port key} {IN switch OUT switch ON drive ONB substrate} {
+    foreach {port key} {IN switch OUT switch ON aux ONB substrate} {
         dict set stubs $port [boot::extend [boot::at $plan $key $port] 0.0]
     }
 
-    # VDD from the drive ring's lower edge under the core's first unit
-    lassign [boot::middle [boot::at $plan drive WELL]] - y
-    set x [expr {[lindex [boot::at $plan drive CB] 0] + $n_pitch / 2.0}]
+    # VDD from the ring under the auxiliary core's first unit
+    lassign [boot::middle [boot::at $plan aux WELL]] - y
+    set x [expr {[lindex [boot::at $plan aux CB] 0] + $n_pitch / 2.0}]
     tokmere::via_stack $x $y m1 m3
     boot::vertical m3 $x $y 0.0
     dict set stubs VDD $x
@@ -398,44 +398,43 @@ proc boot::switch_cell {units} {
     boot::vertical m3 $x $y 0.0
     dict set stubs VSS $x
 
-    set half [expr {$line_width / 2.0}]
     foreach port {IN OUT ON ONB VDD VSS} {
         set x [dict get $stubs $port]
-        tokmere::pin $port m3 [expr {$x - $half}] 0.0 [expr {$x + $half}] 0.6
+        tokmere::pin $port m3 [expr {$x - $half}] 0.0 [expr {$x + $half}] $port_length
     }
 
-    # CB: body wire, and a spine up from the drive rail clear of its IN riser
-    set spine_x [expr {[lindex [boot::at $plan drive IN] 0] - [tokmere::rule m3.space] - $rail_pad / 2.0}]
+    # CB: body wire, spine clear of the auxiliary IN riser
+    set spine_x [expr {[lindex [boot::at $plan aux IN] 0] - $m3_space - $rail_pad / 2.0}]
     boot::body_wire [expr {[lindex [boot::at $plan switch CB] 0] + $n_pitch / 2.0}] \
         $spine_x $rail_y [dict get $plan rail_height]
     tokmere::via_stack $spine_x $rail_y m1 m3
     boot::vertical m3 $spine_x $rail_y [dict get $tracks CB]
 
-    # CB: from its track to the bottom lines, clear of the drive's VDD riser
-    set cb_x [expr {[lindex [boot::at $plan drive VDD] 2] + [tokmere::rule m3.space] + $half}]
-    set cb_x [tokmere::snap $cb_x up]
+    # CB: track to bottom lines, clear of the auxiliary VDD riser
+    set cb_x [tokmere::snap [expr {[lindex [boot::at $plan aux VDD] 2] + $m3_space + $half}] up]
     set bottom1 [boot::middle [boot::at $plan capacitor BOT1]]
     set bottom2 [boot::middle [boot::at $plan capacitor BOT2]]
     boot::vertical m3 $cb_x [dict get $tracks CB] $joint_y
     tokmere::via_joint $cb_x $joint_y m2 m3
     boot::vertical m2 $cb_x $joint_y [lindex $bottom1 1] $plate_width
 
-    # CT: from the top-plate rail to the first group's top line, between
-    # its outer stub and the second group's line, the stack's metal-3 pad
-    # 1.34 um above the dummy row's MiM
+    # CT: a stack on the first group's top line, between that line's outer
+    # stub and the second group's line, and above the top-plate tile
     set unit [tokmere::mim_plan]
     lassign [dict get $plan capacitor origin] - cap_y
     lassign [boot::at $plan plate CT] plate_x0 - plate_x1
     set line_x0 [lindex [boot::at $plan capacitor TOP1] 0]
     set line_x1 [lindex [boot::at $plan capacitor TOP2] 0]
-    set low  [expr {max($plate_x0 + [tokmere::rule m3.space] + $rail_pad / 2.0, \
-                        $line_x0 + $tokmere::caparray_line_width + [tokmere::rule m4.space] + $line_pad4 / 2.0)}]
-    set high [expr {min($plate_x1 - [tokmere::rule m3.space] - $rail_pad / 2.0, \
-                        $line_x1 - [tokmere::rule m4.space] - $line_pad4 / 2.0)}]
+    set low  [expr {max($plate_x0 + $m3_space + $rail_pad / 2.0, \
+                        $line_x0 + $tokmere::caparray_line_width + $m4_space + $line_pad4 / 2.0)}]
+    set high [expr {min($plate_x1 - $m3_space - $rail_pad / 2.0, \
+                        $line_x1 - $m4_space - $line_pad4 / 2.0)}]
     if {$low > $high} {
         error "boot::switch_cell: no room for CT between x = $low and $high um"
     }
     set ct_x [tokmere::snap [expr {($low + $high) / 2.0}]]
+
+    # CT: stack's metal-3 pad 1.34 um above the dummy row's MiM
     set ct_y [tokmere::snap [expr {$cap_y + [dict get $unit pitch] - [dict get $unit margin] \
                                    + [tokmere::rule m3.capm.space] + $line_pad3 / 2.0}] up]
     set y [boot::rail_y [boot::at $plan plate CT] m3]
@@ -445,14 +444,14 @@ proc boot::switch_cell {units} {
     boot::vertical m2 $ct_x $joint_y $ct_y $plate_width
     tokmere::via_stack $ct_x $ct_y m2 m4
 
-    # Groups joined in the middle of the channel
+    # Groups joined mid-channel
     set top1 [boot::middle [boot::at $plan capacitor TOP1]]
     set top2 [boot::middle [boot::at $plan capacitor TOP2]]
     lassign [boot::middle [dict get $plan capacitor facts box]] x
     tokmere::wire m4 [list $x [lindex $top1 1] $x [lindex $top2 1]] $plate_width
     tokmere::wire m2 [list $x [lindex $bottom1 1] $x [lindex $bottom2 1]] $plate_width
 
-    # VDD: dummies through the first bridge, where metal 3 holds a via2
+    # VDD: dummies, through the first bridge, which is wide enough for via2
     lassign [boot::middle [boot::at $plan capacitor DUM]] dummy_x dummy_y
     tokmere::via_joint $dummy_x $dummy_y m2 m3
     boot::vertical m2 $dummy_x $dummy_y $joint_y $plate_width
@@ -467,19 +466,19 @@ proc boot::switch_cell {units} {
     boot::vertical m3 $supply_x $y [dict get $tracks VDD]
 
     # VDD: upper edges of both rings
-    set drive_x  [expr {([lindex [boot::at $plan drive G] 2] + $spine_x) / 2.0}]
+    set aux_x [expr {([lindex [boot::at $plan aux G] 2] + $spine_x) / 2.0}]
     lassign [boot::at $plan switch CB] x0 - x1
     set switch_x [expr {($x0 + $x1) / 2.0}]
-    foreach key {drive switch} x [list $drive_x $switch_x] {
+    foreach key {aux switch} x [list $aux_x $switch_x] {
         set y [boot::ring_top [dict get $plan $key facts] [lindex [dict get $plan $key origin] 1]]
         tokmere::via_stack $x $y m1 m3
         boot::vertical m3 $x $y [dict get $tracks VDD]
     }
 
     # Tracks
-    set joints [dict create CB [list $spine_x $cb_x] VDD [list $dummy_x $supply_x $drive_x $switch_x]]
+    set joints [dict create CB [list $spine_x $cb_x] VDD [list $dummy_x $supply_x $aux_x $switch_x]]
     foreach {key ports} {
-        drive     {IN Y G X ON VDD}
+        aux       {IN Y G X ON VDD}
         switch    {IN G}
         substrate {Y CB}
         supply    {X ON}
@@ -503,7 +502,7 @@ proc boot::switch_cell {units} {
 
 proc boot::build {} {
     variable widths
-    boot::drive_core tok_boot_aux
+    boot::aux_core tok_boot_aux
     tokmere::guard_ring tok_boot_aux_ring tok_boot_aux ntap 1
     boot::substrate_tile
     boot::supply_tile
