@@ -63,7 +63,7 @@ The folders are listed below.
 | tcl/tokmere/ | The tokmere package: grid, rules, drawing, MOS units, switch, capacitor, tap segments, mirrors, pairs, capacitor arrays, guard rings |
 | tcl/leaf/ | One script per leaf cell |
 | tcl/checks/ | Own layout checks in Magic Tcl |
-| layout/ | Build scripts of the leaf cells and of the reference instances |
+| layout/ | Build scripts of the leaf cells, the reference instances and the bootstrapped switches |
 | spice/leaf/ | Schematics of the leaf cells, written apart from their layouts |
 | benches/ | ngspice testbenches that signoff runs on the extracted cells |
 | python/tokmere/ | Design scripts: corners, device tables, sizing, read feasibility |
