@@ -377,17 +377,18 @@ proc boot::switch_cell {units} {
         tokmere::instance [dict get $plan $key cell] $key {*}[dict get $plan $key origin]
     }
 
-    # Port stubs to the lower edge
+    # Port stubs ending on the lower edge
+    set edge_y [expr {$half + $overshoot}]
     set stubs [dict create]
     foreach {port key} {IN switch OUT switch ON aux ONB substrate} {
-        dict set stubs $port [boot::extend [boot::at $plan $key $port] 0.0]
+        dict set stubs $port [boot::extend [boot::at $plan $key $port] $edge_y]
     }
 
     # VDD from the ring under the auxiliary core's first unit
     lassign [boot::middle [boot::at $plan aux WELL]] - y
     set x [expr {[lindex [boot::at $plan aux CB] 0] + $n_pitch / 2.0}]
     tokmere::via_stack $x $y m1 m3
-    boot::vertical m3 $x $y 0.0
+    boot::vertical m3 $x $y $edge_y
     dict set stubs VDD $x
 
     # VSS from the middle of the substrate rail
@@ -395,7 +396,7 @@ proc boot::switch_cell {units} {
     lassign [boot::middle $rail] x
     set y [boot::rail_y $rail m3]
     tokmere::via_stack $x $y m1 m3
-    boot::vertical m3 $x $y 0.0
+    boot::vertical m3 $x $y $edge_y
     dict set stubs VSS $x
 
     foreach port {IN OUT ON ONB VDD VSS} {
