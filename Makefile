@@ -16,7 +16,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 PACKAGE  := $(wildcard tcl/tokmere/*.tcl) $(wildcard tcl/leaf/*.tcl)
 STAMP    := build/mag/.built
-CELLS    := tok_bias tok_gm
+SCRIPTS  := tok_boot_switch tok_bias tok_gm
 SLICE    := build/mag/.slice_built
 SEGMENTS := $(foreach family,ptap ntap ptap_hv ntap_hv,\
                 $(foreach shape,corner edge,build/mag/tok_$(family)_$(shape).mag))
@@ -56,11 +56,14 @@ $(STAMP): layout/leaf.tcl layout/primitives.tcl $(PACKAGE)
 	$(MAGIC) layout/primitives.tcl </dev/null > build/primitives.log 2>&1 || { cat build/primitives.log; exit 1; }
 	touch $@
 
-# Slice cells on the leaf cells above. A new leaf build empties build/mag,
-# this stamp with it, so the cells are redrawn after every leaf build.
-$(SLICE): $(STAMP) $(foreach cell,$(CELLS),layout/$(cell).tcl) design/slice_params.tcl
-	for cell in $(CELLS); do \
-	    $(MAGIC) layout/$$cell.tcl </dev/null > build/$$cell.log 2>&1 || { cat build/$$cell.log; exit 1; }; \
+# Slice cells on the leaf cells above, in the order of SCRIPTS, because a
+# cell may place one drawn before it. A new leaf build empties build/mag,
+# this stamp with it, so the cells are redrawn after every leaf build. The
+# scripts write no build/spice/CELL.spice of their top cells, which is the
+# schematic's.
+$(SLICE): $(STAMP) $(foreach script,$(SCRIPTS),layout/$(script).tcl) design/slice_params.tcl
+	for script in $(SCRIPTS); do \
+	    $(MAGIC) layout/$$script.tcl </dev/null > build/$$script.log 2>&1 || { cat build/$$script.log; exit 1; }; \
 	done
 	touch $@
 
