@@ -2,12 +2,9 @@
 * amp_bias.inc  Bias replica of the amplifier benches
 * ===========================================================================
 
-* The bench feeds a reference current into VBN and VBNC and draws one from
-* VBPC. VBN comes from one input unit under one cascode unit, so the replica
-* input sees about the drain voltage of the amplifier's input. Each cascode
-* gate is one cascode unit, diode-connected, on a long device in triode
-* whose gate is the same node. This is the bias of the read feasibility
-* study, which the sizing's figures were compared with.
+* The bias of the read feasibility study. Each cascode gate sits on a
+* diode-connected cascode unit over a long device in triode, whose drop sets
+* the input device's drain margin and tracks the cascode's threshold.
 .subckt amp_bias VBN VBNC VBPC VDD VSS
 + nin_l=0.15 ncas_l=0.15 pcas_l=0.15 ndrop_l=12 pdrop_l=2
 

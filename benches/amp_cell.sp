@@ -11,9 +11,7 @@ Memory-cell amplifier testbench
 * ---------------------------------------------------------------------------
 
 * The run starts from an operating point with refresh on, which is the end
-* of a park refresh of any length. Then come the open-loop gain, the
-* closed-loop gain error, and a rising and a falling read. Each named time
-* is the start of an edge.
+* of a park refresh of any length. Each named time is the start of an edge.
 .param tedge      = 100p
 .param t_refresh  = 20n
 .param t_reset1   = 25n
@@ -81,7 +79,7 @@ XCBF      out vg sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m={cbf_m}
 Cvg       vg  0  {c_vg}
 Cout      out 0  {c_out}
 
-* Ideal switches for the resets, the write and the open loop
+* Resets and write
 .model sw_ideal sw vt=0.5 vh=0.1 ron=10 roff=1e15
 Srst_vg   vg    vsw   p_vg    0 sw_ideal
 Srst_out  out   vcm   p_reset 0 sw_ideal
@@ -89,8 +87,7 @@ Swrite    vg    node  p_write 0 sw_ideal
 Cnode     node  0     {c_node}
 Rnode     node  vsw   1g
 
-* Charge steps into the virtual ground, each raising the output by the
-* given step on CBF
+* Charge steps, each moving the output by its step on CBF
 Iq1  vg 0 PULSE(0 {-(swing_half+gain_step/2)*cbf/pulse_len} {t_pulses} {tedge} {tedge} {pulse_len-tedge} 1)
 Iq2  vg 0 PULSE(0 {gain_step*cbf/pulse_len} {t_pulses+slot} {tedge} {tedge} {pulse_len-tedge} 1)
 Iq3  vg 0 PULSE(0 {(swing_half-gain_step)*cbf/pulse_len} {t_pulses+2*slot} {tedge} {tedge} {pulse_len-tedge} 1)
@@ -185,8 +182,8 @@ meas tran out_open_drift find v(out) at=$&drift_at
 let open_drift_pct = 100 * abs(out_open_low - out_open_drift) / abs(out_open_low - out_open_high)
 print open_drift_pct
 
-* Output at the end of each charge step; steps 2, 4 and 6 are each a
-* gain step about -200 mV, 0 and +200 mV from vdd/2
+* Output at the end of each charge step. Steps 2, 4 and 6 are gain steps
+* about -200 mV, 0 and +200 mV from vdd/2.
 let level0_at = t_pulses - 1n
 let level1_at = t_pulses + slot - 1n
 let level2_at = t_pulses + 2*slot - 1n
@@ -208,6 +205,7 @@ print start_mv
 print low_mv
 print high_mv
 
+* Closed-loop gain error against Q/CBF
 let error_low  = 100 * (1 - (level2 - level1) / gain_step)
 let error_mid  = 100 * (1 - (level4 - level3) / gain_step)
 let error_high = 100 * (1 - (level6 - level5) / gain_step)
@@ -245,12 +243,13 @@ let read_tau_ns = 1e9 * (settled_rise - tenfold_rise) / ln(10)
 print read_tau_ns
 let read_tau_ns = 1e9 * (settled_fall - tenfold_fall) / ln(10)
 print read_tau_ns
+* Held output during each read
 let read_out_rise_mv = 1000 * (out_held_rise - vcm_level)
 let read_out_fall_mv = 1000 * (out_held_fall - vcm_level)
 print read_out_rise_mv
 print read_out_fall_mv
 
-* Supply of the amplifier alone, settled in the open loop
+* Amplifier supply
 let supply_from = t_step - 100n
 let supply_to   = t_step - 1n
 meas tran supply_avg avg i(vdd_cell) from=$&supply_from to=$&supply_to

@@ -11,11 +11,9 @@ Hold buffer testbench
 * ---------------------------------------------------------------------------
 
 * The run starts from an operating point with refresh on, which is the end
-* of a park refresh of any length. Each frame tracks a level onto CH while
-* the hold stage is in reset, then flips CH around the amplifier and drives
-* the output for a slot twice as long as the slice's, so that the final
-* value of the settling figure is known. Each named time is the start of an
-* edge.
+* of a park refresh of any length. The slot is twice the slice's, so that
+* the final value of the settling figure is known. Each named time is the
+* start of an edge.
 .param tedge      = 100p
 .param t_refresh  = 20n
 .param t_first    = 25n
@@ -30,8 +28,7 @@ Hold buffer testbench
 * Levels and loads
 * ---------------------------------------------------------------------------
 
-* Frames 1 and 2 step the output by 400 mV, falling and rising; all five
-* levels make the best-fit line
+* Frames 1 and 2 step the output by 400 mV, falling and rising
 .param level1 = -0.2
 .param level2 =  0.2
 .param level3 = -0.1
@@ -75,9 +72,8 @@ Cout      out  0  {c_out}
 Cvg       vg   0  {c_vg}
 Cload     sout 0  {c_load}
 
-* Ideal switches for tracking, the resets and the output preset. The
-* output is preset to the level opposite the next one, as the other hold
-* stage leaves it.
+* Track, reset and output preset. The output is preset to the level
+* opposite the next one, as the other hold stage leaves it.
 .model sw_ideal sw vt=0.5 vh=0.1 ron=10 roff=1e15
 Strack    chl   level   p_track 0 sw_ideal
 Svg       vg    vsw     p_vg    0 sw_ideal
@@ -129,8 +125,7 @@ Bdriveb    driveb    0 V = {vdd} * (1 - v(p_slot))
 .control
 tran 20p $&t_stop 0 50p
 
-* Level held on CH at the end of each track, and the output at the end of
-* each slot
+* Held levels and slot outputs
 let ch = v(chl) - v(vg)
 let held1_at = t_first + track_len - 0.6n
 let held2_at = held1_at + frame
@@ -190,7 +185,7 @@ let largest = (largest + deviation5 + abs(largest - deviation5)) / 2
 let inl_pct = 100 * largest / swing
 print inl_pct
 
-* Supply of the hold stage and its output switch over the last frame
+* Hold stage and output switch supply
 let supply_from = t_first + 4*frame
 let supply_to   = t_first + 5*frame
 meas tran supply_avg avg i(vdd_hold) from=$&supply_from to=$&supply_to

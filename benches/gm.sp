@@ -48,14 +48,16 @@ Hsense    sense     0       Vout     1
 * Measurement
 * ---------------------------------------------------------------------------
 
-.csparam signal    = {signal}
-.csparam noise_f   = {noise_f}
-.csparam vsw_level = {vsw}
-.csparam vdd_level = {vdd}
+.csparam signal     = {signal}
+.csparam noise_f    = {noise_f}
+.csparam vsw_level  = {vsw}
+.csparam vdd_level  = {vdd}
 .csparam sweep_low  = {vsw - 10m}
 .csparam sweep_high = {vsw + 10m}
 
 .control
+
+* Supply and net output current at vsw
 op
 let supply_ua = -1e6 * i(vdd_gm)
 let out_na = 1e9 * i(vout)
@@ -72,13 +74,16 @@ dc vout $&sweep_low $&sweep_high 10m
 let rout_mohm = 1e-6 * abs((v(out)[2] - v(out)[0]) / (i(vout)[2] - i(vout)[0]))
 print rout_mohm
 
-* Output noise current at the sizing's frequency
+* Output noise current at 10 MHz, which the sizing takes as white over
+* the band without integrating it
 noise v(sense) vin lin 1 $&noise_f $&noise_f
 let noise_pa = 1e12 * onoise_spectrum
 print noise_pa
 
 * Compliance, the levels either side of vsw where the transconductance has
-* moved by 1 % from its value at vsw
+* moved by 1 % from its value at vsw. The output current itself is judged
+* by its change with the input, because both halves carry gm_bias and the
+* net current at vsw is close to zero.
 alter vin dc = -$&signal
 dc vout 0 $&vdd_level 5m
 let current_low = i(vout)
