@@ -27,9 +27,10 @@ RATIO      = 1.5
 # Channel noise factor of a long device in saturation
 GAMMA      = 2 / 3
 
-# Figures of the hand calculations that no table gives: the drain-source
-# voltage of the amplifier's input devices (the sizing's), the level of the
-# read, and the boot capacitor's share of vdd on the read switch's gate
+# Figures of the hand calculations that no table gives: the table point
+# nearest the sizing's drain-source voltage of the amplifier's input devices,
+# the level of the read at tt, and the boot capacitor's least share of vdd
+# on the read switch's gate
 INPUT_VDS  = 0.2
 READ_LEVEL = 1.1
 BOOT_SHARE = 0.85
@@ -132,7 +133,7 @@ def read_time_constant(corner, sizes, bench):
     gate = max(v for v in set(boot["vgs_v"]) if v <= BOOT_SHARE * vdd + 1e-9)
     boot = tables.select(tables.ron_boot(), corner, vgs_v=gate)
     plain = tables.select(tables.ron_nfet(), corner)
-    resistance = float(np.interp(READ_LEVEL, boot["level_v"], boot["ron_ohm"])) / 3 \
+    resistance = float(np.interp(READ_LEVEL, boot["level_v"], boot["ron_ohm"])) / sizes["boot_read_m"] \
         + float(np.interp(sizes["vsw"], plain["level_v"], plain["ron_ohm"])) / sizes["hold_vg_m"]
     return load / (feedback * gm) + resistance * ch
 
@@ -147,9 +148,6 @@ class Cells(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.sizes = parameters(PARAMETERS)
-        cls.sizes["cell_current"] = number(re.search(r"cell_current\s*=\s*(\S+)",
-                                                     PARAMETERS.read_text())[1])
-        cls.sizes["gm_bias"] = number(re.search(r"gm_bias\s*=\s*(\S+)", PARAMETERS.read_text())[1])
         cls.gm = run("gm", deck_text("gm", ["tok_gm"], CORNER))
         cls.cell = run("amp_cell", deck_text("amp_cell", ["tok_amp_cell", "tok_boot_switch_w3"], CORNER))
 
