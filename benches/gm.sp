@@ -5,8 +5,15 @@ Summing transconductor testbench
 
 .include design/slice_params.spice
 
-.param signal  = 1m
-.param noise_f = 10meg
+.param signal   = 1m
+.param noise_f  = 10meg
+
+* The sizing's input noise term, four inputs integrated over a 25 ns
+* window on CBF of the kit's MiM model
+.param inputs   = 4
+.param window   = 25n
+.param mim_unit = {sw_cap_mim_ca * (5 + sw_cap_mim_dw*1e6)**2}
+.param cbf      = {cbf_m * mim_unit}
 
 Vdd_gm    vdd_gm    0  {vdd}
 Vdd_rep   vdd_rep   0  {vdd}
@@ -54,6 +61,9 @@ Hsense    sense     0       Vout     1
 .csparam vdd_level  = {vdd}
 .csparam sweep_low  = {vsw - 10m}
 .csparam sweep_high = {vsw + 10m}
+.csparam inputs     = {inputs}
+.csparam window     = {window}
+.csparam cbf        = {cbf}
 
 .control
 
@@ -79,6 +89,8 @@ print rout_mohm
 noise v(sense) vin lin 1 $&noise_f $&noise_f
 let noise_pa = 1e12 * onoise_spectrum
 print noise_pa
+let input_term_mv = 1000 * sqrt(inputs * onoise_spectrum^2 * window / 2) / cbf
+print input_term_mv
 
 * Compliance, the levels either side of vsw where the transconductance has
 * moved by 1 % from its value at vsw. The output current itself is judged
