@@ -4,7 +4,6 @@ Memory-cell amplifier testbench
 * ===========================================================================
 
 .include design/slice_params.spice
-.include benches/amp_bias.inc
 
 * ---------------------------------------------------------------------------
 * Timing
@@ -62,13 +61,12 @@ Vcm       vcm       0  {vcm}
 * Bias
 * ---------------------------------------------------------------------------
 
-.param cascode_bias = 2u
+* The slice's own bias from its 2.5 uA reference, with the hold buffer's
+* outputs left open
+.param iref = 2.5u
 
-Ibn       vdd_bias  vbn   {cell_current/cell_nin_m}
-Ibnc      vdd_bias  vbnc  {cascode_bias}
-Ibpc      vbpc      0     {cascode_bias}
-Xbias     vbn vbnc vbpc vdd_bias 0 amp_bias
-+ nin_l={cell_nin_l} ncas_l={cell_ncas_l} pcas_l={cell_pcas_l} ndrop_l=12 pdrop_l=2
+Iref      vdd_bias  iref  {iref}
+Xbias     iref vbn vbnc vbpc vbn_hold vbnc_hold vbpc_hold vdd_bias 0 tok_bias
 
 * ---------------------------------------------------------------------------
 * Memory cell

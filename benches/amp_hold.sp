@@ -4,7 +4,6 @@ Hold buffer testbench
 * ===========================================================================
 
 .include design/slice_params.spice
-.include benches/amp_bias.inc
 
 * ---------------------------------------------------------------------------
 * Timing
@@ -53,13 +52,12 @@ Vcm       vcm       0  {vcm}
 * Bias
 * ---------------------------------------------------------------------------
 
-.param cascode_bias = 1u
+* The slice's own bias from its 2.5 uA reference, with the memory-cell
+* amplifier's outputs left open
+.param iref = 2.5u
 
-Ibn       vdd_bias  vbn   {hold_current/hold_nin_m}
-Ibnc      vdd_bias  vbnc  {cascode_bias}
-Ibpc      vbpc      0     {cascode_bias}
-Xbias     vbn vbnc vbpc vdd_bias 0 amp_bias
-+ nin_l={hold_nin_l} ncas_l={hold_ncas_l} pcas_l={hold_pcas_l} ndrop_l=20 pdrop_l=8
+Iref      vdd_bias  iref  {iref}
+Xbias     iref vbn_cell vbnc_cell vbpc_cell vbn vbnc vbpc vdd_bias 0 tok_bias
 
 * ---------------------------------------------------------------------------
 * Hold stage
