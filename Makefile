@@ -15,6 +15,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 PACKAGE  := $(wildcard tcl/tokmere/*.tcl) $(wildcard tcl/leaf/*.tcl)
 STAMP    := build/mag/.built
+AMPLIFIERS := tok_amp_cell
 SEGMENTS := $(foreach family,ptap ntap ptap_hv ntap_hv,\
                 $(foreach shape,corner edge,build/mag/tok_$(family)_$(shape).mag))
 
@@ -34,7 +35,7 @@ EXEMPT   := tok_nfet_hv_unit tok_pfet_hv_unit tok_nfet_hv_row4 tok_pfet_hv_row4
 
 all: layout signoff
 
-layout: $(STAMP)
+layout: $(STAMP) $(AMPLIFIERS:%=build/mag/%.mag)
 
 $(STAMP): layout/leaf.tcl layout/primitives.tcl $(PACKAGE)
 	rm -rf build/mag build/spice
@@ -42,6 +43,10 @@ $(STAMP): layout/leaf.tcl layout/primitives.tcl $(PACKAGE)
 	$(MAGIC) layout/leaf.tcl </dev/null > build/leaf.log 2>&1 || { cat build/leaf.log; exit 1; }
 	$(MAGIC) layout/primitives.tcl </dev/null > build/primitives.log 2>&1 || { cat build/primitives.log; exit 1; }
 	touch $@
+
+# Amplifiers, each from its own script on the leaf units of the stamp
+$(AMPLIFIERS:%=build/mag/%.mag): build/mag/%.mag: layout/%.tcl design/slice_params.tcl $(STAMP)
+	$(MAGIC) layout/$*.tcl </dev/null > build/$*.log 2>&1 || { cat build/$*.log; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Design scripts
