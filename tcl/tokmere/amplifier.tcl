@@ -259,25 +259,6 @@ proc tokmere::amplifier_plan {sizes} {
 # Drawing
 # ---------------------------------------------------------------------------
 
-# Box of a subcell port moved by (dx, dy), as layer x0 y0 x1 y1.
-proc tokmere::moved_port {boxes port dx dy} {
-    lassign [dict get $boxes $port] layer x0 y0 x1 y1
-    return [list $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-}
-
-# Label the ports in the given order on their boxes, a dict of name to
-# layer x0 y0 x1 y1; every box is labelled, and none twice.
-proc tokmere::label_ports {order boxes} {
-    if {[lsort [dict keys $boxes]] ne [lsort -unique $order]
-        || [llength $order] != [dict size $boxes]} {
-        error "tokmere::label_ports: order '$order' does not name the ports\
-               '[dict keys $boxes]' once each"
-    }
-    foreach port $order {
-        tokmere::pin $port {*}[dict get $boxes $port]
-    }
-}
-
 # Draw amplifier NAME with its subcells ${name}_nfet, ${name}_pfet and
 # ${name}_caps, and leave it open for more shapes. Returns the plan with
 # the port boxes under key ports, unlabelled, so that the caller labels

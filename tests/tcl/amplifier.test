@@ -178,20 +178,4 @@ test amplifier_plan-bad-sizes {size errors pass through} -body {
     tokmere::amplifier_plan [tokmere_tests::cell_sizes cls_m 3]
 } -returnCodes error -match glob -result "tokmere::amplifier_sizes: cls_m 3 is odd*"
 
-# ---------------------------------------------------------------------------
-# tokmere::label_ports
-# ---------------------------------------------------------------------------
-
-test label_ports-missing {an order without a box's port fails} -body {
-    tokmere::label_ports {VG} {VG {m4 0 0 1 1} OUT {m2 0 0 1 1}}
-} -returnCodes error -match glob -result "tokmere::label_ports: order 'VG' does not name*"
-
-test label_ports-twice {a port named twice fails} -body {
-    tokmere::label_ports {VG VG OUT} {VG {m4 0 0 1 1} OUT {m2 0 0 1 1}}
-} -returnCodes error -match glob -result "tokmere::label_ports: order 'VG VG OUT' does not name*"
-
-test label_ports-unknown {a port with no box fails} -body {
-    tokmere::label_ports {VG SOUT} {VG {m4 0 0 1 1} OUT {m2 0 0 1 1}}
-} -returnCodes error -match glob -result "tokmere::label_ports: order 'VG SOUT' does not name*"
-
 cleanupTests

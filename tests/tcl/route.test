@@ -66,4 +66,33 @@ test wire_box-garbled-width {a width that is no number fails} -body {
     tokmere::wire_box 0 0 1 0 wide
 } -returnCodes error -result {tokmere::wire_box: width 'wide' is not a positive length}
 
+# ---------------------------------------------------------------------------
+# tokmere::moved_port and tokmere::label_ports
+# ---------------------------------------------------------------------------
+
+test moved_port-shift {box moved, layer kept} -body {
+    set box [tokmere::moved_port {A {m2 0.1 0.2 0.3 1.0}} A 2 -0.5]
+    list [lindex $box 0] [tokmere_tests::same_numbers {2.1 -0.3 2.3 0.5} [lrange $box 1 end]]
+} -result {m2 1}
+
+test moved_port-missing {a port not in the boxes fails} -body {
+    tokmere::moved_port {A {m2 0 0 1 1}} B 0 0
+} -returnCodes error -result {tokmere::moved_port: no port B among A}
+
+# ---------------------------------------------------------------------------
+# Labels
+# ---------------------------------------------------------------------------
+
+test label_ports-missing {an order without a box's port fails} -body {
+    tokmere::label_ports {VG} {VG {m4 0 0 1 1} OUT {m2 0 0 1 1}}
+} -returnCodes error -match glob -result "tokmere::label_ports: order 'VG' does not name*"
+
+test label_ports-twice {a port named twice fails} -body {
+    tokmere::label_ports {VG VG OUT} {VG {m4 0 0 1 1} OUT {m2 0 0 1 1}}
+} -returnCodes error -match glob -result "tokmere::label_ports: order 'VG VG OUT' does not name*"
+
+test label_ports-unknown {a port with no box fails} -body {
+    tokmere::label_ports {VG SOUT} {VG {m4 0 0 1 1} OUT {m2 0 0 1 1}}
+} -returnCodes error -match glob -result "tokmere::label_ports: order 'VG SOUT' does not name*"
+
 cleanupTests
