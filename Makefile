@@ -16,7 +16,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 PACKAGE  := $(wildcard tcl/tokmere/*.tcl) $(wildcard tcl/leaf/*.tcl)
 STAMP    := build/mag/.built
 BOOT     := build/mag/.boot_switch
-AMPLIFIERS := tok_amp_cell
+AMPLIFIERS := tok_amp_cell tok_amp_hold
 SEGMENTS := $(foreach family,ptap ntap ptap_hv ntap_hv,\
                 $(foreach shape,corner edge,build/mag/tok_$(family)_$(shape).mag))
 
@@ -51,9 +51,12 @@ $(BOOT): layout/tok_boot_switch.tcl $(STAMP)
 	$(MAGIC) layout/tok_boot_switch.tcl </dev/null > build/boot_switch.log 2>&1 || { cat build/boot_switch.log; exit 1; }
 	touch $@
 
-# Amplifiers, each from its own script on the leaf units of the stamp
+# Amplifiers, each from its own script on the leaf units of the stamp; the
+# hold buffer places the output switch
 $(AMPLIFIERS:%=build/mag/%.mag): build/mag/%.mag: layout/%.tcl design/slice_params.tcl $(STAMP)
 	$(MAGIC) layout/$*.tcl </dev/null > build/$*.log 2>&1 || { cat build/$*.log; exit 1; }
+
+build/mag/tok_amp_hold.mag: $(BOOT)
 
 # ---------------------------------------------------------------------------
 # Design scripts

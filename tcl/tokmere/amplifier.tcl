@@ -344,6 +344,7 @@ proc tokmere::amplifier {name sizes} {
     tokmere::wire m2 [list $bx $cy0 $bx $out_y] [expr {$cx1 - $cx0}]
     set track [tokmere::rule m2.width]
     dict set ports OUT [list m2 {*}[tokmere::wire_box $out0 $out_y $out1 $out_y $track]]
+    tokmere::rect {*}[dict get $ports OUT]
 
     # Refresh gates and supplies of the switches joined between them
     foreach port {EN ENB VDD VSS} {
