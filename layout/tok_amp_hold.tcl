@@ -10,19 +10,19 @@ set tokmere::build_folder [file join $root build]
 magic::addpath [file join $root build mag]
 
 namespace eval hold {
-    variable name   tok_amp_hold
-    variable switch tok_boot_switch_w8
-    variable ports  {VG OUT SOUT DRIVE DRIVEB VBN VBNC VBPC REFRESH REFRESHB VDD VSS}
+    variable name    tok_amp_hold
+    variable switch  tok_boot_switch_w8
+    variable ports   {VG OUT SOUT DRIVE DRIVEB VBN VBNC VBPC REFRESH REFRESHB VDD VSS}
 
-    # Space between the amplifier's array and the switch's left edge, and
-    # height of the switch's lower edge, which leaves room for the tracks
-    # that reach its port stubs from below
-    variable gap    2.0
-    variable raise  2.0
+    # Space from the array to the switch, and height of the switch's lower
+    # edge, under which the tracks reach its port stubs
+    variable gap     2.0
+    variable raise   2.0
 
-    # Supply tracks: VSS under the row, VDD and VSS stacks above OUT
-    variable vss_y  -0.4
-    variable stack_y 1.0
+    # Height of the VSS track under the row, and of the supply stacks over
+    # the OUT track
+    variable vss_y   -0.4
+    variable stack_y  1.0
 }
 
 # ---------------------------------------------------------------------------

@@ -145,14 +145,14 @@ proc tokmere::riser_x {tile net} {
 # ---------------------------------------------------------------------------
 
 # Placement and routing of the amplifier in um. The capacitor array lies
-# above a row of the nfet tile, the two refresh switches and the pfet tile,
-# all with their origins on y = 0.
+# above one row of the nfet tile, the two refresh switches and the pfet
+# tile, all with their origins on y = 0.
 #
-# GN and GP leave the array on metal 1 at the column edges beside and at
-# its middle, where their bottom-plate lines run and no line of the other
-# net needs a via, and fall through the gaps between the dummies straight
-# onto the A column of their switch. Metal-2 tracks above the switches take
-# them to the tiles' gate risers, and one track under the row joins OUT.
+# GN and GP leave the array on metal 1 inside the innermost line of their
+# groups, GP at the middle column edge and GN one column to the left. Each
+# falls through a gap between the dummies of row 0 onto the A column of its
+# switch. Metal-2 tracks above the switches join them to the gate risers of
+# the tiles, and a metal-2 track under the row joins OUT.
 proc tokmere::amplifier_plan {sizes} {
     variable amplifier_switch_length
     set sizes [tokmere::amplifier_sizes $sizes]
@@ -184,7 +184,7 @@ proc tokmere::amplifier_plan {sizes} {
     set pad12 [lindex [lsearch -inline -index 0 [tokmere::via_stack_plan m1 m2] m1] 1]
     set pad23 [lindex [lsearch -inline -index 0 [tokmere::via_stack_plan m2 m3] m3] 1]
 
-    # Exits: CLN is the odd groups, CLP the even ones, group K innermost
+    # Exits, with CLN on the odd groups and CLP on the even ones
     set gn_x [expr {$groups * $pitch}]
     set gp_x [expr {($groups + 1) * $pitch}]
     set vg_x [expr {($groups + 0.5) * $pitch}]
@@ -209,8 +209,8 @@ proc tokmere::amplifier_plan {sizes} {
     set switch1_x [tokmere::snap [expr {$gn_x - $column}]]
     set switch2_x [tokmere::snap [expr {$gp_x - $column}]]
 
-    # Tiles beside the switches: the nfet risers keep the metal-3 space from
-    # the first switch, the pfet well the n-well space from the second's
+    # Tiles beside the switches. The nfet risers keep the metal-3 space from
+    # the first switch, and the pfet well the n-well space from the second's.
     set right [tokmere::riser_x $ntile OUT]
     set nfet_x [tokmere::snap [expr {$switch1_x - [tokmere::rule m3.space] \
                                      - $pad23 / 2.0 - $right}] down]
@@ -223,8 +223,7 @@ proc tokmere::amplifier_plan {sizes} {
     set jog_width [expr {$body_y1 - $body_y0}]
     set jog_x [expr {$switch2_x + $switch_pitch + [tokmere::rule m1.space] + $jog_width / 2.0}]
 
-    # Tracks: OUT under the row with its pads on the cell's floor, GN and GP
-    # above the switches, clear of their supply rails
+    # OUT track under the row, gate tracks over the switches' supply rails
     set out_y   [expr {$pad23 / 2.0}]
     set gate_y  [tokmere::snap [expr {$switch_top + [tokmere::rule m1.space] + $pad12 / 2.0}] up]
     set ceiling [expr {max([dict get $ntile top], [dict get $ptile top])}]
@@ -289,21 +288,21 @@ proc tokmere::amplifier {name sizes} {
     set out_y     [dict get $plan out_y]
     set gate_y    [dict get $plan gate_y]
     set riser     [dict get $ntile riser_width]
-    set wide      [tokmere::rule m3.width]
+    set strap     [tokmere::rule m4.width]
 
     tokmere::new_cell $name
-    tokmere::instance ${name}_caps  caps    0.0 $array_y
-    tokmere::instance ${name}_nfet  nfet    $nfet_x 0.0
-    tokmere::instance ${name}_pfet  pfet    $pfet_x 0.0
-    tokmere::instance $unit         refresh_n $switch1_x 0.0
-    tokmere::instance $unit         refresh_p $switch2_x 0.0
+    tokmere::instance ${name}_caps caps      0.0        $array_y
+    tokmere::instance ${name}_nfet nfet      $nfet_x    0.0
+    tokmere::instance ${name}_pfet pfet      $pfet_x    0.0
+    tokmere::instance $unit        refresh_n $switch1_x 0.0
+    tokmere::instance $unit        refresh_p $switch2_x 0.0
 
     # Top plates joined on metal 4 across the lines
     set vg_x   [dict get $plan vg_x]
     set groups [dict get $plan groups]
     set vg_y0  [expr {$array_y + [lindex [dict get $array lines 1 top] 1]}]
     set vg_y1  [expr {$array_y + [lindex [dict get $array lines $groups top] 3]}]
-    set half   [expr {$wide / 2.0}]
+    set half   [expr {$strap / 2.0}]
     set ports  [dict create VG [list m4 [expr {$vg_x - $half}] $vg_y0 [expr {$vg_x + $half}] $vg_y1]]
     tokmere::rect {*}[dict get $ports VG]
 
