@@ -226,10 +226,6 @@ proc tokmere::amplifier_plan {sizes} {
     # OUT track under the row, gate tracks over the switches' supply rails
     set out_y   [expr {$pad23 / 2.0}]
     set gate_y  [tokmere::snap [expr {$switch_top + [tokmere::rule m1.space] + $pad12 / 2.0}] up]
-    set ceiling [expr {max([dict get $ntile top], [dict get $ptile top])}]
-    if {$gate_y - $pad23 / 2.0 < $ceiling + [tokmere::rule m3.space]} {
-        error "tokmere::amplifier_plan: the gate tracks at $gate_y um run into the tiles"
-    }
 
     # The array keeps its dummies' capacitors the capm.11 space from the
     # metal-3 pads of the gate tracks

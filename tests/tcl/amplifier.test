@@ -174,6 +174,26 @@ test amplifier_plan-small-array {two groups under a wide tile fail} -body {
     tokmere::amplifier_plan [tokmere_tests::cell_sizes cls_m 2]
 } -returnCodes error -result "tokmere::amplifier_plan: no bridge of the dummy ring lies left of the nfet tile"
 
+# The innermost CLN line starts at 5.5 x 6.48 + offset - 0.185, and the
+# exit at 38.88 needs 0.16 of it for its pad: an offset of 3.265 at most
+test amplifier_plan-stub-offset-at-limit {offset 3.26 passes} -setup {
+    set saved $tokmere::caparray_stub_offset
+    set tokmere::caparray_stub_offset 3.26
+} -body {
+    dict get [tokmere::amplifier_plan [tokmere_tests::cell_sizes]] gn_x
+} -cleanup {
+    set tokmere::caparray_stub_offset $saved
+} -match numbers -result 38.88
+
+test amplifier_plan-stub-offset-past-limit {offset 3.27 moves line 5 off the exit} -setup {
+    set saved $tokmere::caparray_stub_offset
+    set tokmere::caparray_stub_offset 3.27
+} -body {
+    tokmere::amplifier_plan [tokmere_tests::cell_sizes]
+} -cleanup {
+    set tokmere::caparray_stub_offset $saved
+} -returnCodes error -match glob -result "tokmere::amplifier_plan: the GN exit at 38.88* um misses line 5"
+
 test amplifier_plan-bad-sizes {size errors pass through} -body {
     tokmere::amplifier_plan [tokmere_tests::cell_sizes cls_m 3]
 } -returnCodes error -match glob -result "tokmere::amplifier_sizes: cls_m 3 is odd*"
