@@ -16,7 +16,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 PACKAGE  := $(wildcard tcl/tokmere/*.tcl) $(wildcard tcl/leaf/*.tcl)
 STAMP    := build/mag/.built
-SCRIPTS  := tok_boot_switch tok_bias tok_gm
+SCRIPTS  := tok_boot_switch tok_bias tok_gm tok_amp_cell tok_amp_hold
 SLICE    := build/mag/.slice_built
 SEGMENTS := $(foreach family,ptap ntap ptap_hv ntap_hv,\
                 $(foreach shape,corner edge,build/mag/tok_$(family)_$(shape).mag))
