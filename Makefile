@@ -107,8 +107,10 @@ ring-check: layout
 	RING_CHECK_FILES="$$layouts" $(MAGIC) tcl/checks/ring_check.tcl </dev/null | grep "^ring check"; \
 	exit $${PIPESTATUS[0]}
 
-# Every configuration runs even after one fails; the target fails at the end
-signoff: layout
+# Every configuration runs even after one fails; the target fails at the end.
+# The stress script that a bench runs after ngspice needs the virtual
+# environment.
+signoff: layout venv
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

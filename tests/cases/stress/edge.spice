@@ -1,0 +1,5 @@
+* edge.spice  One nfet inside a subcircuit, gate on an inner net
+.subckt cell d
+XM1 d mid 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+.ends
+Xcell d cell
