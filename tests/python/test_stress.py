@@ -132,7 +132,8 @@ class Worst(unittest.TestCase):
         rows = [line.split() for line in out.splitlines() if line.startswith("  x")]
         self.assertEqual([row[0] for row in rows], ["xb", "xa"])
         self.assertIn("stress_time_ns = 0.3000", out)
-        self.assertFalse(any("=" in line for line in out.splitlines()[4:]))
+        table = out.split("stress: worst", 1)[1]
+        self.assertNotIn("=", table)
 
 
 class Ratings(unittest.TestCase):

@@ -1,4 +1,7 @@
+* ===========================================================================
 * no_device.spice  A subcircuit without MOS devices
+* ===========================================================================
+
 .subckt divider a b
 R1 a b 1k
 .ends

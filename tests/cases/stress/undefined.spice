@@ -1,2 +1,5 @@
+* ===========================================================================
 * undefined.spice  An instance of a subcircuit that no file defines
+* ===========================================================================
+
 Xcell d g absent_cell

@@ -66,7 +66,7 @@ The folders are listed below.
 | layout/ | Build scripts of the leaf cells and of the reference instances |
 | spice/leaf/ | Schematics of the leaf cells, written apart from their layouts |
 | benches/ | ngspice testbenches that signoff runs on the extracted cells |
-| python/tokmere/ | Design scripts: corners, device tables, sizing, read feasibility |
+| python/tokmere/ | Design scripts: corners, device tables, sizing, read feasibility, device stress |
 | design/ | Sizing parameters and report, device tables and the read feasibility study, generated and committed |
 | signoff/ | Configurations, locked specifications and the pending list |
 | tests/ | Unit tests, check tests, testbench cases, planted faults and their cases |
