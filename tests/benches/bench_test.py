@@ -104,6 +104,38 @@ HAND_CASES = [
     ("caparray_mc_first", "caparray_mc.sp", "caparray_group1_large.spice", "ratio_error_pct", [100 / 3]),
 ]
 
+# Bootstrapped-switch cases hold ideal switches (boot_*.spice). A held
+# 0.25 pF moves by vdd x kick / 0.25 pF at turn-off, and a leak of
+# resistance R from a held level V moves it by V (1 - exp(-2 us / R C)).
+VDD       = 1.8
+HOLD_CAP  = 0.25e-12
+
+
+def leak_mv(volts, ohms):
+    return -1000 * volts * math.expm1(-2e-6 / (ohms * HOLD_CAP))
+
+
+BOOT_CASES = [
+    ("boot_past_ron_w3",    "boot_past_limit.spice", "ron_w3_ohm",         [530.0]),
+    ("boot_past_ron_w9",    "boot_past_limit.spice", "ron_w9_ohm",         [180.0]),
+    ("boot_past_inject",    "boot_past_limit.spice", "inject_w3_mv",       [1000 * VDD * 7.5e-15 / HOLD_CAP]),
+    ("boot_past_leak",      "boot_past_limit.spice", "leak_mv",            [leak_mv(1.3, 40e9)]),
+    ("boot_past_supply_w3", "boot_past_limit.spice", "supply_w3_ua",       [1e6 * VDD / 2.5e6]),
+    ("boot_past_supply_w9", "boot_past_limit.spice", "supply_w9_ua",       [1e6 * VDD / 1.15e6]),
+    ("boot_high_ron",       "boot_worst_high.spice", "ron_w3_ohm",         [500.0]),
+    ("boot_high_ron_first", "boot_worst_high.spice", "ron_w3_450mv_ohm",   [300.0]),
+    ("boot_high_inject",    "boot_worst_high.spice", "inject_w3_mv",       [1000 * VDD * 7.5e-15 / HOLD_CAP]),
+    ("boot_high_leak",      "boot_worst_high.spice", "leak_mv",            [leak_mv(1.3, 40e9)]),
+    ("boot_low_ron",        "boot_worst_low.spice",  "ron_w3_ohm",         [500.0]),
+    ("boot_low_ron_last",   "boot_worst_low.spice",  "ron_w3_1300mv_ohm",  [300.0]),
+    ("boot_low_inject",     "boot_worst_low.spice",  "inject_w3_mv",       [1000 * VDD * 7.5e-15 / HOLD_CAP]),
+    ("boot_low_inject_last", "boot_worst_low.spice", "inject_w3_1300mv_mv", [-1000 * VDD * 5e-15 / HOLD_CAP]),
+    ("boot_low_leak",       "boot_worst_low.spice",  "leak_mv",            [leak_mv(VDD - 0.45, 40e9)]),
+    ("boot_leak_w3",        "boot_leak_w3.spice",    "leak_mv",            [leak_mv(1.3, 40e9)]),
+]
+HAND_CASES += [(name, "boot_switch.sp", circuit, figure, expected)
+               for name, circuit, figure, expected in BOOT_CASES]
+
 # Pair cases hold 51 units on one side and 50 on the other. At balance the
 # stronger side's gate sits ln(51/50) / (gm/ID) lower, with gm/ID from
 # pair_gm.sp. The sign is that of the offset as pair_mc.sp prints it.
@@ -123,6 +155,8 @@ PAIR_PAST = (0.5, 0.6)
 FAILING_CASES = [
     ("missing_circuit",   "mirror.sp",      "absent.spice",             "Could not find include file"),
     ("garbled_circuit",   "caparray.sp",    "caparray_truncated.spice", "Mismatch of .subckt"),
+    ("boot_missing",      "boot_switch.sp", "absent.spice",             "Could not find include file"),
+    ("boot_garbled",      "boot_switch.sp", "boot_truncated.spice",     "Mismatch of .subckt"),
 ]
 
 
