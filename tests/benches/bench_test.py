@@ -1,5 +1,5 @@
 # ===========================================================================
-# bench_test.py  Hand-checked cases of the primitive testbenches
+# bench_test.py  Hand-checked cases of the testbenches
 # ===========================================================================
 
 import math

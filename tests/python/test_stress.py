@@ -220,6 +220,12 @@ class Inputs(unittest.TestCase):
         with self.assertRaisesRegex(stress.StressError, "absent_cell"):
             stress.devices([CASES / "undefined.spice"])
 
+    def test_a_garbled_netlist_fails(self):
+        code, out, err = printed(CASES / "triangle_raw.txt", CASES / "garbled.spice")
+        self.assertEqual(code, 1)
+        self.assertIn("has no .ends", err)
+        self.assertNotIn("stress_time_ns", out)
+
     def test_a_missing_netlist_fails(self):
         with self.assertRaisesRegex(stress.StressError, "is missing"):
             stress.devices([CASES / "absent.spice"])
