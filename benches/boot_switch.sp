@@ -164,7 +164,7 @@ let supply_w9_ua = -1e6 * step_s9
 print supply_w3_ua supply_w9_ua
 
 * Leakage over 2 us of hold. The default gmin of 1 pS across each junction
-* moves a held node by 30 to 90 uV in 2 us, ten times the devices' own
+* moves a held node by 30 to 90 uV in 2 us, twenty times the devices' own
 * leakage, so this transient runs with 1 fS.
 option gmin=1e-15
 tran 1n 2020n
