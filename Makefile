@@ -177,8 +177,9 @@ ring-check: layout
 	exit $${PIPESTATUS[0]}
 
 # Every configuration runs even after one fails, or after a cell fails to
-# netlist; the target fails at the end
-signoff: layout
+# netlist; the target fails at the end. The stress script that a bench runs
+# after ngspice needs the virtual environment.
+signoff: layout venv
 	@status=0; \
 	$(MAKE) --no-print-directory netlist || status=1; \
 	for config in $(CONFIGS); do \
