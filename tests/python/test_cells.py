@@ -149,7 +149,7 @@ class Cells(unittest.TestCase):
     def setUpClass(cls):
         cls.sizes = parameters(PARAMETERS)
         cls.gm = run("gm", deck_text("gm", ["tok_gm"], CORNER))
-        cls.cell = run("amp_cell", deck_text("amp_cell", ["tok_amp_cell", "tok_boot_switch_w3"], CORNER))
+        cls.cell = run("amp_cell", deck_text("amp_cell", ["tok_amp_cell", "tok_boot_switch_w3", "tok_bias"], CORNER))
 
     def within(self, measured, predicted):
         ratio = measured / predicted
@@ -196,7 +196,7 @@ class Failures(unittest.TestCase):
         self.assertIn(drive, body)
         body = body.replace(drive, "Bon_read   on_read   0 V = 0")
         with self.assertRaises(ngspice.NgspiceError):
-            run("amp_cell_no_read", deck_text("amp_cell", ["tok_amp_cell", "tok_boot_switch_w3"], CORNER, body))
+            run("amp_cell_no_read", deck_text("amp_cell", ["tok_amp_cell", "tok_boot_switch_w3", "tok_bias"], CORNER, body))
         log = (RUNS / "amp_cell_no_read" / "ngspice.out").read_text()
         self.assertRegex(log, r"meas tran settled_rise .* failed")
         self.assertNotRegex(log, r"(?m)^read_ns = ")
