@@ -417,10 +417,14 @@ def source_point(kit, design, corner):
     p = kit.pfet[SOURCE_LENGTH].at(corner, vdd - design.vsw, bias * stack_p)
     if any(np.isnan(v) for v in list(n.values()) + list(p.values())):
         raise SizingError(f"transconductor bias is outside the L 1.00 tables at {corner}")
+
+    # A unit at the stack's current stands for the stack as one device of
+    # the summed length, whose gm is the unit's over the count and whose gds
+    # is the unit's over the count squared
     return {
         "noise":     n["sid_a2hz"] / stack_n + p["sid_a2hz"] / stack_p,
         "gm":        n["gm_s"] / stack_n + p["gm_s"] / stack_p,
-        "rout":      1.0 / (n["gds_s"] / stack_n + p["gds_s"] / stack_p),
+        "rout":      1.0 / (n["gds_s"] / stack_n ** 2 + p["gds_s"] / stack_p ** 2),
         "low":       2 * bias / (n["gm_s"] / stack_n),
         "high":      vdd - 2 * bias / (p["gm_s"] / stack_p),
         "output":    n["cdb_f"] + n["cgd_f"] + p["cdb_f"] + p["cgd_f"],
