@@ -38,7 +38,7 @@ THICK    := mvnmos mvpmos mvnnmos nnmos mvnmosesd mvpmosesd mvvaractor \
 # Leaf units and four-unit rows are tiled inside rings, so ring-check skips them
 EXEMPT   := tok_nfet_hv_unit tok_pfet_hv_unit tok_nfet_hv_row4 tok_pfet_hv_row4
 
-.PHONY: all layout netlist units venv tables sizing feasibility bias unit-tests bench-tests python-tests \
+.PHONY: all layout netlist units venv tables sizing feasibility bias characterise unit-tests bench-tests python-tests \
         tap-check ring-check signoff test pending clean
 
 # ---------------------------------------------------------------------------
@@ -136,6 +136,12 @@ feasibility: venv
 # takes --netlist FILE for another netlist with the same device names
 bias: venv
 	$(VPYTHON) -m tokmere.bias $(BIAS_ARGS)
+
+# Small-signal figures of both amplifiers on the netlists of signoff extract,
+# beside the sizing script's, in build/characterise/amplifiers.txt
+characterise: netlist venv
+	signoff extract signoff/slice.toml tok_bias tok_amp_cell tok_amp_hold
+	$(VPYTHON) -m tokmere.characterise
 
 # ---------------------------------------------------------------------------
 # Checks

@@ -22,7 +22,8 @@ Tokmere architecture, Section 13, Order of work). Step 3 adds the sizing
 script, the device tables and the read feasibility run, which Section 2.1
 lists. A finding covered by step 3 names the make target and its test or
 printout, and Section 4.2 gives the figures of these runs. A finding that
-is still pending names the later step that covers it.
+is still pending names the later step that covers it. Section 4.4 gives
+the status at step 4 of R15, R17, R18 and R22, whose cells step 4 adds.
 
 Several findings replaced part of the fix of an earlier one. Each entry
 gives the fix as it now stands in the design, and Section 4.3 lists the
@@ -692,3 +693,55 @@ below. The entries of Sections 2 to 4 give the fixes as they now stand.
      - R18
      - The halved-CBF fault is judged with the voltage read, which puts
        CBF in the gain.
+
+
+4.4 Status at step 4
+--------------------
+
+Step 4 adds the seven slice cells with their schematics, layouts and own
+rows in ``signoff/slice.toml``. The runs that cover R15, R17, R18 and R22
+are listed in the table below. Run A is ``signoff run signoff/slice.toml
+-j 2`` on the extracted cells at the five corners, run B is ``make
+characterise`` and run C is ``make sizing``. The Tokmere Slice Cells
+datasheet, Sections 4 to 7, gives their figures and traces.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Finding
+     - Runs
+     - Status
+   * - R15
+     - Amplifier testbenches amp_cell, amp_hold and bias in run A, with the
+       rows cell_supply, hold_supply, cell_read, cell_gain_change,
+       cell_gain_error, hold_settling, hold_nonlinearity and
+       hold_gain_error. Open-loop gain, gain-bandwidth and noise in run B.
+     - Benches run. cell_gain_error (3.95 % at fast_cold) and
+       hold_gain_error (3.57 % at fast_hot) are missed, because the
+       extracted coupling from OUT to the floating gates caps the gain and
+       adds a parasitic feedback capacitor. The amplifier layouts are being
+       changed for it. The gain_match, gain_mismatch and pattern rows stay
+       pending, steps 5 and 6.
+   * - R17
+     - boot_switch testbench in run A, with the rows boot_ron_w3,
+       boot_ron_w9, boot_inject_w3 and boot_leak. The capacitor reset
+       table in run C.
+     - Switches drawn and measured. Injection and leakage are met, and
+       the on-resistance rows are missed at slow_hot (536 and 193 ohm
+       against 523 and 174 ohm). The switch is being changed for them.
+       The reset table is printed, and the pattern row stays pending,
+       steps 5 and 6.
+   * - R18
+     - cell_read and the supply rows in run A.
+     - The read settles in 8.44 ns at slow_hot against 8 ns and misses.
+       The supply rows are met, 16.52, 21.69 and 14.45 uA for the bias,
+       the memory-cell amplifier and the hold buffer at fast_hot. The
+       power row stays pending, steps 5 and 6.
+   * - R22
+     - boot_stress in run A, from the stress script on the boot_switch
+       transient.
+     - 0.693 ns above 1.951 V at fast_hot against 0.2 ns, missed at the
+       fast corners by MP1 and MP4 at turn-off. The planted fault
+       ``body_to_ground`` of this row is being written and was not in
+       run A.

@@ -136,7 +136,9 @@ halves conducting at full scale. The nfet half has the most units in series
 that keep it saturated at vsw with 0.1 V to spare at every corner, which
 gives the largest overdrive and so the least noise for its current. The
 pfet half matches its transconductance at tt. Units in series are treated
-as one device of their summed length.
+as one device of their summed length, so a unit at the stack's current
+stands for the stack with its gm over the unit count and its gds over the
+count squared.
 
 4.2 Amplifiers
 --------------
@@ -407,7 +409,8 @@ that an error of a factor of 2 fails. The results of the last run of
 
 The script's settling is slower than the simulation, because it adds the
 switch's time constant to the amplifier's and limits slewing to twice the
-quiescent current. ``tests/python/test_sizing.py`` compares the input
+quiescent current. Tokmere Slice Cells, Section 6, compares the predictions
+with the extracted cells. ``tests/python/test_sizing.py`` compares the input
 current noise and the reset noise with a hand calculation at fast_hot,
 and the settling formula with a worked case.
 
@@ -583,6 +586,11 @@ The limitations below hold for the sizing and the study as they stand.
 
 - The noise at 10 MHz is used as white noise over the whole band, although
   the nfet's part of it is mostly flicker noise.
+- The transconductor's noise divides the unit's density by the stack count,
+  while the flicker part of a series stack falls as the count cubed. The
+  output noise is therefore predicted 1.7 to 1.9 times high. The
+  correction re-sizes CBF, vsw and both amplifiers and is not made yet
+  (Tokmere Slice Cells, Section 7.3).
 - The tables are made with the source at the rail, so the body effect of
   the cascodes is not in the sizing.
 - Units in series are treated as one device of their summed length.
