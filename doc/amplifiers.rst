@@ -642,19 +642,19 @@ and a ratio is the result over the prediction.
      - 0.747
      - 1.00
    * - Three-unit switch current at the bench's rate, uA
-     - 0.32
      - 1.65
-     - 5.2
-     - 0.28
+     - 1.65
+     - 1.00
+     - 1.46
      - 1.47
-     - 5.3
+     - 1.01
    * - Nine-unit switch current at the bench's rate, uA
-     - 0.70
+     - 2.03
      - 2.01
-     - 2.9
-     - 0.61
+     - 0.99
      - 1.80
-     - 2.9
+     - 1.80
+     - 1.00
 
 The predicted gain-bandwidth is gm/C of the sizing report, the effective
 transconductance through the level-shift capacitors over the load of the
@@ -665,9 +665,10 @@ ground's capacitance, which is the bench's estimate plus the input
 capacitance that run B measures first. The predicted switch resistance is
 the ron_boot table at the sized gate-source voltage, worst over
 vdd/2 +/- 0.25 V, over the unit count. The bench takes the worst from 0.45
-to 1.30 V. The predicted switch current is the sizing's gate charge,
-(units + 2) times the gate of a unit at vdd, once in the bench's 50 ns
-period.
+to 1.30 V. The predicted switch current is the sizing's charge of a turn-on,
+(units + 2) gate units and 37 fF of boot and drive nodes at vdd, once in
+the bench's 50 ns period. The 37 fF are fitted at tt (Section 7.5), so the
+slow_hot column is the check.
 
 The transconductor's output resistance was predicted 13 times low by the
 first version of the script, 5.3 and 4.2 Mohm at tt and slow_hot. Section
@@ -823,14 +824,17 @@ because the extracted wiring on G and CT, about 6 and 11 fF to fixed nets,
 divides the boost of the four-unit boot capacitor more than the sizing's
 gate load alone.
 
-The switch currents are 2.9 to 5.3 times the sizing's gate charge. The
-nine-unit switch draws 0.36 uA more than the three-unit one at tt, as its
-six more gate units predict (0.38 uA), so the difference is a fixed part of
-about 1.3 uA a switch at the bench's rate, 36 fF charged to vdd each
-period. That part is the boot capacitor's plate and well capacitance and
-the drive nodes, which the sizing leaves out. For the slice's fourteen
-switches it adds about 9 uA at a frame's rate to the 5.4 uA predicted,
-0.016 mW against the 0.6 mW power row.
+The first version of the script counted only the gate charge of a switch
+and its two drive units, which predicted 0.32 and 0.70 uA at the bench's
+rate at tt, 5.2 and 2.9 times low. The nine-unit switch draws 0.36 uA more
+than the three-unit one, as its six more gate units predict (0.38 uA), so
+the rest is a fixed charge of the same 37 fF at vdd in both switches at
+each turn-on: the boot capacitor's plates and wells and the drive nodes.
+The script now adds 37 fF to each turn-on, which predicts both switches
+within 1 % at slow_hot as well. The change alters no size. The slice's
+bootstrapped switches then draw 18.7 uA at tt instead of 5.4 uA, and the
+predicted power is 0.327 mW instead of 0.303 mW, against the 0.6 mW power
+row. The 37 fF are to be measured again on the redrawn switch.
 
 The amplifier currents lie within 5 % of their sized values, and the bias
 draws 15.8 uA of its 17 uA budget at tt.

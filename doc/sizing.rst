@@ -214,6 +214,9 @@ time constant of 0.1 ns with their capacitor. The boot capacitor keeps at
 least 85 % of vdd across the largest switch's gate, in whole groups of two
 units of the capacitor array. Each clock line charges
 its gates and 30 fF of wire once a toggle, and its buffer draws twice that.
+Each bootstrapped switch charges its gates and 37 fF of boot and drive
+nodes from vdd at each turn-on, the latter from the extracted switches
+(Tokmere Slice Cells, Section 7.5).
 
 4.5 Estimates
 -------------
@@ -342,7 +345,7 @@ slice testbenches and the Verilog-A model of later steps.
      - 0.8 mV
      - fast_hot
    * - power
-     - 0.303 mW
+     - 0.327 mW
      - 0.6 mW
      - tt, at 1.8 V
    * - area
@@ -367,8 +370,8 @@ slice testbenches and the Verilog-A model of later steps.
      - all
 
 The supply current at tt is 76.0 uA for the four memory-cell amplifiers,
-26.0 uA for the two hold buffers, 17.0 uA for the bias, 5.4 uA for the
-bootstrapped switches and 44.0 uA for the clock lines, 168.4 uA in all.
+26.0 uA for the two hold buffers, 17.0 uA for the bias, 18.7 uA for the
+bootstrapped switches and 44.0 uA for the clock lines, 181.7 uA in all.
 
 With CBF of memory cell 1 halved (R21), its gain doubles and its noise
 rises to 0.700, 0.632 and 0.817 mV at tt, slow_hot and fast_hot. The

@@ -113,6 +113,13 @@ ID_FLOOR       = 1e-10
 # 0.061 % for a group of two units), scaled by the square root of the area
 MIM_SIGMA_TWO  = 0.061
 
+# Capacitance that a bootstrapped switch charges from vdd at each turn-on
+# besides its gates: the boot capacitor's plates and wells and the drive
+# nodes. The extracted three- and nine-unit switches draw 1.65 and 2.01 uA
+# in the boot_switch testbench at tt, one turn-on in 50 ns, which exceeds
+# the gate charge of each by the same 37 fF at vdd.
+BOOT_NODES     = 37e-15
+
 
 # ---------------------------------------------------------------------------
 # Device tables
@@ -692,9 +699,9 @@ def supply(kit, design, corner):
     clock = sum(line[4] for line in clock_lines(kit, design, corner))
 
     # A turn-on moves the switch's gate charge out of the boot capacitor,
-    # which vdd restores while the switch is off
+    # which vdd restores while the switch is off, with the boot nodes
     def charge(name):
-        return (units[name] + 2 * units["boot_aux"]) * gate * vdd
+        return ((units[name] + 2 * units["boot_aux"]) * gate + BOOT_NODES) * vdd
 
     boot = (CELLS * (charge("boot_reset") + charge("boot_read"))
             + HOLDS * 2 * (charge("boot_reset") + charge("boot_flip") + charge("boot_out"))) / FRAME
