@@ -499,8 +499,8 @@ of MN8C passes the limit, for 25 ps.
 ==============================
 
 The sizing script's figures at the committed sizes (run C) are given below
-beside the results at tt and slow_hot. The results of the gain-bandwidth and
-of the memory-cell amplifier's input noise come from run B, the others from
+beside the results at tt and slow_hot. The hold buffer's open-loop gain,
+the gain-bandwidths and the input noise come from run B, the others from
 run A. A settling figure is the slower of the rising and the falling step,
 and a ratio is the result over the prediction.
 
@@ -670,8 +670,8 @@ to 1.30 V. The predicted switch current is the sizing's charge of a turn-on,
 the bench's 50 ns period. The 37 fF are fitted at tt (Section 7.5), so the
 slow_hot column is the check.
 
-The transconductor's output resistance was predicted 13 times low by the
-first version of the script, 5.3 and 4.2 Mohm at tt and slow_hot. Section
+The transconductor's output resistance was predicted 12 to 13 times low by
+the first version of the script, 5.3 and 4.2 Mohm at tt and slow_hot. Section
 7.4 gives the cause and the correction.
 
 
@@ -685,20 +685,23 @@ The open-loop gain of both amplifiers is capped by the extracted coupling
 from OUT to the floating gates, 1.86 fF to GN and 2.12 fF to GP in the
 memory-cell amplifier and 1.57 and 2.26 fF in the hold buffer. The gate
 nodes carry about 400 fF each, so OUT feeds back about 0.5 % of its swing
-onto the gates, which caps the gain near 200. The hold buffer's gain of
-2707 on the tables falls to 171 for that reason.
+onto the gates, which caps the gain near 200. The hold buffer's gain,
+4555 at tt on its schematic in run B's deck, falls to 171 for that
+reason.
 
 The same coupling acts as a capacitor from OUT through the level-shift
 capacitors to VG, in parallel with the feedback capacitor, which holds no
-charge of the sample. In the hold buffer the output is reset to vdd/2
-while CH tracks, so in the slot this capacitor of about 3.8 fF adds
-3.8 fF / 159 fF, 2.4 %, to the gain error, beside 1.0 % from the capped
-gain. With the two capacitors deleted from the extracted hold netlist, the
+charge of the sample. The level-shift capacitors pass about 84 % of the
+coupling, so this capacitor is about 3.2 fF in the hold buffer and 3.3 fF
+in the memory cell. In the hold buffer the output is reset to vdd/2 while
+CH tracks, so in the slot it adds 3.2 fF / 159 fF, 2.0 %, to the gain
+error, beside (1 + CVG / CH) / A = 1.0 % from the capped gain, 3.0 % in
+all against 3.035 % measured at tt. With the two capacitors deleted from the extracted hold netlist, the
 amp_hold testbench at tt gives a gain error of 0.047 % against the
 predicted 0.050 % (3.035 % as extracted), and an unchanged hold settling of
-26.96 ns. In the memory cell the parasitic capacitor adds 3.8 fF to CBF,
-0.8 % of gain error, and the capped gain gives (1 + CVG / CBF) / A = 2.0 %
-at tt, 2.8 % in all against 2.75 % measured. With the two capacitors
+26.96 ns. In the memory cell the parasitic capacitor adds 3.3 fF to CBF,
+0.7 % of gain error, and the capped gain gives (1 + CVG / CBF) / A = 2.0 %
+at tt, 2.7 % in all against 2.75 % measured. With the two capacitors
 deleted, the amp_cell testbench at tt gives an open-loop gain of 105 and a
 gain error of 1.22 % against the predicted 1.34 %, with the read settling
 unchanged (6.47 ns).
@@ -730,9 +733,9 @@ both corners. Its effective transconductance is 10 % low (502 against
 from GP to VSS and 15 fF between them, divides the level-shift coupling
 further than the gate capacitance alone. Its total output capacitance,
 gm over 2 pi times the gain-bandwidth, is 315 fF against the 266 fF
-predicted: the extracted output wiring adds 15 fF to the 10 fF estimate,
-and the virtual ground carries 20 fF of wiring to VSS, which raises the
-load through CBF. Both are the wiring estimates of Tokmere Slice Sizing,
+predicted. The extracted wiring on OUT is about 16 fF against the 10 fF
+estimate, and the virtual ground carries 20 fF of wiring to VSS, which
+raises the load through CBF. Both are the wiring estimates of Tokmere Slice Sizing,
 Section 4.5, which step 6 replaces with the extracted figures. The read
 settles 22 % slower than predicted at tt and 19 % at slow_hot, and misses
 the 8 ns row at slow_hot by 0.44 ns.
@@ -770,8 +773,8 @@ settling by part.
      - 22.16
      - 26.60
 
-The extracted hold buffer itself adds 6 to 7.5 ns, and its output switch
-and the flip switch add 1 to 2 ns each. The estimates of the sizing,
+The extracted amplifier itself adds 5.5 to 7 ns, the extracted flip switch
+0.7 to 2.2 ns and the output switch under 1 ns. The estimates of the sizing,
 Section 4.5, hold 10 fF of wiring on a virtual ground and none on the gates.
 A sizing run with 30 fF on the virtual ground and 25 fF on the output moves
 vsw to 0.45 V and every amplifier size, so the estimates are left for step
@@ -785,12 +788,12 @@ The memory-cell amplifier's input noise density at 10 MHz is 1.37 times the
 prediction at tt. With the cascode bias lines VBNC and VBPC bypassed to
 ground in run B, it falls to 10.27 nV/rtHz, 6 % above the prediction, which
 the lower effective transconductance of Section 7.2 explains. The rest is
-the noise of ``tok_bias`` on the cascode gates. A cascode of L 0.15 um has
-an intrinsic gain of about 10, so noise on its gate reaches the output with
-a tenth of the input's weight, and the bias branches of about 2 uA are
-noisy. The sizing leaves the bias noise out. A bypass capacitor on VBNC and
-VBPC would remove it; the noise budget of the slice is judged by the noise
-row of step 5.
+the noise of ``tok_bias`` on the cascode gates, which the sizing leaves
+out. A cascode of L 0.15 um has an intrinsic gain of only 7 to 20 on the
+tables, so noise on its gate reaches the output with a weight of 1/7 to
+1/20 of the input's, and each gate line comes from a diode branch of about
+1 to 2 uA. Bypass capacitors on VBNC and VBPC remove it, as run B shows.
+The noise row of step 5 judges whether the slice needs them.
 
 The transconductor's output noise is 0.57 to 0.60 times the prediction.
 The drain noise of the unit tables at 10 MHz holds the unit's flicker
@@ -820,7 +823,7 @@ change alters no size, only section 5 of the sizing report.
 
 The on-resistance of both switches lies within 14 % of the table
 prediction. The nine-unit switch misses its row at slow_hot by 19 ohm,
-because the extracted wiring on G and CT, about 6 and 11 fF to fixed nets,
+because the extracted wiring on G and CT, about 4 and 11 fF to fixed nets,
 divides the boost of the four-unit boot capacitor more than the sizing's
 gate load alone.
 
