@@ -41,6 +41,11 @@ commands below rebuild the design files that are committed under design/.
 | `make feasibility` | Runs the read feasibility study of one memory cell and one hold stage and writes design/feasibility/read_report.txt. |
 | `make bias` | Runs the bias design study on the bias schematic's netlist at every corner and writes design/bias/bias_report.txt. |
 
+`make characterise` extracts both amplifiers and the bias with `signoff
+extract` and writes their gain, gain-bandwidth and noise at every corner,
+beside the sizing script's figures, to build/characterise/amplifiers.txt,
+which is not committed.
+
 Continuous integration runs `bash .ci/run`, which checks the tools, creates
 the virtual environment and calls `make test`.
 
