@@ -668,7 +668,9 @@ vdd/2 +/- 0.25 V, over the unit count. The bench takes the worst from 0.45
 to 1.30 V. The predicted switch current is the sizing's charge of a turn-on,
 (units + 2) gate units and 37 fF of boot and drive nodes at vdd, once in
 the bench's 50 ns period. The 37 fF are fitted at tt (Section 7.5), so the
-slow_hot column is the check.
+slow_hot column is the check. The switch testbench measures the three-unit
+and the nine-unit switch, and the eight-unit switch is measured only inside
+the hold buffer.
 
 The transconductor's output resistance was predicted 12 to 13 times low by
 the first version of the script, 5.3 and 4.2 Mohm at tt and slow_hot. Section
