@@ -35,6 +35,9 @@ INPUT_VDS  = 0.2
 READ_LEVEL = 1.1
 BOOT_SHARE = 0.85
 
+# Cells that the memory-cell testbench instantiates
+CELL_BENCH = ["tok_amp_cell", "tok_boot_switch_w3", "tok_bias"]
+
 VALUE  = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 PARAM  = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.M)
 SCALE  = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -149,7 +152,7 @@ class Cells(unittest.TestCase):
     def setUpClass(cls):
         cls.sizes = parameters(PARAMETERS)
         cls.gm = run("gm", deck_text("gm", ["tok_gm"], CORNER))
-        cls.cell = run("amp_cell", deck_text("amp_cell", ["tok_amp_cell", "tok_boot_switch_w3"], CORNER))
+        cls.cell = run("amp_cell", deck_text("amp_cell", CELL_BENCH, CORNER))
 
     def within(self, measured, predicted):
         ratio = measured / predicted
@@ -196,7 +199,7 @@ class Failures(unittest.TestCase):
         self.assertIn(drive, body)
         body = body.replace(drive, "Bon_read   on_read   0 V = 0")
         with self.assertRaises(ngspice.NgspiceError):
-            run("amp_cell_no_read", deck_text("amp_cell", ["tok_amp_cell", "tok_boot_switch_w3"], CORNER, body))
+            run("amp_cell_no_read", deck_text("amp_cell", CELL_BENCH, CORNER, body))
         log = (RUNS / "amp_cell_no_read" / "ngspice.out").read_text()
         self.assertRegex(log, r"meas tran settled_rise .* failed")
         self.assertNotRegex(log, r"(?m)^read_ns = ")
