@@ -724,7 +724,8 @@ gives 90. The rest, 23 %, was not traced further. The tables hold vds at
 where gds is interpolated linearly. A sizing run with the pfet input at
 0.38 V predicts a memory-cell gain of 91 at tt but moves the hold buffer's
 pfet rows from 5 to 4 units, so the model is left as it is, and the
-prediction errs low.
+prediction errs low. The hold buffer's schematic gain, 4555 against the
+predicted 2707, errs the same way and was not traced further.
 
 7.2 Gain-bandwidth and settling
 -------------------------------
