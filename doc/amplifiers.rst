@@ -11,9 +11,9 @@ Tokmere Slice Cells
 ===========
 
 This datasheet gives the seven cells of step 4 from which the boxcar slice
-is built: the summing transconductor ``tok_gm``, the memory-cell amplifier
-``tok_amp_cell``, the hold buffer ``tok_amp_hold``, the bootstrapped
-switches ``tok_boot_switch_w3``, ``tok_boot_switch_w8`` and
+is built. They are the summing transconductor ``tok_gm``, the memory-cell
+amplifier ``tok_amp_cell``, the hold buffer ``tok_amp_hold``, the
+bootstrapped switches ``tok_boot_switch_w3``, ``tok_boot_switch_w8`` and
 ``tok_boot_switch_w9``, and the bias ``tok_bias``. Their sizes come from
 the sizing script, as given in Tokmere Slice Sizing, Section 5. Each cell
 has an xschem schematic and a layout script, and every figure below is
@@ -80,8 +80,9 @@ virtual ground holds at vsw. The ports are listed below.
 2.2 Memory-cell amplifier
 -------------------------
 
-``tok_amp_cell`` is a telescopic inverter at L 0.15 um: 10 nfet input and 10
-nfet cascode units, 6 pfet cascode and 6 pfet input units, sized for 19 uA.
+``tok_amp_cell`` is a telescopic inverter at L 0.15 um with 10 nfet input
+and 10 nfet cascode units and 6 pfet cascode and 6 pfet input units, sized
+for 19 uA.
 Each input gate takes the virtual ground through a level-shift capacitor of
 6 MiM units. In park refresh a transmission gate joins GN to VBN and another
 joins GP to the output, which auto-zeroes the amplifier. Outside park GN and
@@ -659,9 +660,9 @@ and a ratio is the result over the prediction.
 The predicted gain-bandwidth is gm/C of the sizing report, the effective
 transconductance through the level-shift capacitors over the load of the
 read or the slot. Run B measures the unity-gain frequency of the open loop
-with the virtual ground driven and the same load on the output: CH, the
-bench's 20 fF, and the feedback capacitor in series with the virtual
-ground's capacitance, which is the bench's estimate plus the input
+with the virtual ground driven and the same load on the output. The load
+is CH, the bench's 20 fF, and the feedback capacitor in series with the
+virtual ground's capacitance, which is the bench's estimate plus the input
 capacitance that run B measures first. The predicted switch resistance is
 the ron_boot table at the sized gate-source voltage, worst over
 vdd/2 +/- 0.25 V, over the unit count. The bench takes the worst from 0.45
@@ -835,7 +836,8 @@ and its two drive units, which predicted 0.32 and 0.70 uA at the bench's
 rate at tt, 5.2 and 2.9 times low. The nine-unit switch draws 0.36 uA more
 than the three-unit one, as its six more gate units predict (0.38 uA), so
 the rest is a fixed charge of the same 37 fF at vdd in both switches at
-each turn-on: the boot capacitor's plates and wells and the drive nodes.
+each turn-on, that of the boot capacitor's plates and wells and of the
+drive nodes.
 The script now adds 37 fF to each turn-on, which predicts both switches
 within 1 % at slow_hot as well. The change alters no size. The slice's
 bootstrapped switches then draw 18.7 uA at tt instead of 5.4 uA, and the
