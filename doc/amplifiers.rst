@@ -38,7 +38,8 @@ same layouts, those of commit e40708b.
      - Open-loop gain, transconductance, input capacitance, gain-bandwidth
        and input noise of both amplifiers on the netlists of
        ``signoff extract``, with the sizing script's figures beside them,
-       written to ``build/characterise/amplifiers.txt``.
+       written to ``build/characterise/amplifiers.txt``. The ten runs took
+       49 s.
    * - C
      - ``make sizing``
      - The predictions, ``design/sizing_report.txt``.
