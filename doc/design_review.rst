@@ -742,6 +742,7 @@ datasheet, Sections 4 to 7, gives their figures and traces.
      - boot_stress in run A, from the stress script on the boot_switch
        transient.
      - 0.693 ns above 1.951 V at fast_hot against 0.2 ns, missed at the
-       fast corners by MP1 and MP4 at turn-off. The planted fault
+       fast corners by MP1 and MP4 after a fast step of IN while the
+       switch is off. The planted fault
        ``body_to_ground`` of this row is being written and was not in
        run A.
