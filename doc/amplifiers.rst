@@ -495,7 +495,7 @@ run A's fast_hot deck, read at that switch's nodes, shows where it lies.
 The switch turns off at 12 ns with IN at 1.3 V, and CT to G rises to
 1.949 V without passing the limit. At 15 ns IN falls by 0.85 V in 0.1 ns
 while the switch is off, and its coupling pulls G and CB 65 and 30 mV below
-ground. CT to G peaks at 1.991 V for about 50 ps. CT then returns to vdd
+ground, and CT to G peaks at 1.991 V. CT then returns to vdd
 from 2 to 4 mV above it, and CT to G stays above 1.951 V for 0.70 ns in
 all, while vdd is 1.95 V itself. Most of the time counted by the row
 therefore lies within 4 mV of the limit, after a step of IN that a reset
