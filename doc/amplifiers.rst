@@ -833,10 +833,11 @@ change alters no size, only section 5 of the sizing report.
 --------------------------------------
 
 The on-resistance of both switches lies within 14 % of the table
-prediction. The nine-unit switch misses its row at slow_hot by 19 ohm,
-because the extracted wiring on G and CT, about 4 and 11 fF to fixed nets,
-divides the boost of the four-unit boot capacitor more than the sizing's
-gate load alone.
+prediction, and both miss their rows at slow_hot, the nine-unit switch by
+19 ohm. The extracted wiring on G and CT, about 4 and 11 fF to fixed nets
+in the nine-unit switch, divides the boost of the four-unit boot capacitor
+beyond the sizing's gate load. The bench also takes levels up to 1.30 V
+against the sizing's 1.05 V at slow_hot. No run separated the two causes.
 
 The first version of the script counted only the gate charge of a switch
 and its two drive units, which predicted 0.32 and 0.70 uA at the bench's
