@@ -467,7 +467,7 @@ devices are named as in the cell contract.
    * - Corner
      - Largest peak
      - Longest time above 1.951 V
-     - Devices over 1.95 V
+     - Devices above 1.951 V
    * - tt
      - 2.029 V, MN8C drain-source
      - 0.025 ns, MN8C
@@ -490,14 +490,14 @@ devices are named as in the cell contract.
      - 77
 
 At the fast corners the longest time belongs to the pair from CT to G of
-MP1 and MP4 in the nine-unit switch of the leakage transient. A rerun of
-run A's fast_hot deck, read at that switch's nodes, shows where it lies.
-The switch turns off at 12 ns with IN at 1.3 V, and CT to G rises to
-1.949 V without passing the limit. At 15 ns IN falls by 0.85 V in 0.1 ns
-while the switch is off, and its coupling pulls G and CB 65 and 30 mV below
-ground, and CT to G peaks at 1.991 V. CT then returns to vdd
-from 2 to 4 mV above it, and CT to G stays above 1.951 V for 0.70 ns in
-all, while vdd is 1.95 V itself. Most of the time counted by the row
+MP1 and MP4 in the nine-unit switch that the leakage test first holds at
+1.3 V. A rerun of run A's fast_hot deck, read at that switch's nodes,
+shows where it lies. The switch turns off at 12 ns with IN at 1.3 V, and
+CT to G rises to 1.949 V without passing the limit. At 15 ns IN falls by
+0.85 V in 0.1 ns while the switch is off. Its coupling pulls G and CB 65
+and 30 mV below ground, and CT to G peaks at 1.991 V. CT then returns to
+vdd from 2 to 4 mV above it, so that CT to G stays above 1.951 V for
+0.70 ns in all, while vdd is 1.95 V itself. Most of the time counted by the row
 therefore lies within 4 mV of the limit, after a step of IN that a reset
 switch makes. At the other corners only the edge of MN8C passes the limit,
 for 25 ps.
