@@ -136,7 +136,9 @@ halves conducting at full scale. The nfet half has the most units in series
 that keep it saturated at vsw with 0.1 V to spare at every corner, which
 gives the largest overdrive and so the least noise for its current. The
 pfet half matches its transconductance at tt. Units in series are treated
-as one device of their summed length.
+as one device of their summed length, so a unit at the stack's current
+stands for the stack with its gm over the unit count and its gds over the
+count squared.
 
 4.2 Amplifiers
 --------------
@@ -212,6 +214,9 @@ time constant of 0.1 ns with their capacitor. The boot capacitor keeps at
 least 85 % of vdd across the largest switch's gate, in whole groups of two
 units of the capacitor array. Each clock line charges
 its gates and 30 fF of wire once a toggle, and its buffer draws twice that.
+Each bootstrapped switch charges its gates and 37 fF of boot and drive
+nodes from vdd at each turn-on, the latter from the extracted switches
+(Tokmere Slice Cells, Section 7.5).
 
 4.5 Estimates
 -------------
@@ -340,7 +345,7 @@ slice testbenches and the Verilog-A model of later steps.
      - 0.8 mV
      - fast_hot
    * - power
-     - 0.303 mW
+     - 0.327 mW
      - 0.6 mW
      - tt, at 1.8 V
    * - area
@@ -365,8 +370,8 @@ slice testbenches and the Verilog-A model of later steps.
      - all
 
 The supply current at tt is 76.0 uA for the four memory-cell amplifiers,
-26.0 uA for the two hold buffers, 17.0 uA for the bias, 5.4 uA for the
-bootstrapped switches and 44.0 uA for the clock lines, 168.4 uA in all.
+26.0 uA for the two hold buffers, 17.0 uA for the bias, 18.7 uA for the
+bootstrapped switches and 44.0 uA for the clock lines, 181.7 uA in all.
 
 With CBF of memory cell 1 halved (R21), its gain doubles and its noise
 rises to 0.700, 0.632 and 0.817 mV at tt, slow_hot and fast_hot. The
@@ -407,7 +412,8 @@ that an error of a factor of 2 fails. The results of the last run of
 
 The script's settling is slower than the simulation, because it adds the
 switch's time constant to the amplifier's and limits slewing to twice the
-quiescent current. ``tests/python/test_sizing.py`` compares the input
+quiescent current. Tokmere Slice Cells, Section 6, compares the predictions
+with the extracted cells. ``tests/python/test_sizing.py`` compares the input
 current noise and the reset noise with a hand calculation at fast_hot,
 and the settling formula with a worked case.
 
@@ -583,6 +589,11 @@ The limitations below hold for the sizing and the study as they stand.
 
 - The noise at 10 MHz is used as white noise over the whole band, although
   the nfet's part of it is mostly flicker noise.
+- The transconductor's noise divides the unit's density by the stack count,
+  while the flicker part of a series stack falls as the count cubed. The
+  output noise is therefore predicted 1.7 to 1.9 times high. The
+  correction re-sizes CBF, vsw and both amplifiers and is not made yet
+  (Tokmere Slice Cells, Section 7.3).
 - The tables are made with the source at the rail, so the body effect of
   the cascodes is not in the sizing.
 - Units in series are treated as one device of their summed length.
