@@ -209,9 +209,24 @@ The write switches have at least four units (R9) and a summation-node time
 constant of at most 0.3 ns at every corner. The virtual-ground reset settles
 a 0.4 V step to 0.1 mV within the 3 ns reset. The other switches meet a
 time constant of 0.1 ns with their capacitor. The boot capacitor keeps at
-least 85 % of vdd across the largest switch's gate, in whole groups of two
-units of the capacitor array. Each clock line charges
-its gates and 30 fF of wire once a toggle, and its buffer draws twice that.
+least 87.5 % of vdd across the largest switch's gate and the wiring of G and
+CT, in whole groups of two units of the capacitor array. The share is the
+1.4 V row of the ron_boot table at the 1.6 V of slow_hot, the lowest row at
+which the nine-unit reset switch meets its time constant. Each clock line
+charges its gates and 30 fF of wire once a toggle, and its buffer draws
+twice that.
+
+The wiring of the bootstrapped switch is taken from the extraction of
+tok_boot_switch_w9 with the eight-unit capacitor (signoff pex). G has
+14 fF to every net but CT, and CT has 15 fF to VDD and VSS. Both take charge
+from the boot capacitor at each turn-on.
+
+The discharge devices of each bootstrapped switch, MB2 on CB and MN8C and
+MN8 on G, have three units each. While the switch is off, a fast step of IN
+pulls G and CB below ground through the off switch device. At the fast
+corners vdd is the 1.95 V rating itself, so every millivolt below ground
+puts the devices held at vdd above their rating until the discharge devices
+restore G and CB.
 
 4.5 Estimates
 -------------
@@ -280,7 +295,8 @@ written in ``design/slice_params.spice``.
    * - Write switches
      - 4 units
    * - Bootstrapped switches
-     - read and flip 3 units, output 8, output reset 9, boot capacitor 4 MiM units
+     - read and flip 3 units, output 8, output reset 9, boot capacitor 8 MiM units,
+       discharge devices 3 units
 
 The predicted output noise by term is given in the table below, in mV rms.
 The budget at fast_hot is 0.527 mV x 1.10 = 0.580 mV against 0.6 mV.
@@ -340,11 +356,11 @@ slice testbenches and the Verilog-A model of later steps.
      - 0.8 mV
      - fast_hot
    * - power
-     - 0.303 mW
+     - 0.312 mW
      - 0.6 mW
      - tt, at 1.8 V
    * - area
-     - 17167 um2
+     - 22238 um2
      - 40000 um2
      - all
    * - delay
@@ -366,7 +382,7 @@ slice testbenches and the Verilog-A model of later steps.
 
 The supply current at tt is 76.0 uA for the four memory-cell amplifiers,
 26.0 uA for the two hold buffers, 17.0 uA for the bias, 5.4 uA for the
-bootstrapped switches and 44.0 uA for the clock lines, 168.4 uA in all.
+bootstrapped switches and 49.1 uA for the clock lines, 173.5 uA in all.
 
 With CBF of memory cell 1 halved (R21), its gain doubles and its noise
 rises to 0.700, 0.632 and 0.817 mV at tt, slow_hot and fast_hot. The

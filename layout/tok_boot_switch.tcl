@@ -7,12 +7,18 @@ lappend auto_path [file join $root tcl]
 package require tokmere
 set tokmere::build_folder [file join $root build]
 magic::addpath [file join $root build mag]
+source [file join $root design slice_params.tcl]
 
 namespace eval boot {
     # Switch units of the read and flip, output and output-reset switches
     variable widths    {3 8 9}
     variable length    0.15
     variable generator layout/tok_boot_switch.tcl
+
+    # Boot capacitor in groups of two MiM units, and units of each
+    # discharge device (MB2, MN8C and MN8)
+    variable cap_groups [expr {$tokmere::slice::boot_cap_m / 2}]
+    variable discharge  $tokmere::slice::boot_discharge_m
 
     # Metal-3 lines and metal-4 tracks are as wide as a tile's riser
     variable line_width  0.33
@@ -55,6 +61,7 @@ proc boot::switch_tile {name units} {
 # The other devices on CB in two tiles, because one nfet unit holds at most
 # three straps. They share the G riser between them.
 proc boot::aux_tiles {} {
+    variable discharge
     set outer [boot::tile tok_boot_aux_x nfet {DFSD} {
         roles  {F {X G CB} S {X ON CB} D {CB CB CB}}
         body   CB
@@ -63,7 +70,7 @@ proc boot::aux_tiles {} {
         left   {X ON}
         right  {G}
     } {X ON G CB}]
-    set inner [boot::tile tok_boot_aux_g nfet {DBCD} {
+    set inner [boot::tile tok_boot_aux_g nfet DB[string repeat C $discharge]D {
         roles  {B {CB G IN} C {G VDD Y} D {CB CB CB}}
         body   CB
         straps {IN G Y}
@@ -74,9 +81,11 @@ proc boot::aux_tiles {} {
     return [list $outer $inner]
 }
 
-# MB2 and MN8, body VSS.
+# MB2 and MN8, body VSS, with the discharge units each.
 proc boot::substrate_tile {} {
-    return [boot::tile tok_boot_substrate nfet {DMND} {
+    variable discharge
+    set row D[string repeat M $discharge][string repeat N $discharge]D
+    return [boot::tile tok_boot_substrate nfet $row {
         roles  {M {CB ONB VSS} N {Y ONB VSS} D {VSS VSS VSS}}
         body   VSS
         straps {CB Y}
@@ -253,9 +262,14 @@ proc boot::floorplan {ring} {
     set supply    [dict get $plan supply facts]
     set plate     [dict get $plan plate facts]
 
-    # A ring's box is its n-well frame, which reaches past its deep n-well
+    # A ring's box is its n-well frame, which reaches past its deep n-well.
+    # The rings stand wider apart than their deep n-wells need where the
+    # substrate tile's rail would come closer to a frame than an n-diffusion
+    # may.
     set enclose   [tokmere::rule nwell.dnwell.enclose]
-    set rings_gap [expr {[tokmere::rule dnwell.space] - 2 * $enclose}]
+    lassign [dict get $substrate ports VSS] - units_x0 units_y0 units_x1 units_y1
+    set rings_gap [expr {max([tokmere::rule dnwell.space] - 2 * $enclose, \
+                             $units_x1 - $units_x0 + 2 * [tokmere::rule ndiff.nwell.space])}]
 
     # Rings, deep n-wells one spacing apart, rails in line
     lassign [dict get $aux box] x0 y0 x1 y1
@@ -280,7 +294,6 @@ proc boot::floorplan {ring} {
     set wire_top [expr {$rail_y + ($rail_y1 - $rail_y0) / 2.0}]
 
     # Substrate tile between the rings, its rail stack clear of the wire
-    lassign [dict get $substrate ports VSS] - units_x0 units_y0 units_x1 units_y1
     set hang [expr {$units_y1 - [boot::rail_y [list 0 $units_y0 0 $units_y1] m3] \
                     + [boot::pad m1 m3 m2] / 2.0}]
     set substrate_x [tokmere::snap [expr {($aux_right + $switch_left - $units_x1 - $units_x0) / 2.0}]]
@@ -347,6 +360,7 @@ proc boot::body_wire {x0 x1 y width} {
 # Draw tok_boot_switch_wN with a switch of the given units, on the shared
 # cells drawn before. Ports IN OUT ON ONB VDD VSS.
 proc boot::switch_cell {units} {
+    variable cap_groups
     variable plate_width
     variable line_width
     variable port_length
@@ -414,7 +428,7 @@ proc boot::switch_cell {units} {
     # CB: track to bottom lines, clear of the auxiliary VDD riser
     set cb_x [tokmere::snap [expr {[lindex [boot::at $plan aux VDD] 2] + $m3_space + $half}] up]
     set bottom1 [boot::middle [boot::at $plan capacitor BOT1]]
-    set bottom2 [boot::middle [boot::at $plan capacitor BOT2]]
+    set bottom_last [boot::middle [boot::at $plan capacitor BOT$cap_groups]]
     boot::vertical m3 $cb_x [dict get $tracks CB] $joint_y
     tokmere::via_joint $cb_x $joint_y m2 m3
     boot::vertical m2 $cb_x $joint_y [lindex $bottom1 1] $plate_width
@@ -445,12 +459,12 @@ proc boot::switch_cell {units} {
     boot::vertical m2 $ct_x $joint_y $ct_y $plate_width
     tokmere::via_stack $ct_x $ct_y m2 m4
 
-    # Groups joined mid-channel
+    # Groups joined mid-channel, across the lines of the inner groups
     set top1 [boot::middle [boot::at $plan capacitor TOP1]]
-    set top2 [boot::middle [boot::at $plan capacitor TOP2]]
+    set top_last [boot::middle [boot::at $plan capacitor TOP$cap_groups]]
     lassign [boot::middle [dict get $plan capacitor facts box]] x
-    tokmere::wire m4 [list $x [lindex $top1 1] $x [lindex $top2 1]] $plate_width
-    tokmere::wire m2 [list $x [lindex $bottom1 1] $x [lindex $bottom2 1]] $plate_width
+    tokmere::wire m4 [list $x [lindex $top1 1] $x [lindex $top_last 1]] $plate_width
+    tokmere::wire m2 [list $x [lindex $bottom1 1] $x [lindex $bottom_last 1]] $plate_width
 
     # VDD: dummies, through the first bridge, which is wide enough for via2
     lassign [boot::middle [boot::at $plan capacitor DUM]] dummy_x dummy_y
@@ -503,12 +517,16 @@ proc boot::switch_cell {units} {
 
 proc boot::build {} {
     variable widths
+    variable cap_groups
+    if {$tokmere::slice::boot_cap_m % 2 != 0} {
+        error "boot_cap_m = $tokmere::slice::boot_cap_m is not a whole number of groups of two"
+    }
     boot::aux_core tok_boot_aux
     tokmere::guard_ring tok_boot_aux_ring tok_boot_aux ntap 1
     boot::substrate_tile
     boot::supply_tile
     boot::top_plate_tile
-    tokmere::capacitor_array tok_boot_cap 2
+    tokmere::capacitor_array tok_boot_cap $cap_groups
     foreach units $widths {
         puts "switch: [boot::switch_cell $units]"
     }

@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} -220 -250 0 1 {name=l4 sig_type=std_logic lab=CT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -50 0 0 {name=CBOOT
 W=5
 L=5
-MF=4
+MF=8
 model=cap_mim_m3_1
 spiceprefix=X
 }
@@ -47,7 +47,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -300 150 0 0 {name=MB2
 L=0.15
 W=1
 nf=1
-mult=1
+mult=3
 model=nfet_01v8
 spiceprefix=X
 }
@@ -129,7 +129,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 750 -250 0 0 {name=MN8C
 L=0.15
 W=1
 nf=1
-mult=1
+mult=3
 model=nfet_01v8
 spiceprefix=X
 }
@@ -145,7 +145,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 750 -50 0 0 {name=MN8
 L=0.15
 W=1
 nf=1
-mult=1
+mult=3
 model=nfet_01v8
 spiceprefix=X
 }

@@ -100,7 +100,7 @@ XCBF     out vg sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m={cbf_m}
 * Reset of both plates
 XMRSTVG  vg g_rst_vg vsw 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 m={reset_vg_m}
 Xcellrst vcm out on_cell_rst onb_cell_rst vdd_boot 0 tok_boot_switch
-+ switch_m={boot_reset_m} cap_m={boot_cap_m} aux_m={boot_aux_m}
++ switch_m={boot_reset_m} cap_m={boot_cap_m} aux_m={boot_aux_m} discharge_m={boot_discharge_m}
 
 * Write through the write switch from a summation node of 0.12 pF, which
 * the 1 Gohm resistor holds at vsw while the switch is open
@@ -132,7 +132,7 @@ Vheld    held 0 PWL(0 {vcm-step}
 + {t_start+2*frame_time} {vcm+step} {t_start+2*frame_time+tedge} {vcm-step})
 
 Xread    read_in chl on_read onb_read vdd_boot 0 tok_boot_switch
-+ switch_m={boot_read_m} cap_m={boot_cap_m} aux_m={boot_aux_m}
++ switch_m={boot_read_m} cap_m={boot_cap_m} aux_m={boot_aux_m} discharge_m={boot_discharge_m}
 XCH      chl vgh sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m={ch_m}
 XMHOLDVG vgh g_hold_vg vsw 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 m={hold_vg_m}
 
@@ -141,11 +141,11 @@ Xhold    vgh hout gn_hold gp_hold vbn_hold vbnc_hold vbpc_hold g_refresh g_refre
 + pcas_m={hold_pcas_m} pcas_l={hold_pcas_l} pin_m={hold_pin_m} pin_l={hold_pin_l}
 + cls_m={hold_cls_m} refresh_m={refresh_m*(1-ideal_refresh) + 1e-3*ideal_refresh}
 Xholdrst vcm hout on_hold_rst onb_hold_rst vdd_boot 0 tok_boot_switch
-+ switch_m={boot_reset_m} cap_m={boot_cap_m} aux_m={boot_aux_m}
++ switch_m={boot_reset_m} cap_m={boot_cap_m} aux_m={boot_aux_m} discharge_m={boot_discharge_m}
 Xflip    hout chl on_flip onb_flip vdd_boot 0 tok_boot_switch
-+ switch_m={boot_flip_m} cap_m={boot_cap_m} aux_m={boot_aux_m}
++ switch_m={boot_flip_m} cap_m={boot_cap_m} aux_m={boot_aux_m} discharge_m={boot_discharge_m}
 Xout     hout load on_out onb_out vdd_boot 0 tok_boot_switch
-+ switch_m={boot_out_m} cap_m={boot_cap_m} aux_m={boot_aux_m}
++ switch_m={boot_out_m} cap_m={boot_cap_m} aux_m={boot_aux_m} discharge_m={boot_discharge_m}
 
 * Slice output, preset to the opposite sample before each slot as the
 * other hold stage would leave it

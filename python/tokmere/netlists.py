@@ -217,14 +217,14 @@ def boot_switch(widths, group="", ports=None):
         mos(group, "XMSW",  NFET, nets("IN G OUT CB"),   BOOT_L, widths),
         mos(group, "XMB3",  NFET, nets("CB G IN CB"),    BOOT_L, "boot_aux_m"),
         mim(group, "XCBOOT",      nets("CT CB"),         "boot_cap_m"),
-        mos(group, "XMB2",  NFET, nets("CB ONB VSS VSS"), BOOT_L, "boot_aux_m"),
+        mos(group, "XMB2",  NFET, nets("CB ONB VSS VSS"), BOOT_L, "boot_discharge_m"),
         mos(group, "XMP1",  PFET, nets("CT G VDD CT"),   BOOT_L, "boot_aux_m"),
         mos(group, "XMP4",  PFET, nets("G X CT CT"),     BOOT_L, "boot_aux_m"),
         mos(group, "XMN5",  NFET, nets("X G CB CB"),     BOOT_L, "boot_aux_m"),
         mos(group, "XMN6",  NFET, nets("X ON CB CB"),    BOOT_L, "boot_aux_m"),
         mos(group, "XMP7",  PFET, nets("X ON VDD VDD"),  BOOT_L, "boot_aux_m"),
-        mos(group, "XMN8C", NFET, nets("G VDD Y CB"),    BOOT_L, "boot_aux_m"),
-        mos(group, "XMN8",  NFET, nets("Y ONB VSS VSS"), BOOT_L, "boot_aux_m"),
+        mos(group, "XMN8C", NFET, nets("G VDD Y CB"),    BOOT_L, "boot_discharge_m"),
+        mos(group, "XMN8",  NFET, nets("Y ONB VSS VSS"), BOOT_L, "boot_discharge_m"),
     ]
 
 

@@ -75,6 +75,14 @@ WIRE_NODE      = 20e-15
 WIRE_PHASE     = 30e-15
 BOOT_TURN_ON   = 0.5e-9
 
+# Extracted wiring of tok_boot_switch_w9 with the eight-unit boot capacitor
+# (signoff pex of signoff/slice.toml): G to every net but CT, and CT to VDD
+# and VSS. Both take charge from the boot capacitor at every turn-on. The
+# 4-unit capacitor sized without them left the nine-unit switch 11 % above
+# its on-resistance limit at slow_hot.
+WIRE_BOOT_GATE = 14e-15
+WIRE_BOOT_TOP  = 15e-15
+
 # An inverter amplifier whose input swings past its overdrive delivers more
 # than its quiescent current; the slewing phase takes twice that current
 SLEW_FACTOR    = 2.0
@@ -90,9 +98,23 @@ SOURCE_RATIO   = 0.75
 MARGIN         = 0.10
 BIAS_FRACTION  = 0.125
 BIAS_REFERENCE = 5e-6
-BOOT_RATIO     = 0.85
 SWITCH_RC      = 0.1e-9
 WRITE_RC       = 0.3e-9
+
+# The nine-unit reset switch meets SWITCH_RC with CBF at slow_hot only from
+# the ron_boot table's 1.4 V row up, 87.5 % of that corner's 1.6 V, so the
+# boot capacitor keeps that share of vdd across the largest switch's gate
+BOOT_RATIO     = 0.875
+
+# Units of each discharge device of a bootstrapped switch: MB2 on CB, and
+# MN8C and MN8 on G. A fast step of IN while the switch is off pulls G and
+# CB below ground through the off switch device. At the fast corners, where
+# vdd is the 1.95 V rating itself, each millivolt below ground puts the
+# devices held at vdd above their rating, and the boot_stress row allows
+# 0.2 ns of it. With the eight-unit capacitor, one unit each kept a pair
+# above the rating for 0.26 ns at fast_hot on the extracted cells, and three
+# units for 0.16 ns (boot_switch testbench).
+BOOT_DISCHARGE = 3
 
 # The hold virtual-ground switch's channel charge lands on CH when it opens
 # and shows as an output offset (35 mV at fast_hot with 11 units in the read
@@ -454,13 +476,17 @@ def out_parasitic(kit, design, corner, switches):
         * kit.switches.nfet_cap(corner, min(level, 0.8), False) + WIRE_OUT
 
 
+def boot_load(units, gate):
+    """Capacitance that shares the boot capacitor's charge, with the largest switch."""
+    largest = max(units[name] for name in ("boot_read", "boot_reset", "boot_flip", "boot_out"))
+    return (largest + 3 * units["boot_aux"]) * gate + 2e-15 + WIRE_BOOT_GATE + WIRE_BOOT_TOP
+
+
 def boot_vgs(kit, design, corner):
     """Gate-to-source voltage of the bootstrapped switches after charge sharing."""
     gate = kit.nfet[SWITCH_LENGTH].curves[(corner, 0.1)]["cgg_f"][-1]
-    largest = max(design.units[name] for name in ("boot_read", "boot_reset", "boot_flip", "boot_out"))
-    loaded = (largest + 3 * design.units["boot_aux"]) * gate + 2e-15
     boot = design.units["boot_cap"] * kit.mim[corner]
-    return kit.vdd(corner) * boot / (boot + loaded)
+    return kit.vdd(corner) * boot / (boot + boot_load(design.units, gate))
 
 
 def read_figures(kit, design, corner, nin, pin, cls, current):
@@ -537,7 +563,8 @@ def size_amplifier(kit, design, name, limit, figures):
 def size_switches(kit, design):
     """Switch units from the on-resistance tables at their worst corner."""
     units = design.units
-    units.update({"mux": 1, "dump": 1, "refresh": 1, "boot_aux": 1})
+    units.update({"mux": 1, "dump": 1, "refresh": 1, "boot_aux": 1,
+                  "boot_discharge": BOOT_DISCHARGE})
     ron_vsw = max(kit.switches.nfet_ron(corner, design.vsw) for corner in kit.corners)
 
     # Write switches: at least four units, and the node time constant
@@ -564,7 +591,18 @@ def size_switches(kit, design):
         units.setdefault(name, 4)
     units["hold_vg"] = max(1, math.ceil(ron_vsw * max(design.ch * kit.mim[c] for c in kit.corners)
                                         / HOLD_VG_RC))
+    gate = max(kit.nfet[SWITCH_LENGTH].curves[(c, 0.1)]["cgg_f"][-1] for c in kit.corners)
+    low = min(kit.mim.values())
+
+    # Round up to whole groups of the capacitor array, two units each
+    def boot_capacitor():
+        loaded = boot_load(units, gate)
+        return 2 * max(1, math.ceil(BOOT_RATIO / (1 - BOOT_RATIO) * loaded / low / 2))
+
+    # The capacitor is sized before the switches in each pass, because the
+    # wiring leaves a large switch on four units below the ron_boot table
     for _ in range(3):
+        units["boot_cap"] = boot_capacitor()
         for name, capacitance in (("boot_read", design.ch), ("boot_flip", design.ch),
                                   ("boot_reset", design.cbf), ("boot_out", None)):
             needed = 1
@@ -574,12 +612,7 @@ def size_switches(kit, design):
                                             mid_levels(kit, corner))
                 needed = max(needed, math.ceil(ron * load / SWITCH_RC))
             units[name] = needed
-        gate = max(kit.nfet[SWITCH_LENGTH].curves[(c, 0.1)]["cgg_f"][-1] for c in kit.corners)
-        largest = max(units[name] for name in ("boot_read", "boot_reset", "boot_flip", "boot_out"))
-        loaded = (largest + 3 * units["boot_aux"]) * gate + 2e-15
-        low = min(kit.mim.values())
-        # Round up to whole groups of the capacitor array, two units each
-        units["boot_cap"] = 2 * max(1, math.ceil(BOOT_RATIO / (1 - BOOT_RATIO) * loaded / low / 2))
+    units["boot_cap"] = boot_capacitor()
 
 
 # ---------------------------------------------------------------------------
@@ -663,7 +696,7 @@ def clock_lines(kit, design, corner):
     vdd = kit.vdd(corner)
     units = design.units
     gate = kit.nfet[SWITCH_LENGTH].curves[(corner, 0.1)]["cgg_f"][-1]
-    inputs = 4 * units["boot_aux"] * gate
+    inputs = 2 * (units["boot_aux"] + units["boot_discharge"]) * gate
     lines = [
         ("write phase",            8,     3 * units["write"] * gate,         1),
         ("reset phase",            CELLS, units["reset_vg"] * gate + inputs, 1),
@@ -714,7 +747,7 @@ def area(kit, design):
         + HOLDS * (2 * hold.nin * nfet(hold.length) + 2 * hold.pin * pfet(hold.length))
     capacitors = mim * (CELLS * (design.cbf + 2 * cell.cls) + HOLDS * (design.ch + 2 * hold.cls)
                         + 14 * units["boot_cap"])
-    boot = 14 * 10 * units["boot_aux"] * nfet(SWITCH_LENGTH) \
+    boot = 14 * (7 * units["boot_aux"] + 3 * units["boot_discharge"]) * nfet(SWITCH_LENGTH) \
         + (CELLS * (units["boot_reset"] + units["boot_read"])
            + HOLDS * (units["boot_reset"] + units["boot_flip"] + units["boot_out"])) * nfet(SWITCH_LENGTH)
     vsw = (INPUTS * NODES * units["mux"] + NODES * CELLS * units["write"] + NODES * units["dump"]
@@ -936,7 +969,7 @@ def parameters(design):
         ]
     values += [("cbf_m", str(design.cbf)), ("ch_m", str(design.ch))]
     for name in ("boot_read", "boot_reset", "boot_flip", "boot_out", "boot_cap", "boot_aux",
-                 "reset_vg", "hold_vg", "write", "mux", "dump", "refresh"):
+                 "boot_discharge", "reset_vg", "hold_vg", "write", "mux", "dump", "refresh"):
         values.append((f"{name}_m", str(units[name])))
     values += [
         ("gm_full_scale", f"{design.full_scale * 1e9:.1f}n"),

@@ -63,6 +63,25 @@ class Units(unittest.TestCase):
                       "expected VG OUT VBN VBNC VBPC REFRESH REFRESHB VDD VSS",
                       self.check("tok_amp_cell", "tok_amp_cell_ports_swapped.spice"))
 
+    def test_discharge_one_unit_less_fails(self):
+        params = netlists.read_params()
+        params["boot_discharge_m"] = str(int(params["boot_discharge_m"]) - 1)
+        self.assertEqual(netlists.check("tok_boot_switch_w8", BUILT / "tok_boot_switch_w8.spice", params),
+                         [f"tok_boot_switch_w8: XDRIVE.{name} has m=3, expected 2 (boot_discharge_m)"
+                          for name in ("XMB2", "XMN8C", "XMN8")])
+
+    def test_discharge_one_unit_more_fails(self):
+        params = netlists.read_params()
+        params["boot_discharge_m"] = str(int(params["boot_discharge_m"]) + 1)
+        self.assertIn("tok_boot_switch_w3: XDRIVE.XMB2 has m=3, expected 4 (boot_discharge_m)",
+                      netlists.check("tok_boot_switch_w3", BUILT / "tok_boot_switch_w3.spice", params))
+
+    def test_hold_switch_discharge_follows_the_parameter(self):
+        params = netlists.read_params()
+        params["boot_discharge_m"] = "1"
+        self.assertIn("tok_amp_hold: XSWITCH.XDRIVE.XMN8 has m=3, expected 1 (boot_discharge_m)",
+                      netlists.check("tok_amp_hold", BUILT / "tok_amp_hold.spice", params))
+
     def test_switch_body_on_the_substrate_fails(self):
         self.assertEqual(self.check("tok_boot_switch_w8", "tok_boot_switch_w8_body_vss.spice"),
                          ["tok_boot_switch_w8: XMSW is on IN G OUT VSS, expected IN G OUT CB"])
@@ -98,6 +117,12 @@ class Inputs(unittest.TestCase):
     def test_garbled_parameter_file_fails(self):
         with self.assertRaisesRegex(netlists.NetlistError, "unparsed line '.param cell_nin_m'"):
             netlists.read_params(CASES / "slice_params_garbled.spice")
+
+    def test_missing_discharge_parameter_fails(self):
+        params = netlists.read_params()
+        del params["boot_discharge_m"]
+        with self.assertRaisesRegex(netlists.NetlistError, "slice_params holds no boot_discharge_m"):
+            netlists.check("tok_boot_switch_w9", BUILT / "tok_boot_switch_w9.spice", params)
 
     def test_missing_parameter_fails(self):
         params = netlists.read_params()
