@@ -27,13 +27,16 @@ RATIO      = 1.5
 # Channel noise factor of a long device in saturation
 GAMMA      = 2 / 3
 
+# Cells of the memory-cell amplifier testbench, its bias included
+AMP_CELLS  = ["tok_amp_cell", "tok_boot_switch_w3", "tok_bias"]
+
 # Figures of the hand calculations that no table gives: the table point
 # nearest the sizing's drain-source voltage of the amplifier's input devices,
 # the level of the read at tt, and the boot capacitor's least share of vdd
 # on the read switch's gate
 INPUT_VDS  = 0.2
 READ_LEVEL = 1.1
-BOOT_SHARE = 0.85
+BOOT_SHARE = 0.875
 
 VALUE  = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 PARAM  = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.M)
@@ -149,7 +152,7 @@ class Cells(unittest.TestCase):
     def setUpClass(cls):
         cls.sizes = parameters(PARAMETERS)
         cls.gm = run("gm", deck_text("gm", ["tok_gm"], CORNER))
-        cls.cell = run("amp_cell", deck_text("amp_cell", ["tok_amp_cell", "tok_boot_switch_w3"], CORNER))
+        cls.cell = run("amp_cell", deck_text("amp_cell", AMP_CELLS, CORNER))
 
     def within(self, measured, predicted):
         ratio = measured / predicted
@@ -190,13 +193,18 @@ class Failures(unittest.TestCase):
             run("gm_garbled", text)
 
     def test_read_that_never_settles_fails(self):
-        # The read switch never turns on, so CH never leaves its preset
+        # The read switch never turns on, so CH never leaves its preset. Both
+        # phases stay off, because ONB low with ON low releases G and CB, and
+        # the ONB edge then couples about 0.4 mV onto CH through the off switch.
         body = (BENCHES / "amp_cell.sp").read_text()
         drive = "Bon_read   on_read   0 V = {vdd} * v(p_read)"
+        inverse = "Bonb_read  onb_read  0 V = {vdd} * (1 - v(p_read))"
         self.assertIn(drive, body)
+        self.assertIn(inverse, body)
         body = body.replace(drive, "Bon_read   on_read   0 V = 0")
+        body = body.replace(inverse, "Bonb_read  onb_read  0 V = {vdd}")
         with self.assertRaises(ngspice.NgspiceError):
-            run("amp_cell_no_read", deck_text("amp_cell", ["tok_amp_cell", "tok_boot_switch_w3"], CORNER, body))
+            run("amp_cell_no_read", deck_text("amp_cell", AMP_CELLS, CORNER, body))
         log = (RUNS / "amp_cell_no_read" / "ngspice.out").read_text()
         self.assertRegex(log, r"meas tran settled_rise .* failed")
         self.assertNotRegex(log, r"(?m)^read_ns = ")
