@@ -617,7 +617,7 @@ them in full.
      - Memory-cell amplifier of 19 uA: CH settled to 0.4 mV in 5.28 ns at
        slow_hot and 3.06 ns at fast_hot, rising, against 8 ns. Output
        settled in 18.53 ns at fast_hot against 25 ns. Predicted slice
-       power 0.327 mW at 1.8 V.
+       power 0.341 mW at 1.8 V.
      - ``make feasibility``, ``make sizing``
    * - R8
      - Output noise at fast_hot with the kit's low capacitance 0.527 mV,

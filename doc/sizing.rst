@@ -216,10 +216,9 @@ CT, in whole groups of two units of the capacitor array. The share is the
 1.4 V row of the ron_boot table at the 1.6 V of slow_hot, the lowest row at
 which the nine-unit reset switch meets its time constant. Each clock line
 charges its gates and 30 fF of wire once a toggle, and its buffer draws
-twice that.
-Each bootstrapped switch charges its gates and 37 fF of boot and drive
-nodes from vdd at each turn-on, the latter from the extracted switches
-(Tokmere Slice Cells, Section 7.5).
+twice that. Each bootstrapped switch charges its gates and 44 fF of boot
+and drive nodes from vdd at each turn-on, the latter from the extracted
+switches (Tokmere Slice Cells, Section 7.5).
 
 The wiring of the bootstrapped switch is taken from the extraction of
 tok_boot_switch_w9 with the eight-unit capacitor (signoff pex). G has
@@ -361,7 +360,7 @@ slice testbenches and the Verilog-A model of later steps.
      - 0.8 mV
      - fast_hot
    * - power
-     - 0.312 mW
+     - 0.341 mW
      - 0.6 mW
      - tt, at 1.8 V
    * - area
@@ -386,8 +385,8 @@ slice testbenches and the Verilog-A model of later steps.
      - all
 
 The supply current at tt is 76.0 uA for the four memory-cell amplifiers,
-26.0 uA for the two hold buffers, 17.0 uA for the bias, 5.4 uA for the
-bootstrapped switches and 49.1 uA for the clock lines, 173.5 uA in all.
+26.0 uA for the two hold buffers, 17.0 uA for the bias, 21.2 uA for the
+bootstrapped switches and 49.1 uA for the clock lines, 189.3 uA in all.
 
 With CBF of memory cell 1 halved (R21), its gain doubles and its noise
 rises to 0.700, 0.632 and 0.817 mV at tt, slow_hot and fast_hot. The

@@ -137,10 +137,11 @@ MIM_SIGMA_TWO  = 0.061
 
 # Capacitance that a bootstrapped switch charges from vdd at each turn-on
 # besides its gates: the boot capacitor's plates and wells and the drive
-# nodes. The extracted three- and nine-unit switches draw 1.65 and 2.01 uA
-# in the boot_switch testbench at tt, one turn-on in 50 ns, which exceeds
-# the gate charge of each by the same 37 fF at vdd.
-BOOT_NODES     = 37e-15
+# nodes. The extracted three- and nine-unit switches, with the eight-unit
+# boot capacitor and three-unit discharge devices, draw 1.91 and 2.29 uA in
+# the boot_switch testbench at tt, one turn-on in 50 ns, which exceeds the
+# gate charge of each by the same 44 fF at vdd.
+BOOT_NODES     = 44e-15
 
 
 # ---------------------------------------------------------------------------
