@@ -226,12 +226,29 @@ meas tran ch_final_fall find ch at=$&read2_end
 meas tran out_held_rise find v(out) at=$&read1_end
 meas tran out_held_fall find v(out) at=$&read2_end
 
+* A read counts only if CH crosses halfway from its preset to the level that
+* the memory cell drives, and its settling is sought after that crossing, so
+* that a switch that never turns on fails the run instead of settling to its
+* preset
+meas tran ch_start_rise find ch at=$&read1_on
+meas tran ch_start_fall find ch at=$&read2_on
+meas tran vgh_end_rise find v(vgh) at=$&read1_end
+meas tran vgh_end_fall find v(vgh) at=$&read2_end
+let half_rise = (ch_start_rise + out_held_rise - vgh_end_rise) / 2
+let half_fall = (ch_start_fall + out_held_fall - vgh_end_fall) / 2
+meas tran halfway_rise when ch=$&half_rise cross=1 from=$&read1_on to=$&read1_end
+meas tran halfway_fall when ch=$&half_fall cross=1 from=$&read2_on to=$&read2_end
+let read_half_ns = 1e9 * (halfway_rise - read1_on)
+print read_half_ns
+let read_half_ns = 1e9 * (halfway_fall - read2_on)
+print read_half_ns
+
 let error_rise = abs(ch - ch_final_rise)
-meas tran settled_rise  when error_rise=0.4m cross=last from=$&read1_on to=$&read1_end
-meas tran tenfold_rise  when error_rise=4m   cross=last from=$&read1_on to=$&read1_end
+meas tran settled_rise  when error_rise=0.4m cross=last from=$&halfway_rise to=$&read1_end
+meas tran tenfold_rise  when error_rise=4m   cross=last from=$&halfway_rise to=$&read1_end
 let error_fall = abs(ch - ch_final_fall)
-meas tran settled_fall  when error_fall=0.4m cross=last from=$&read2_on to=$&read2_end
-meas tran tenfold_fall  when error_fall=4m   cross=last from=$&read2_on to=$&read2_end
+meas tran settled_fall  when error_fall=0.4m cross=last from=$&halfway_fall to=$&read2_end
+meas tran tenfold_fall  when error_fall=4m   cross=last from=$&halfway_fall to=$&read2_end
 
 let read_ns = 1e9 * (settled_rise - read1_on)
 print read_ns

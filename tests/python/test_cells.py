@@ -193,20 +193,17 @@ class Failures(unittest.TestCase):
             run("gm_garbled", text)
 
     def test_read_that_never_settles_fails(self):
-        # The read switch never turns on, so CH never leaves its preset. Both
-        # phases stay off, because ONB low with ON low releases G and CB, and
-        # the ONB edge then couples about 0.4 mV onto CH through the off switch.
+        # The read switch never turns on, so CH never leaves its preset. The
+        # ONB edge still couples about 0.4 mV onto CH through the off switch,
+        # which the settling measurement alone would take for a read.
         body = (BENCHES / "amp_cell.sp").read_text()
         drive = "Bon_read   on_read   0 V = {vdd} * v(p_read)"
-        inverse = "Bonb_read  onb_read  0 V = {vdd} * (1 - v(p_read))"
         self.assertIn(drive, body)
-        self.assertIn(inverse, body)
         body = body.replace(drive, "Bon_read   on_read   0 V = 0")
-        body = body.replace(inverse, "Bonb_read  onb_read  0 V = {vdd}")
         with self.assertRaises(ngspice.NgspiceError):
             run("amp_cell_no_read", deck_text("amp_cell", AMP_CELLS, CORNER, body))
         log = (RUNS / "amp_cell_no_read" / "ngspice.out").read_text()
-        self.assertRegex(log, r"meas tran settled_rise .* failed")
+        self.assertRegex(log, r"meas tran halfway_rise .* failed")
         self.assertNotRegex(log, r"(?m)^read_ns = ")
 
 
