@@ -19,9 +19,10 @@ namespace eval hold {
     variable gap     2.0
     variable raise   2.0
 
-    # Height of the VSS track under the row, and of the supply stacks over
-    # the OUT track
+    # Heights of the VSS track under the row, of the OUT track under that,
+    # and of the supply stacks above both
     variable vss_y   -0.4
+    variable out_y   -1.0
     variable stack_y  1.0
 }
 
@@ -30,20 +31,20 @@ namespace eval hold {
 # ---------------------------------------------------------------------------
 
 # Place the output switch right of the amplifier and join its IN, VDD and
-# VSS stubs from below. IN takes the OUT track on metal 2; VDD follows the
-# pfet rail and VSS a metal-1 track under the row, each up to metal 3 on a
-# stack clear of the OUT track.
+# VSS stubs from below. VDD follows the pfet rail and VSS a metal-1 track
+# under the row, each up to metal 3 on a stack, and IN takes OUT on a
+# metal-2 track below the VSS track.
 proc hold::output_switch {plan boxes} {
     variable switch
     variable gap
     variable raise
     variable vss_y
+    variable out_y
     variable stack_y
     set x [tokmere::snap [expr {[dict get $plan width] + $gap}]]
     set y $raise
     tokmere::instance $switch output $x $y
 
-    set out_y  [dict get $plan out_y]
     set ptile  [dict get $plan pfet tile]
     set pfet_x [dict get $plan pfet x]
     lassign [dict get [tokmere::finger_pins [dict get $ptile finger]] body] - body_y0 - body_y1
@@ -58,9 +59,12 @@ proc hold::output_switch {plan boxes} {
         dict set stubs $port [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
     }
 
-    # IN on the OUT track
+    # IN from the pfet tile's OUT riser on a metal-2 track below the VSS
+    # track, which shields it from the pfet tile's gates
     lassign [dict get $stubs IN] in_x in_y
     set out_x [expr {$pfet_x + [tokmere::riser_x $ptile OUT]}]
+    tokmere::wire m3 [list $out_x [dict get $plan out_y] $out_x $out_y] $riser
+    tokmere::via_stack $out_x $out_y m2 m3
     tokmere::wire m2 [list $out_x $out_y $in_x $out_y]
     tokmere::via_stack $in_x $out_y m2 m3
     tokmere::wire m3 [list $in_x $out_y $in_x $in_y] $riser

@@ -9,6 +9,10 @@ namespace eval tokmere {
     # Refresh gates are single switch units at the thin-oxide minimum length
     variable amplifier_switch_length 0.15
 
+    # Space from the nfet tile's OUT riser to the first switch, whose A
+    # column is GN
+    variable amplifier_out_space 2.0
+
     # Ports of the amplifier in the order of the cell contract
     variable amplifier_ports {VG OUT VBN VBNC VBPC REFRESH REFRESHB VDD VSS}
 }
@@ -100,27 +104,29 @@ proc tokmere::amplifier_row {inputs cascodes} {
 }
 
 # Rows, nets and ports of the nfet or pfet tile. The input gate takes the
-# first bus, which needs no stub, and faces the switches with the output.
+# first bus, which needs no stub, and the output the lower strap, below the
+# cascode's source. The output riser faces the switches, and the input
+# gate's riser stands at the far end of the tile.
 proc tokmere::amplifier_tile_nets {family inputs cascodes} {
     switch -- $family {
         nfet {
             set nets [dict create \
                 roles  {A {ND GN VSS} C {OUT VBNC ND} D {VSS VSS VSS}} \
                 body   VSS \
-                straps {OUT ND} \
+                straps {ND OUT} \
                 buses  {GN VBNC} \
-                left   {ND VBNC} \
-                right  {GN OUT}]
+                left   {GN ND VBNC} \
+                right  {OUT}]
             set ports {VSS GN OUT ND VBNC}
         }
         pfet {
             set nets [dict create \
                 roles  {A {PD GP VDD} C {OUT VBPC PD} D {VDD VDD VDD}} \
                 body   VDD \
-                straps {OUT PD} \
+                straps {PD OUT} \
                 buses  {GP VBPC} \
-                left   {GP OUT} \
-                right  {PD VBPC}]
+                left   {OUT} \
+                right  {GP PD VBPC}]
             set ports {VDD GP OUT PD VBPC}
         }
         default {
@@ -151,10 +157,13 @@ proc tokmere::riser_x {tile net} {
 # GN and GP leave the array on metal 1 inside the innermost line of their
 # groups, GP at the middle column edge and GN one column to the left. Each
 # falls through a gap between the dummies of row 0 onto the A column of its
-# switch. Metal-2 tracks above the switches join them to the gate risers of
-# the tiles, and a metal-2 track under the row joins OUT.
+# switch. Metal-2 tracks above the switches and tiles join them to the gate
+# risers at the far ends of the tiles, and a metal-2 track under the row
+# joins OUT. The GP to OUT switch is a switch_split unit, whose B pads OUT
+# reaches from below and from the pfet tile's OUT riser.
 proc tokmere::amplifier_plan {sizes} {
     variable amplifier_switch_length
+    variable amplifier_out_space
     set sizes [tokmere::amplifier_sizes $sizes]
 
     # Tiles
@@ -209,11 +218,10 @@ proc tokmere::amplifier_plan {sizes} {
     set switch1_x [tokmere::snap [expr {$gn_x - $column}]]
     set switch2_x [tokmere::snap [expr {$gp_x - $column}]]
 
-    # Tiles beside the switches. The nfet risers keep the metal-3 space from
-    # the first switch, and the pfet well the n-well space from the second's.
-    set right [tokmere::riser_x $ntile OUT]
-    set nfet_x [tokmere::snap [expr {$switch1_x - [tokmere::rule m3.space] \
-                                     - $pad23 / 2.0 - $right}] down]
+    # Tiles beside the switches. The pfet well keeps the n-well space from
+    # the second switch's.
+    set right [expr {[tokmere::riser_x $ntile OUT] + [dict get $ntile riser_width] / 2.0}]
+    set nfet_x [tokmere::snap [expr {$switch1_x - $amplifier_out_space - $right}] down]
     set pfet_x [tokmere::snap [expr {$switch2_x + $switch_pitch \
                                      + [tokmere::rule nwell.space]}] up]
 
@@ -254,12 +262,13 @@ proc tokmere::amplifier_plan {sizes} {
 # Drawing
 # ---------------------------------------------------------------------------
 
-# Draw amplifier NAME with its subcells ${name}_nfet, ${name}_pfet and
-# ${name}_caps, and leave it open for more shapes. Returns the plan with
-# the port boxes under key ports, unlabelled, so that the caller labels
-# them in its own order and saves the cell.
+# Draw amplifier NAME with its subcells ${name}_nfet, ${name}_pfet,
+# ${name}_caps and ${name}_refresh, and leave it open for more shapes.
+# Returns the plan with the port boxes under key ports, unlabelled, so that
+# the caller labels them in its own order and saves the cell.
 proc tokmere::amplifier {name sizes} {
     variable build_folder
+    variable amplifier_switch_length
     tokmere::check_cell_name tokmere::amplifier $name
     set plan   [tokmere::amplifier_plan $sizes]
     set folder [file join $build_folder mag]
@@ -271,6 +280,8 @@ proc tokmere::amplifier {name sizes} {
         tokmere::save_cell ${name}_$family $folder
     }
     tokmere::capacitor_array ${name}_caps [dict get $plan groups]
+    set split [tokmere::switch_split ${name}_refresh $amplifier_switch_length]
+    tokmere::save_cell ${name}_refresh $folder
     set unit      [dict get $plan unit]
     set switch    [tokmere::port_boxes $unit]
     set ntile     [dict get $plan nfet tile]
@@ -291,7 +302,7 @@ proc tokmere::amplifier {name sizes} {
     tokmere::instance ${name}_nfet nfet      $nfet_x    0.0
     tokmere::instance ${name}_pfet pfet      $pfet_x    0.0
     tokmere::instance $unit        refresh_n $switch1_x 0.0
-    tokmere::instance $unit        refresh_p $switch2_x 0.0
+    tokmere::instance ${name}_refresh refresh_p $switch2_x 0.0
 
     # Top plates joined on metal 4 across the lines
     set vg_x   [dict get $plan vg_x]
@@ -304,7 +315,7 @@ proc tokmere::amplifier {name sizes} {
 
     # GN and GP down from their lines to the switches' A columns
     foreach net {GN GP} key {cln clp} tile [list $ntile $ptile] tile_x [list $nfet_x $pfet_x] \
-            switch_x [list $switch1_x $switch2_x] {
+            boxes [list $switch $split] switch_x [list $switch1_x $switch2_x] {
         set x [dict get $plan [string tolower $net]_x]
         set highest {}
         foreach group [dict get $plan $key] {
@@ -319,7 +330,7 @@ proc tokmere::amplifier {name sizes} {
         tokmere::via_stack $x $gate_y m1 m2
 
         # Column up from the switch, track across to the gate riser
-        lassign [tokmere::moved_port $switch A $switch_x 0.0] - cx0 - cx1 cy1
+        lassign [tokmere::moved_port $boxes A $switch_x 0.0] - cx0 - cx1 cy1
         tokmere::wire m2 [list $x $cy1 $x $gate_y] [expr {$cx1 - $cx0}]
         set rx [expr {$tile_x + [tokmere::riser_x $tile $net]}]
         tokmere::wire m2 [list $x $gate_y $rx $gate_y]
@@ -327,16 +338,21 @@ proc tokmere::amplifier {name sizes} {
         tokmere::wire m3 [list $rx [dict get $tile riser_y1] $rx $gate_y] $riser
     }
 
-    # OUT under the row from riser to riser through the second switch's B
+    # OUT under the row from riser to riser, up to the second switch's
+    # nfet pad, and across from the pfet riser to its pfet pad
     set out0 [expr {$nfet_x + [tokmere::riser_x $ntile OUT]}]
     set out1 [expr {$pfet_x + [tokmere::riser_x $ptile OUT]}]
     foreach rx [list $out0 $out1] tile [list $ntile $ptile] {
         tokmere::wire m3 [list $rx [dict get $tile riser_y0] $rx $out_y] $riser
         tokmere::via_stack $rx $out_y m2 m3
     }
-    lassign [tokmere::moved_port $switch B $switch2_x 0.0] - cx0 cy0 cx1
+    lassign [tokmere::moved_port $split BN $switch2_x 0.0] - cx0 cy0 cx1 cy1
     set bx [expr {($cx0 + $cx1) / 2.0}]
-    tokmere::wire m2 [list $bx $cy0 $bx $out_y] [expr {$cx1 - $cx0}]
+    tokmere::wire m2 [list $bx $cy1 $bx $out_y] [expr {$cx1 - $cx0}]
+    lassign [tokmere::moved_port $split BP $switch2_x 0.0] - cx0 cy0 cx1 cy1
+    set by [expr {($cy0 + $cy1) / 2.0}]
+    tokmere::wire m2 [list [expr {($cx0 + $cx1) / 2.0}] $by $out1 $by]
+    tokmere::via2_at $out1 $by
     set track [tokmere::rule m2.width]
     dict set ports OUT [list m2 {*}[tokmere::wire_box $out0 $out_y $out1 $out_y $track]]
     tokmere::rect {*}[dict get $ports OUT]

@@ -150,8 +150,9 @@ proc tokmere::draw_tap_strip {plan} {
     tokmere::rect m1           {*}[dict get $pins body]
 }
 
-# Diffusion, gate with its contact pad, and contacted source and drain.
-proc tokmere::draw_finger {plan} {
+# Diffusion, gate with its contact pad, and contacted source and drain,
+# unless columns is 0, which leaves source and drain to draw_contact.
+proc tokmere::draw_finger {plan {columns 1}} {
     dict with plan {}
     set diff      [tokmere::family $family diff]
     set contact   [tokmere::family $family contact]
@@ -176,6 +177,9 @@ proc tokmere::draw_finger {plan} {
     tokmere::rect m1   {*}[dict get $pins gate]
 
     # Source and drain columns
+    if {!$columns} {
+        return
+    }
     foreach mid [list $source_mid $drain_mid] {
         set x0 [expr {$mid - $half}]
         set x1 [expr {$mid + $half}]
@@ -185,6 +189,49 @@ proc tokmere::draw_finger {plan} {
     }
     tokmere::rect m1 {*}[dict get $pins source]
     tokmere::rect m1 {*}[dict get $pins drain]
+}
+
+# One contact with its via1 at the low or high end of the source or drain,
+# in place of a column. Two such contacts at opposite ends of a finger face
+# each other across the gate over no more than their own corners, where two
+# columns would couple along the whole width. Returns the local y of the
+# via centre.
+proc tokmere::draw_contact {plan key end} {
+    if {$key ni {source drain}} {
+        error "tokmere::draw_contact: key '$key' is not source or drain"
+    }
+    if {$end ni {low high}} {
+        error "tokmere::draw_contact: end '$end' is not low or high"
+    }
+    dict with plan {}
+    set contact [tokmere::family $family contact]
+    set size    [tokmere::rule licon.size]
+    set li_over [tokmere::rule li.licon.enclose.end]
+    set strip   [expr {[tokmere::rule via1.size] / 2.0 + [tokmere::rule m1.via1.enclose]}]
+    set mid     [dict get $plan ${key}_mid]
+
+    # Metal 1 of the minimum area ends on the diffusion edge, and the local
+    # interconnect of the minimum area is centred on the contact
+    set pad [tokmere::snap [expr {max([tokmere::rule via1.size] \
+                                      + 2 * [tokmere::rule m1.via1.enclose.end], \
+                                      [tokmere::rule m1.area] / (2 * $strip))}] up]
+    set li_length [tokmere::snap [expr {max($size + 2 * $li_over, \
+                                            [tokmere::rule li.area] / $size)}] up]
+    if {$end eq "low"} {
+        set y [expr {$diff_y0 + $pad / 2.0}]
+    } else {
+        set y [expr {$diff_y1 - $pad / 2.0}]
+    }
+    set li_y0 [expr {$y - $li_length / 2.0}]
+    set li_y1 [expr {$y + $li_length / 2.0}]
+    set half [expr {$size / 2.0}]
+    tokmere::rect $contact [expr {$mid - $half}] [expr {$y - $half}] [expr {$mid + $half}] [expr {$y + $half}]
+    tokmere::rect li       [expr {$mid - $half}] $li_y0 [expr {$mid + $half}] $li_y1
+    tokmere::rect mcon     [expr {$mid - $half}] [expr {$y - $half}] [expr {$mid + $half}] [expr {$y + $half}]
+    tokmere::rect m1       [expr {$mid - $strip}] [expr {$y - $pad / 2.0}] \
+                           [expr {$mid + $strip}] [expr {$y + $pad / 2.0}]
+    tokmere::via1_at $mid $y
+    return $y
 }
 
 proc tokmere::draw_well {plan} {

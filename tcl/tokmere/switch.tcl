@@ -77,6 +77,73 @@ proc tokmere::switch_unit {length} {
 }
 
 # ---------------------------------------------------------------------------
+# Unit with split B
+# ---------------------------------------------------------------------------
+
+# Draw the switch unit as cell NAME with one contact at each source and
+# drain, A joined on metal 2 and B left as the two pads BN and BP, which
+# the caller joins. Each B contact lies at the other end of its finger from
+# A, so that A and B couple only across the corners of their contacts, and
+# the A column runs outside the unit's left edge, away from BP. The rails,
+# gates and pitch are those of switch_unit, and port A is the upper pad.
+# Returns the ports as a dict of name to {layer x0 y0 x1 y1}.
+proc tokmere::switch_split {name length} {
+    tokmere::check_cell_name tokmere::switch_split $name
+    set plan [tokmere::switch_plan $length]
+    set n    [dict get $plan nfet]
+    set p    [dict get $plan pfet]
+    set top  [dict get $plan top]
+
+    tokmere::new_cell $name
+    tokmere::draw_tap_strip $n
+    tokmere::draw_finger    $n 0
+    tokmere::placed 0.0 $top 1 {
+        tokmere::draw_well      $p
+        tokmere::draw_tap_strip $p
+        tokmere::draw_finger    $p 0
+    }
+
+    # Contacts: B at the lower end of each finger and A at the upper end
+    set bn_y [tokmere::draw_contact $n drain low]
+    set an_y [tokmere::draw_contact $n source high]
+    tokmere::placed 0.0 $top 1 {
+        set bp_y [expr {$top - [tokmere::draw_contact $p drain high]}]
+        set ap_y [expr {$top - [tokmere::draw_contact $p source low]}]
+    }
+
+    # Metal-2 pads over the vias
+    set ports [dict create]
+    set strap [expr {[tokmere::rule via1.size] / 2.0 + [tokmere::rule m2.via1.enclose]}]
+    set reach [expr {[tokmere::rule via1.size] / 2.0 + [tokmere::rule m2.via1.enclose.end]}]
+    set a_x   [dict get $n source_mid]
+    set b_x   [dict get $n drain_mid]
+    foreach {port x y} [list AN $a_x $an_y A $a_x $ap_y BN $b_x $bn_y BP $b_x $bp_y] {
+        dict set ports $port [list m2 [expr {$x - $strap}] [expr {$y - $reach}] \
+                                      [expr {$x + $strap}] [expr {$y + $reach}]]
+    }
+    tokmere::rect {*}[dict get $ports AN]
+    dict unset ports AN
+
+    # A column the metal-2 space left of the unit's edge
+    set column [expr {-[tokmere::rule m2.space] - [tokmere::rule m2.width] / 2.0}]
+    tokmere::wire m2 [list $a_x $an_y $column $an_y $column $ap_y $a_x $ap_y]
+
+    # Gates and rails
+    set n_pins [tokmere::finger_pins $n]
+    set p_pins [tokmere::finger_pins $p]
+    dict set ports EN  [list m1 {*}[dict get $n_pins gate]]
+    dict set ports VSS [list m1 {*}[dict get $n_pins body]]
+    foreach {port key} {ENB gate VDD body} {
+        lassign [dict get $p_pins $key] x0 y0 x1 y1
+        dict set ports $port [list m1 $x0 [expr {$top - $y1}] $x1 [expr {$top - $y0}]]
+    }
+    foreach port {A BN BP EN ENB VDD VSS} {
+        tokmere::pin $port {*}[dict get $ports $port]
+    }
+    return $ports
+}
+
+# ---------------------------------------------------------------------------
 # Row of units
 # ---------------------------------------------------------------------------
 

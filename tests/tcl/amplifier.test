@@ -45,15 +45,25 @@ test amplifier_row-garbled-count {cascode count 4x fails} -body {
 # tokmere::amplifier_tile_nets
 # ---------------------------------------------------------------------------
 
-test amplifier_tile_nets-nfet {input gate on the first bus, facing the switches} -body {
+test amplifier_tile_nets-nfet {output riser alone facing the switches, input gate's at the far end} -body {
     set layout [tokmere::amplifier_tile_nets nfet 6 6]
-    list [dict get $layout nets buses] [dict get $layout nets right] [dict get $layout ports]
-} -result {{GN VBNC} {GN OUT} {VSS GN OUT ND VBNC}}
+    list [dict get $layout nets buses] [dict get $layout nets left] \
+         [dict get $layout nets right] [dict get $layout ports]
+} -result {{GN VBNC} {GN ND VBNC} OUT {VSS GN OUT ND VBNC}}
 
-test amplifier_tile_nets-pfet {output riser outermost on the left} -body {
+test amplifier_tile_nets-pfet {output riser alone facing the switches, input gate's at the far end} -body {
     set layout [tokmere::amplifier_tile_nets pfet 5 5]
-    list [dict get $layout rows] [dict get $layout nets left] [dict get $layout nets roles A]
-} -result {DCACACACACAD {GP OUT} {PD GP VDD}}
+    list [dict get $layout rows] [dict get $layout nets left] \
+         [dict get $layout nets right] [dict get $layout nets roles A]
+} -result {DCACACACACAD OUT {GP PD VBPC} {PD GP VDD}}
+
+# The cascode's source strap lies between the output strap and the input
+# gate's bus in both tiles
+test amplifier_tile_nets-straps {output on the lower strap} -body {
+    lmap family {nfet pfet} {
+        dict get [tokmere::amplifier_tile_nets $family 4 4] nets straps
+    }
+} -result {{ND OUT} {PD OUT}}
 
 test amplifier_tile_nets-family {nfet_hv fails} -body {
     tokmere::amplifier_tile_nets nfet_hv 2 2
@@ -139,15 +149,16 @@ test amplifier_plan-exits {exit columns} -body {
 
 # The switch A column sits 0.18 + 0.06 + 0.085 = 0.325 into its unit.
 #   switch 1      38.88 - 0.325                                   38.555
-#   nfet tile     38.555 - m3.space 0.30 - pad 0.245
-#                 - (width 22 x 0.99 + OUT riser 0.795)           15.435
+#   nfet tile     38.555 - out space 2.00
+#                 - (width 22 x 0.99 + OUT riser 0.165
+#                    + half the riser 0.165)                      14.445
 #   switch 2      45.36 - 0.325                                   45.035
 #   pfet tile     45.035 + unit 1.08 + nwell.space 1.27           47.385
 test amplifier_plan-row {origins along the device row} -body {
     set plan [tokmere::amplifier_plan [tokmere_tests::cell_sizes]]
     list [dict get $plan nfet x] [dict get $plan switch1_x] \
          [dict get $plan switch2_x] [dict get $plan pfet x]
-} -match numbers -result {15.435 38.555 45.035 47.385}
+} -match numbers -result {14.445 38.555 45.035 47.385}
 
 # Gate tracks over the switch top 5.615 by m1.space 0.14 and half the
 # 0.32 via1 pad; the array 0.245 + capm.11 1.34 - mim margin 0.74 above
@@ -156,18 +167,18 @@ test amplifier_plan-heights {tracks and array} -body {
     lmap key {out_y gate_y array_y top} {dict get $plan $key}
 } -match numbers -result {0.245 5.915 6.76 39.16}
 
-# floor((15.435 - 0.14 - 0.16) / 6.48) = 2
+# floor((14.445 - 0.14 - 0.16) / 6.48) = 2
 test amplifier_plan-dummy-tie {bridge of row 0 left of the nfet tile} -body {
     set plan [tokmere::amplifier_plan [tokmere_tests::cell_sizes]]
     list [dict get $plan dummy_x] [dict get $plan dummy_y]
 } -match numbers -result {12.96 10.0}
 
-# Hold sizes: 14 units of 1.34 um, 38.555 - 0.545 - (18.76 + 0.795)
+# Hold sizes: 14 units of 1.34 um, 38.555 - 2.00 - (18.76 + 0.165 + 0.165)
 test amplifier_plan-hold-nfet {L 0.50 tile origin} -body {
     set sizes [dict create nin_m 6 nin_l 0.50 ncas_m 6 ncas_l 0.50 \
         pcas_m 5 pcas_l 0.50 pin_m 5 pin_l 0.50 cls_m 6]
     dict get [tokmere::amplifier_plan $sizes] nfet x
-} -match numbers -result 18.455
+} -match numbers -result 17.465
 
 # Two groups put GN at 12.96 um, which leaves no room for 22 nfet units
 test amplifier_plan-small-array {two groups under a wide tile fail} -body {

@@ -144,4 +144,57 @@ test finger_plan-narrow-margin-ignored {margin 0.1 keeps the nfet margin} -body 
     dict get [tokmere::finger_plan nfet 0.15 0.1] margin
 } -match numbers -result 0.135
 
+# ---------------------------------------------------------------------------
+# tokmere::draw_contact
+# ---------------------------------------------------------------------------
+
+# Shapes that a drawing procedure paints, as {layer x0 y0 x1 y1}, with
+# tokmere::rect standing in for Magic
+proc tokmere_tests::recorded {body} {
+    variable shapes {}
+    rename ::tokmere::rect ::tokmere_tests::magic_rect
+    proc ::tokmere::rect {layer x0 y0 x1 y1} {
+        lappend ::tokmere_tests::shapes [list $layer $x0 $y0 $x1 $y1]
+    }
+    set code [catch {uplevel 1 $body} result]
+    rename ::tokmere::rect {}
+    rename ::tokmere_tests::magic_rect ::tokmere::rect
+    if {$code} {
+        error $result
+    }
+    return [list $result $shapes]
+}
+
+# Shape of one layer among recorded shapes
+proc tokmere_tests::shape_of {shapes layer} {
+    return [lrange [lsearch -inline -index 0 $shapes $layer] 1 end]
+}
+
+# The nfet of the switch unit: diffusion 0.68 to 1.68, drain at 0.755.
+#   metal 1     0.15 + 2 x 0.085 = 0.32 tall, 0.26 wide    0.625 0.68 0.885 1.00
+#   via centre  0.68 + 0.16                                0.84
+#   li          0.17 + 2 x 0.08 = 0.33 about the centre    0.67 0.675 0.84 1.005
+test draw_contact-low-end {nfet drain at the low end} -body {
+    lassign [tokmere_tests::recorded {
+        tokmere::draw_contact [tokmere::finger_plan nfet 0.15 0.18] drain low
+    }] y shapes
+    concat $y [tokmere_tests::shape_of $shapes m1] [tokmere_tests::shape_of $shapes li]
+} -match numbers -result {0.84 0.625 0.68 0.885 1.00 0.67 0.675 0.84 1.005}
+
+# Source at 0.325: metal 1 from 1.68 - 0.32 to 1.68, via at 1.52
+test draw_contact-high-end {nfet source at the high end} -body {
+    lassign [tokmere_tests::recorded {
+        tokmere::draw_contact [tokmere::finger_plan nfet 0.15 0.18] source high
+    }] y shapes
+    concat $y [tokmere_tests::shape_of $shapes m1]
+} -match numbers -result {1.52 0.195 1.36 0.455 1.68}
+
+test draw_contact-rejects-gate {key gate fails} -body {
+    tokmere::draw_contact [tokmere::finger_plan nfet 0.15] gate low
+} -returnCodes error -result "tokmere::draw_contact: key 'gate' is not source or drain"
+
+test draw_contact-rejects-middle {end middle fails} -body {
+    tokmere::draw_contact [tokmere::finger_plan nfet 0.15] drain middle
+} -returnCodes error -result "tokmere::draw_contact: end 'middle' is not low or high"
+
 cleanupTests
