@@ -22,7 +22,7 @@ namespace eval hold {
     # Heights of the VSS track under the row, of the OUT track under that,
     # and of the supply stacks above both
     variable vss_y   -0.4
-    variable out_y   -1.0
+    variable out_y   -1.2
     variable stack_y  1.0
 }
 

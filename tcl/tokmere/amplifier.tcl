@@ -218,8 +218,9 @@ proc tokmere::amplifier_plan {sizes} {
     set switch1_x [tokmere::snap [expr {$gn_x - $column}]]
     set switch2_x [tokmere::snap [expr {$gp_x - $column}]]
 
-    # Tiles beside the switches. The pfet well keeps the n-well space from
-    # the second switch's.
+    # Tiles beside the switches. The nfet tile's OUT riser keeps the output
+    # space from the first switch, and the pfet well the n-well space from
+    # the second's.
     set right [expr {[tokmere::riser_x $ntile OUT] + [dict get $ntile riser_width] / 2.0}]
     set nfet_x [tokmere::snap [expr {$switch1_x - $amplifier_out_space - $right}] down]
     set pfet_x [tokmere::snap [expr {$switch2_x + $switch_pitch \
@@ -231,8 +232,9 @@ proc tokmere::amplifier_plan {sizes} {
     set jog_width [expr {$body_y1 - $body_y0}]
     set jog_x [expr {$switch2_x + $switch_pitch + [tokmere::rule m1.space] + $jog_width / 2.0}]
 
-    # OUT track under the row, gate tracks over the switches' supply rails
-    set out_y   [expr {$pad23 / 2.0}]
+    # OUT track under the rails of the row, gate tracks over the switches'
+    # supply rails
+    set out_y   [expr {-$pad23 / 2.0}]
     set gate_y  [tokmere::snap [expr {$switch_top + [tokmere::rule m1.space] + $pad12 / 2.0}] up]
 
     # The array keeps its dummies' capacitors the capm.11 space from the
@@ -338,7 +340,7 @@ proc tokmere::amplifier {name sizes} {
         tokmere::wire m3 [list $rx [dict get $tile riser_y1] $rx $gate_y] $riser
     }
 
-    # OUT under the row from riser to riser, up to the second switch's
+    # OUT under the rails from riser to riser, up to the second switch's
     # nfet pad, and across from the pfet riser to its pfet pad
     set out0 [expr {$nfet_x + [tokmere::riser_x $ntile OUT]}]
     set out1 [expr {$pfet_x + [tokmere::riser_x $ptile OUT]}]

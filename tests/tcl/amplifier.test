@@ -160,12 +160,13 @@ test amplifier_plan-row {origins along the device row} -body {
          [dict get $plan switch2_x] [dict get $plan pfet x]
 } -match numbers -result {14.445 38.555 45.035 47.385}
 
-# Gate tracks over the switch top 5.615 by m1.space 0.14 and half the
-# 0.32 via1 pad; the array 0.245 + capm.11 1.34 - mim margin 0.74 above
+# OUT track half the 0.49 metal-3 pad under y = 0. Gate tracks over the
+# switch top 5.615 by m1.space 0.14 and half the 0.32 via1 pad; the array
+# 0.245 + capm.11 1.34 - mim margin 0.74 above
 test amplifier_plan-heights {tracks and array} -body {
     set plan [tokmere::amplifier_plan [tokmere_tests::cell_sizes]]
     lmap key {out_y gate_y array_y top} {dict get $plan $key}
-} -match numbers -result {0.245 5.915 6.76 39.16}
+} -match numbers -result {-0.245 5.915 6.76 39.16}
 
 # floor((14.445 - 0.14 - 0.16) / 6.48) = 2
 test amplifier_plan-dummy-tie {bridge of row 0 left of the nfet tile} -body {
