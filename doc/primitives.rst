@@ -168,6 +168,33 @@ each other in the middle. Its ports are given in the table below.
      - metal 1
      - Substrate rail at the bottom
 
+``tokmere::switch_split`` draws the same two fingers with the rails, gates
+and pitch of ``tok_switch_unit``, for a switch whose terminals must not
+couple. Each source and drain has one contact at the end of its finger, B
+at the lower end and A at the upper end, and the metal-2 column of A runs
+outside the unit's left edge. B is left as two pads that the caller joins.
+The amplifiers draw their refresh gate from GP to OUT this way. In a flat
+Magic extraction of each cell alone with coupling capacitances, A couples to
+B by 0.84 fF in ``tok_switch_unit`` and by 0.04 fF in the split unit. Its
+ports besides EN, ENB, VDD and VSS are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Port
+     - Layer
+     - Function
+   * - A
+     - metal 2
+     - Upper source pad, joined to the nfet source pad
+   * - BN
+     - metal 2
+     - nfet drain pad at the bottom
+   * - BP
+     - metal 2
+     - pfet drain pad above the pfet gate pad
+
 ``tok_mim_unit`` is one cap_mim_m3_1 of 5.0 um by 5.0 um with its bottom
 plate on metal 3 (port BOT) and its top plate on metal 4 (port TOP). Its
 pitch of 6.480 um keeps each capacitor 1.34 um from a neighbour's bottom
