@@ -21,6 +21,10 @@ proc build {} {
     puts "pair:   [tokmere::pair   tok_pair_n_2d   nfet 0.50 {ABBA BAAB}]"
     puts "array:  [tokmere::capacitor_array tok_caparray4 4]"
 
+    # Refresh gate of the amplifiers, one contact at each end of a finger
+    tokmere::switch_split tok_switch_split 0.15
+    puts "switch: tok_switch_split"
+
     # Thick-oxide unit in deep n-well inside its n-tap ring
     puts "ring:   [tokmere::guard_ring tok_ring_nfet_hv tok_nfet_hv_unit ntap_hv 1]"
 }

@@ -283,7 +283,6 @@ proc tokmere::amplifier {name sizes} {
     }
     tokmere::capacitor_array ${name}_caps [dict get $plan groups]
     set split [tokmere::switch_split ${name}_refresh $amplifier_switch_length]
-    tokmere::save_cell ${name}_refresh $folder
     set unit      [dict get $plan unit]
     set switch    [tokmere::port_boxes $unit]
     set ntile     [dict get $plan nfet tile]

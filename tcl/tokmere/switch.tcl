@@ -86,7 +86,8 @@ proc tokmere::switch_unit {length} {
 # A, so that A and B couple only across the corners of their contacts, and
 # the A column runs outside the unit's left edge, away from BP. The rails,
 # gates and pitch are those of switch_unit, and port A is the upper pad.
-# Returns the ports as a dict of name to {layer x0 y0 x1 y1}.
+# Writes the layout and subcircuit, and returns the ports as a dict of name
+# to {layer x0 y0 x1 y1}.
 proc tokmere::switch_split {name length} {
     tokmere::check_cell_name tokmere::switch_split $name
     set plan [tokmere::switch_plan $length]
@@ -140,6 +141,13 @@ proc tokmere::switch_split {name length} {
     foreach port {A BN BP EN ENB VDD VSS} {
         tokmere::pin $port {*}[dict get $ports $port]
     }
+
+    set width_n [format %g [tokmere::family nfet width]]
+    set width_p [format %g [tokmere::family pfet width]]
+    set length  [format %g [dict get $n length]]
+    tokmere::finish_cell $name tokmere::switch_split [list \
+        "XMN A EN BN VSS sky130_fd_pr__nfet_01v8 W=$width_n L=$length" \
+        "XMP A ENB BP VDD sky130_fd_pr__pfet_01v8 W=$width_p L=$length"]
     return $ports
 }
 
