@@ -58,12 +58,14 @@ signoff/, which includes the locked specification of the same name.
 | Design | Configuration |
 |---|---|
 | Primitive library | signoff/primitives.toml |
-| Boxcar slice and summing transconductor | signoff/slice.toml (not written yet) |
+| Boxcar slice, its cells and the summing transconductor | signoff/slice.toml (the seven cells of step 4; the slice itself is not drawn yet) |
 | Transmit/receive switch and level shifter | signoff/trswitch.toml (not written yet) |
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
 SIGNOFF OPEN has failed only on rows of signoff/pending, which lists every
-figure, cell and fault that is not met or not built yet.
+figure, cell and fault that is not met or not built yet, or on rows recorded
+as out of reach. Such a row names the records of three attempts, which lie
+under design/attempts/.
 
 ## 4. Repository
 
@@ -71,15 +73,15 @@ The folders are listed below.
 
 | Path | Content |
 |---|---|
-| tcl/tokmere/ | The tokmere package: grid, rules, drawing, MOS units, switch, capacitor, tap segments, mirrors, pairs, capacitor arrays, guard rings, series stacks, routing channel |
+| tcl/tokmere/ | The tokmere package: grid, rules, drawing, MOS units, switches, capacitor, tap segments, mirrors, pairs, capacitor arrays, guard rings, series stacks, routing channel, routing, amplifiers |
 | tcl/leaf/ | One script per leaf cell |
 | tcl/checks/ | Own layout checks in Magic Tcl |
 | layout/ | Build scripts of the leaf cells, the reference instances and the slice cells |
 | spice/leaf/ | Schematics of the leaf cells, written apart from their layouts |
 | xschem/ | xschem schematics and symbols of the slice cells |
 | benches/ | ngspice testbenches that signoff runs on the extracted cells |
-| python/tokmere/ | Design scripts: corners, device tables, sizing, read feasibility, schematic netlist check, bias study, device stress |
-| design/ | Sizing parameters and report, device tables, the read feasibility study and the bias study, generated and committed |
+| python/tokmere/ | Design scripts: corners, device tables, sizing, read feasibility, schematic netlist check, bias study, amplifier characterisation, device stress |
+| design/ | Sizing parameters and report, device tables, the read feasibility study and the bias study, generated and committed; records of attempts at rows out of reach |
 | signoff/ | Configurations, locked specifications and the pending list |
 | tests/ | Unit tests, check tests, testbench cases, planted faults and their cases |
 | doc/ | Datasheets and the design review table |
