@@ -614,9 +614,9 @@ them in full.
        gates are transmission gates.
      - ``make tables``, ``make sizing``
    * - R2, R15, R18
-     - Memory-cell amplifier of 19 uA: CH settled to 0.4 mV in 5.28 ns at
-       slow_hot and 3.06 ns at fast_hot, rising, against 8 ns. Output
-       settled in 18.53 ns at fast_hot against 25 ns. Predicted slice
+     - Memory-cell amplifier of 19 uA: CH settled to 0.4 mV in 5.34 ns at
+       slow_hot and 3.16 ns at fast_hot, rising, against 8 ns. Output
+       settled in 18.97 ns at fast_hot against 25 ns. Predicted slice
        power 0.341 mW at 1.8 V.
      - ``make feasibility``, ``make sizing``
    * - R8
@@ -629,14 +629,14 @@ them in full.
    * - R17
      - Switch table and capacitor reset table printed. The hold stage is
        held in reset from its slot to its next read, which removes a
-       +0.16 % gain error from refresh-gate leakage at fast_hot.
+       +0.19 % gain error from refresh-gate leakage at fast_hot.
      - ``make sizing``, ``make feasibility``
    * - R21
      - Halved CBF of cell 1: noise 0.817 mV at fast_hot, gain_match 49.8 %.
      - ``make sizing``
    * - R22
-     - Bootstrapped switches: largest edge peak 2.170 V at fast_hot, longest
-       time above 1.951 V 0.164 ns, against 0.2 ns.
+     - Bootstrapped switches: largest edge peak 2.314 V at fast_hot, longest
+       time above 1.951 V 0.082 ns, against 0.2 ns.
      - ``make feasibility``
 
 

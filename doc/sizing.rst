@@ -459,9 +459,9 @@ output step by 400 mV in both directions. The figures of the last run
      - fast_hot
      - Limit
    * - CH settling, rising and falling, ns
-     - 3.34, 2.98
-     - 5.28, 4.78
-     - 3.06, 2.63
+     - 3.40, 2.94
+     - 5.34, 4.72
+     - 3.16, 2.56
      - 8
    * - CH settling predicted by make sizing, ns
      - 5.28
@@ -469,9 +469,9 @@ output step by 400 mV in both directions. The figures of the last run
      - 5.09
      - 8
    * - Output settling, rising and falling, ns
-     - 16.66, 14.01
-     - 17.89, 15.36
-     - 18.53, 15.66
+     - 16.99, 13.76
+     - 18.23, 15.09
+     - 18.97, 15.30
      - 25
    * - Output settling predicted, ns
      - 19.94
@@ -479,14 +479,14 @@ output step by 400 mV in both directions. The figures of the last run
      - 21.87
      - 25
    * - Gain error, memory-cell output to slice output, %
-     - -0.027
-     - -0.036
-     - -0.081
+     - -0.025
+     - -0.034
+     - -0.085
      - 
    * - Gain error of the hold stage alone, %
-     - -0.028
-     - -0.039
-     - -0.089
+     - -0.051
+     - -0.034
+     - -0.088
      - 
    * - Hold gain error predicted, %
      - -0.050
@@ -495,13 +495,13 @@ output step by 400 mV in both directions. The figures of the last run
      - 
    * - Offset, memory-cell output to slice output, mV
      - +14.0
-     - +9.8
+     - +9.7
      - +18.0
      - 
    * - Supply, memory-cell amplifier, uA
+     - 20.5
      - 20.4
-     - 20.4
-     - 21.4
+     - 21.5
      - 
    * - Supply, hold amplifier, uA
      - 14.1
@@ -514,37 +514,39 @@ output step by 400 mV in both directions. The figures of the last run
      - 10.0
      - 
    * - Supply, five bootstrapped switches, uA
-     - 2.4
-     - 2.1
-     - 3.2
+     - 2.5
+     - 2.2
+     - 3.3
      - 
 
 The read settles with 2.7 ns to spare at slow_hot, and the script's
-prediction is 1.3 to 1.7 times slower than the simulation. The memory-cell
-amplifier draws 20.4 uA against 19 uA sized, because its bias replica sits
-at another drain voltage. Scaled to the slice, the study's currents give
-about 4 x 20.4 + 2 x 14.1 uA for the amplifiers, 14 x 0.5 uA for the
-bootstrapped switches and the script's 44 uA of clock drive and 17 uA of
-bias, about 178 uA or 0.32 mW at 1.8 V.
+prediction is 1.3 to 1.6 times slower than the simulation. The memory-cell
+amplifier draws 20.4 uA against 19 uA sized at slow_hot, because its bias
+replica sits at another drain voltage. Scaled to the slice, the study's
+currents give about 4 x 20.5 + 2 x 14.1 uA for the amplifiers, 14 x 0.5 uA
+for the bootstrapped switches and the script's 49 uA of clock drive and
+17 uA of bias, about 183 uA or 0.33 mW at 1.8 V. The study's switches are
+those of the schematic, without the wiring that the extracted switches
+charge at each turn-on (Tokmere Slice Cells, Section 7.5).
 
 7.2 Static error
 ----------------
 
 Beyond the hold stage's own gain error, the chain from the held level to the
-output adds at most 0.008 % of gain error at the three corners. A first
+output adds at most 0.026 % of gain error at the three corners. A first
 build of the study left the hold stage open between its slot and its next
-read, and then showed +0.16 % at fast_hot beyond the hold stage's own error
+read, and then showed about +0.19 % at fast_hot beyond the hold stage's own error
 (+0.47 % with the start values of the study). Runs with one element at a
 time made ideal found the cause. The open hold amplifier's output rises to
 about 1.9 V after its slot, and the pfet of the refresh gate from GP to the
 output, with its source at the output and its gate at vdd, leaks charge onto
-GP until the next read. GP then starts the next slot about 0.9 mV higher,
+GP until the next read. GP then starts the next slot about 1.0 mV higher,
 and the output moves by -K x dGP with
 
   K = gm,p (CH + Cls (2 - an - ap)) / (CH (gm,n an + gm,p ap)),
   an = Cls / (Cls + Cgg,n), ap = Cls / (Cls + Cgg,p).
 
-With the study's operating point this predicts +0.136 % against +0.162 %
+With the study's operating point this predicts +0.144 % against +0.188 %
 measured. Ideal refresh gates remove the error, and so does holding the
 hold stage in reset from its slot until its next read, which the design
 does (Section 3.3). The earlier feasibility deck of the Tokmere
@@ -552,9 +554,9 @@ architecture, Section 7, is not in the repository, so its 0.2 % cannot be
 traced to this mechanism; it is the one mechanism of that size that this
 study found.
 
-The offset of 9.8 to 18.0 mV is the channel charge of the hold
+The offset of 9.7 to 18.0 mV is the channel charge of the hold
 virtual-ground switch, which lands on CH when the switch opens: with that
-switch ideal, the offset is 0.23 mV at fast_hot. Three units of W 1 um and
+switch ideal, the offset is 0.11 mV at fast_hot. Three units of W 1 um and
 L 0.15 um hold about 3.6 fC of channel charge at fast_hot
 (8.4 fF/um2 x 0.45 um2 x 0.95 V), half of which goes to the side of CH, and
 their gate overlap of about 0.3 fF per um of width couples about 1.7 fC more
@@ -567,7 +569,7 @@ not a gain error.
 7.3 Bootstrapped-switch voltages
 --------------------------------
 
-While a switch is on, its boot voltage (1.52, 1.68 and 1.79 V at slow_hot,
+While a switch is on, its boot voltage (1.58, 1.75 and 1.88 V at slow_hot,
 tt and fast_hot between gate and source of the switch device) appears
 between the gate and the signal nodes, and no terminal pair exceeds vdd
 once the edges have passed. The edges overshoot, as listed below. No pair
@@ -581,14 +583,14 @@ spends more than 0.2 ns above 1.951 V at any of the three corners.
      - Largest peak
      - Longest time above 1.951 V
    * - tt
-     - 2.079 V, gate to source of MN6
-     - 0.050 ns, MN6
+     - 2.196 V, gate to source of MN6
+     - 0.082 ns, MN6
    * - slow_hot
-     - 1.905 V, drain to source of MN8C
-     - none
+     - 1.985 V, gate to source of MN6
+     - 0.041 ns, MN6
    * - fast_hot
-     - 2.170 V, drain to gate of MP7
-     - 0.164 ns, MP1 and MP4
+     - 2.314 V, gate to source of MN6
+     - 0.082 ns, MP1, MP4, MN5 and MN8C
 
 At the fast corners vdd is 1.95 V itself, so every pair that a switch holds
 at vdd sits within microvolts of 1.95 V for whole frames. The study judges
