@@ -16,6 +16,7 @@ import numpy as np
 
 from tokmere import corners as kit
 from tokmere import ngspice
+from tokmere.netlists import NetlistError, logical_lines
 
 ROOT    = kit.ROOT
 DECK    = ROOT / "design" / "feasibility" / "read.sp"
@@ -231,24 +232,18 @@ def crossing_time(time_s, wave, index, level):
 # Switch stress
 # ---------------------------------------------------------------------------
 
-def logical_lines(text):
-    """Netlist lines with their continuations joined, comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
+def netlist_lines(path):
+    """Lines of a netlist file, with its continuations joined."""
+    try:
+        return logical_lines(Path(path).read_text())
+    except NetlistError as error:
+        raise FeasibilityError(f"{path}: {error}") from None
 
 
 def switch_devices(path=SWITCH, name="tok_boot_switch"):
     """Ports of the switch and the four terminals of each of its transistors."""
     ports, devices, inside = None, {}, False
-    for line in logical_lines(Path(path).read_text()):
+    for line in netlist_lines(path):
         fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
@@ -266,7 +261,7 @@ def switch_devices(path=SWITCH, name="tok_boot_switch"):
 def switch_instances(path=DECK, name="tok_boot_switch"):
     """Nodes of every instance of the switch in the deck, by instance name."""
     instances = {}
-    for line in logical_lines(Path(path).read_text()):
+    for line in netlist_lines(path):
         fields = line.split()
         if fields[0].lower().startswith("x"):
             model = [field for field in fields[1:] if "=" not in field]
