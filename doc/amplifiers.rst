@@ -17,10 +17,12 @@ bootstrapped switches ``tok_boot_switch_w3``, ``tok_boot_switch_w8`` and
 ``tok_boot_switch_w9``, and the bias ``tok_bias``. Their sizes come from
 the sizing script, as given in Tokmere Slice Sizing, Section 5. Each cell
 has an xschem schematic and a layout script, and every figure below is
-measured on the netlist that signoff extracts from the layout.
+measured on the netlist that signoff extracts from the layout unless its
+run says otherwise.
 
-The figures come from the runs in the table below. Runs A and B used the
-same layouts, those of commit e40708b.
+The figures come from the runs in the table below. Run A is of commit
+c87e7b2. The other runs used the layouts of commit 3cb6818, which are
+the same as those of run A.
 
 .. list-table::
    :header-rows: 1
@@ -30,23 +32,46 @@ same layouts, those of commit e40708b.
      - Command
      - Content
    * - A
-     - ``signoff run signoff/slice.toml -j 2``
+     - ``signoff run signoff/slice.toml``
      - Every own row of Section 4 on the extracted cells at the five
-       corners. The spec group took 843 s, the whole run 14 min 10 s.
+       corners, and the planted fault ``body_to_ground``. The whole run
+       took 12 min 16 s, of which the spec group took 297 s, the faults
+       438 s, drc 16 s, lvs 3 s and pex 3 s.
    * - B
      - ``make characterise``
      - Open-loop gain, transconductance, input capacitance, gain-bandwidth
        and input noise of both amplifiers on the netlists of
        ``signoff extract``, with the sizing script's figures beside them,
-       written to ``build/characterise/amplifiers.txt``. The ten runs took
-       49 s.
+       written to ``build/characterise/amplifiers.txt``. With the build of
+       the layouts and netlists before it, the run took 84 s.
    * - C
      - ``make sizing``
-     - The predictions, ``design/sizing_report.txt``.
+     - The predictions, ``design/sizing_report.txt``. The run rewrites the
+       committed files unchanged.
+   * - D
+     - ``signoff sim signoff/slice.toml bias``
+     - The bias testbench at the five corners with every printed level,
+       10 s.
+   * - E
+     - ``PYTHONPATH=python build/venv/bin/python -m tokmere.characterise
+       --netlists FOLDER --corners tt slow_hot``
+     - Run B's script at tt and slow_hot on a copy of run B's extracted
+       netlists, with the capacitors from OUT to GN and from OUT to GP
+       deleted from both amplifiers.
+   * - F
+     - ``PYTHONPATH=python build/venv/bin/python -m tokmere.characterise
+       --netlists build/spice --corners tt slow_hot``
+     - Run B's script at tt and slow_hot on the schematic netlists.
+   * - G
+     - ``signoff sim signoff/slice.toml boot_switch --corner fast_hot``
+     - The switch testbench at fast_hot, 107 s. The stress script's
+       printout and the deck's waveforms at the nodes of each switch
+       give the times of Section 5.
 
 Sections 3 to 6 give the operating point, the own rows, the switch stress
 and the predictions beside the results. Section 7 traces each difference of
-more than 20 % to its cause.
+more than 20 % to its cause, and Section 8 lists the changes of the sizing
+that these traces call for and that this step does not make.
 
 
 2. Cells and ports
@@ -87,7 +112,16 @@ for 19 uA.
 Each input gate takes the virtual ground through a level-shift capacitor of
 6 MiM units. In park refresh a transmission gate joins GN to VBN and another
 joins GP to the output, which auto-zeroes the amplifier. Outside park GN and
-GP float on their capacitors. The ports are listed below.
+GP float on their capacitors.
+
+The layout keeps OUT away from GN and GP, because a capacitor between them
+feeds the output back onto the floating gates (Section 7.1). GN and GP run
+on metal-2 tracks above the refresh gates and the tiles to gate risers at
+the far ends of the tiles, and OUT runs on a metal-2 track under the row.
+The refresh gate from GP to OUT is a split-contact switch unit, with one
+contact at each end of a finger (Tokmere Primitive Library, Section 3).
+The extracted coupling from OUT is 0.11 fF to GN and 0.18 fF to GP in the
+netlist of run B. The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +154,10 @@ GP float on their capacitors. The ports are listed below.
 ``tok_amp_hold`` is the same amplifier at L 0.50 um with 6 nfet and 5 pfet
 units in each row, sized for 13 uA, with level-shift capacitors of 6 MiM
 units. A ``tok_boot_switch_w8`` inside the cell joins the output to the
-slice output while DRIVE is asserted. The ports are listed below.
+slice output while DRIVE is asserted. The layout is that of the memory-cell
+amplifier, with the output track under the VSS track. The extracted
+coupling from OUT is 0.14 fF to GN and 0.24 fF to GP in the netlist of
+run B. The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -152,12 +189,19 @@ slice output while DRIVE is asserted. The ports are listed below.
 
 ``tok_boot_switch_w3``, ``tok_boot_switch_w8`` and ``tok_boot_switch_w9``
 are one nfet switch of 3, 8 or 9 units of L 0.15 um in an isolated p-well,
-driven by a boot capacitor of 4 MiM units. While the switch is off, the
-capacitor charges to vdd and the gate and the body are grounded. While it
-is on, the capacitor holds the gate about vdd above the driven side and the
-body follows it. The three-unit switch serves the read and flip switches,
-the eight-unit switch the output switch and the nine-unit switch the output
-reset. The ports are listed below.
+driven by a boot capacitor of 8 MiM units in four groups of two. While the
+switch is off, the capacitor charges to vdd and the gate and the body are
+grounded. While it is on, the capacitor holds the gate about vdd above the
+driven side and the body follows it. The three-unit switch serves the read
+and flip switches, the eight-unit switch the output switch and the
+nine-unit switch the output reset.
+
+The sizing sets the boot capacitor to keep 87.5 % of vdd across the gate of
+the nine-unit switch and the extracted wiring of G and CT (Tokmere Slice
+Sizing, Section 4.4). The discharge devices MB2 on CB and MN8C and MN8 on G
+have three units each, ``boot_discharge_m`` of the sizing parameters, so
+that they restore G and CB quickly after a step pulls them below ground
+(Section 5). The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -206,9 +250,9 @@ diode branches for the cascode gates. The ports are listed below.
 3. Operating point at tt
 ========================
 
-The bias voltages and currents at tt are given below, from the bias
-testbench of run A and from run B, which holds each amplifier's output at
-vdd/2 with its gates biased as in park refresh.
+The bias voltages and currents at tt are given below. Run B holds each
+amplifier's output at vdd/2 with its gates biased as in park refresh. Runs
+A and D take the amplifiers in park refresh, biased by ``tok_bias``.
 
 .. list-table::
    :header-rows: 1
@@ -245,36 +289,30 @@ vdd/2 with its gates biased as in park refresh.
    * - Amplifier current in park refresh, uA
      - 19.88
      - 13.62
-     - A, bias
+     - A
    * - Output in park refresh, V
      - 1.017
      - 0.726
-     - A, bias
+     - D
 
-The other currents at tt are given below.
+The other currents at tt are given below, all from run A.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 70 30
 
    * - Quantity
      - Value
-     - Run
    * - Bias supply, reference included, uA
      - 15.82
-     - A, bias
    * - Transconductor supply, output at vsw, uA
      - 0.747
-     - A, gm
    * - Transconductor transconductance from both gates, uS
      - 8.66
-     - A, gm
    * - Three-unit switch supply, on for one 25 ns slot in two, uA
-     - 1.65
-     - A, boot_switch
+     - 1.91
    * - Nine-unit switch supply, on for one 25 ns slot in two, uA
-     - 2.01
-     - A, boot_switch
+     - 2.29
 
 
 4. Own rows
@@ -315,39 +353,39 @@ its row in ``signoff/slice.toml``.
    * - cell_read
      - tok_amp_cell
      - 8 ns max
-     - 8.44 ns
+     - 9.20 ns
      - slow_hot
      - missed
    * - cell_gain_change
      - tok_amp_cell
      - 3 % max
-     - 0.64 %
+     - 0.73 %
      - fast_hot
      - met
    * - cell_gain_error
      - tok_amp_cell
      - 2.5 % max
-     - 3.95 %
+     - 2.44 %
      - fast_cold
-     - missed
+     - met
    * - hold_settling
      - tok_amp_hold
      - 25 ns max
-     - 29.51 ns
+     - 33.26 ns
      - fast_hot
      - missed
    * - hold_nonlinearity
      - tok_amp_hold
      - 0.5 % max
-     - 0.0135 %
+     - 0.0182 %
      - slow_hot
      - met
    * - hold_gain_error
      - tok_amp_hold
      - 0.5 % max
-     - 3.57 %
+     - 0.453 %
      - fast_hot
-     - missed
+     - met
    * - gm_noise
      - tok_gm
      - 0.675 pA/rtHz max
@@ -381,43 +419,43 @@ its row in ``signoff/slice.toml``.
    * - boot_stress
      - all switches
      - 0.2 ns max
-     - 0.693 ns
+     - 0.158 ns
      - fast_hot
-     - missed
+     - met
    * - boot_ron_w3
      - tok_boot_switch_w3
      - 523 ohm max
-     - 536 ohm
+     - 489 ohm
      - slow_hot
-     - missed
+     - met
    * - boot_ron_w9
      - tok_boot_switch_w9
      - 174 ohm max
-     - 193 ohm
+     - 169 ohm
      - slow_hot
-     - missed
+     - met
    * - boot_inject_w3
      - tok_boot_switch_w3
      - 50 mV max
-     - 24.1 mV
-     - slow_hot
+     - 25.8 mV
+     - fast_hot
      - met
    * - boot_leak
      - all switches
      - 0.25 mV max
-     - 0.037 mV
-     - fast_hot
+     - 0.039 mV
+     - slow_hot
      - met
    * - boot_supply_w3
      - tok_boot_switch_w3
-     - 12 uA max
-     - 1.95 uA
+     - 11.8 uA max
+     - 2.21 uA
      - fast_hot
      - met
    * - boot_supply_w9
      - tok_boot_switch_w9
-     - 12 uA max
-     - 2.34 uA
+     - 11.8 uA max
+     - 2.63 uA
      - fast_hot
      - met
 
@@ -433,9 +471,9 @@ over the five corners.
      - Greatest
      - At tt
    * - cell_open_loop_gain
-     - 44.0
-     - 87.2
-     - 64.5
+     - 59.4
+     - 143.7
+     - 96.6
    * - gm_input_noise, mV
      - 0.130
      - 0.199
@@ -445,62 +483,121 @@ over the five corners.
      - 10.32
      - 8.66
 
-Seven rows are missed. The gain rows and the hold settling row are traced in
-Sections 7.1 and 7.2, the switch rows in Section 7.5. The layouts of the
-amplifiers and of the bootstrapped switch are being changed for these rows,
-and the figures of this datasheet are to be refreshed from the next
-signoff run.
+All rows are met but the two settling rows. Run A's verdict was SIGNOFF
+FAIL on these two rows alone, besides the rows of the pending list. Since
+run A both rows print without gating, as stretch rows that keep their
+limit, because a project row cannot stand on the pending list. Section
+4.1 gives the attempts at them.
+
+4.1 Read and hold settling
+--------------------------
+
+``cell_read`` misses its 8 ns with the rising step at slow_hot alone.
+``hold_settling`` misses its 25 ns at seven of its ten values, with the
+rising step at every corner and the falling step at slow_hot and
+fast_hot. Both rows name the records of three attempts, which are listed
+below with their titles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Record
+     - Change
+     - Result
+   * - Read and hold settling, attempt 1
+     - The first layouts of the amplifiers, commit e40708b, with bootstrapped
+       switches of four boot capacitor units
+     - 8.44 ns at slow_hot and 29.51 ns at fast_hot
+   * - Read and hold settling, attempt 2
+     - OUT kept off GN and GP, commit d83def0
+     - 8.69 ns and 30.88 ns, worst of the five corners
+   * - Read and hold settling, attempt 3
+     - Each bias line decoupled by 2 pF, on the layouts of commit 9dd52d1 with
+       the redrawn bootstrapped switches
+     - 9.06 ns at slow_hot and 34.06 ns at fast_hot, against 9.18 ns and 33.26
+       ns without the capacitors
+
+The second attempt removed the coupling that had halved the gain, and the
+gain rows have been met since. The third showed that the bias lines do
+not slow the settling, and ``tok_bias`` keeps no decoupling. What remains
+is the wiring capacitance of the extracted amplifiers, two to three times
+the sizing's estimates, on VG, OUT, GN and GP (Section 7.2). With the
+extracted values the sizing meets both rows only after a re-sizing that
+moves every cell of the step. That re-sizing is not made in this step and
+stands on the pending list as ``tokmere:misses:sizing_wiring``
+(Section 8).
 
 
 5. Bootstrapped-switch stress
 =============================
 
+5.1 Stress at each corner
+-------------------------
+
 The stress script of the boot_switch testbench reads every terminal pair of
-every device of the switches in its transient. The largest peak and the
-longest time above 1.951 V at each corner of run A are given below. The
-devices are named as in the cell contract.
+every device of the switches in its transient, 396 devices in all. The
+largest peak and the longest time above 1.951 V at each corner of run A are
+given below, with the number of devices that pass 1.951 V at all. The
+devices are named as in the cell contract, and the pair of the largest peak
+at fast_hot comes from run G. The printout of run A ranks devices by time
+and does not name the pair of the largest peak at fast_cold.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 30 24
+   :widths: 16 30 34 20
 
    * - Corner
      - Largest peak
      - Longest time above 1.951 V
      - Devices above 1.951 V
    * - tt
-     - 2.029 V, MN8C drain-source
-     - 0.025 ns, MN8C
-     - 8
+     - 1.967 V, MN8C drain-source
+     - 0.002 ns, MN8C
+     - 12
    * - slow_hot
-     - 1.999 V, MN8C drain-source
-     - 0.025 ns, MN8C
-     - 8
+     - 1.973 V, MN8C drain-source
+     - 0.008 ns, MN8C
+     - 12
    * - fast_hot
-     - 2.070 V, MP4 drain-source
-     - 0.693 ns, MP4 and MP1, nine-unit switch
-     - 76
+     - 2.074 V, MP1 and MP4 from CT to G, three-unit switch
+     - 0.158 ns, MP4 and MN5 from G to X, nine-unit switch
+     - 138
    * - slow_cold
-     - 2.012 V, MN8C drain-source
-     - 0.025 ns, MN8C
-     - 8
+     - 1.981 V, MN8C drain-source
+     - 0.006 ns, MN8C
+     - 12
    * - fast_cold
-     - 2.090 V, MP4 drain-source
-     - 0.675 ns, MP4 and MP1, nine-unit switch
-     - 77
+     - 2.086 V
+     - 0.148 ns, MN8C and MN6 from their gates to CB, nine-unit switch
+     - 153
 
-At the fast corners the longest time belongs to the pair from CT to G of
-MP1 and MP4 in the nine-unit switch that the leakage test first holds at
-1.3 V. A rerun of run A's fast_hot deck, read at that switch's nodes,
-shows where it lies. The switch turns off at 12 ns with IN at 1.3 V, and
-CT to G rises to 1.949 V without passing the limit. At 15 ns IN falls by
-0.85 V in 0.1 ns while the switch is off. Its coupling pulls G and CB 65
-and 30 mV below ground, and CT to G peaks at 1.991 V. CT then returns to
-vdd from 2 to 4 mV above it, so that CT to G stays above 1.951 V for
-0.70 ns in all, while vdd is 1.95 V itself. Most of the time counted by the row
-therefore lies within 4 mV of the limit, after a step of IN that a reset
-switch makes. At the other corners only the edge of MN8C passes the limit,
-for 25 ps.
+At the fast corners vdd is 1.95 V, the rating itself, so a pair that the
+switch holds at vdd passes the limit as soon as G or CB falls 1 mV below
+ground. Run G repeats run A's fast_hot deck, and its waveforms show where
+the times lie. The longest time belongs to the nine-unit switch that the
+leakage test holds at 1.3 V. At 15 ns IN falls by 0.85 V in 0.1 ns while
+the switch is off, its coupling through the off switch device pulls G
+25 mV below ground, and X stays at vdd. The same pair also passes the limit
+at the switch's turn-on at 2 ns. During the rising edge of ON, X stands
+95 mV above vdd while G is still at ground, which gives 2.054 V for a
+shorter time. At each turn-on of a nine-unit switch CB falls to about 90 mV
+below ground while G rises, so that MN8C, whose gate is on VDD, and MN6,
+whose gate is on ON, see 2.04 V from gate to CB for 0.15 ns. That pair
+holds the longest time at fast_cold. At the other corners only the
+drain-source edge of MN8C passes the limit, for under 0.01 ns.
+
+5.2 Planted fault
+-----------------
+
+The fault ``body_to_ground`` takes the switch device MSW of every
+bootstrapped switch out of its deep n-well, so that its body is the
+substrate, and ties the body to VSS in the schematics to match. Run A
+applies the patch, rebuilds the layouts and netlists and runs the spec
+group. The boot_stress row catches it at every corner, with 24.44 to
+24.77 ns above 1.951 V against 0.2 ns, the most at fast_cold. At tt the
+row reads 24.68 ns, with 2.91 V from the gate of the switch device to its
+body.
 
 
 6. Predictions against results
@@ -525,60 +622,60 @@ and a ratio is the result over the prediction.
      - Ratio
    * - Memory-cell open-loop gain
      - 85
-     - 64.5
-     - 0.76
+     - 96.6
+     - 1.14
      - 127
-     - 87.2
-     - 0.69
+     - 143.7
+     - 1.13
    * - Hold open-loop gain
      - 2707
-     - 171
-     - 0.06
+     - 1224
+     - 0.45
      - 1750
-     - 193
-     - 0.11
+     - 1257
+     - 0.72
    * - Memory-cell gain error, %
      - 1.340
-     - 2.750
-     - 2.05
+     - 1.418
+     - 1.06
      - 0.890
-     - 2.059
-     - 2.31
+     - 0.892
+     - 1.00
    * - Hold gain error, %
      - 0.050
-     - 3.035
-     - 61
+     - 0.363
+     - 7.3
      - 0.075
-     - 2.639
-     - 35
+     - 0.326
+     - 4.3
    * - Memory-cell gain-bandwidth, MHz
      - 335
-     - 254
-     - 0.76
+     - 252
+     - 0.75
      - 270
-     - 208
-     - 0.77
+     - 206
+     - 0.76
    * - Hold gain-bandwidth, MHz
      - 88
-     - 78.7
+     - 78.4
      - 0.89
      - 77
-     - 69.2
+     - 69.0
      - 0.90
    * - CH read settling, ns
      - 5.28
-     - 6.44
-     - 1.22
+     - 7.19
+     - 1.36
      - 7.07
-     - 8.44
-     - 1.19
+     - 9.20
+     - 1.30
    * - Hold output settling, ns
      - 19.94
-     - 26.60
-     - 1.33
+     - 29.77
+     - 1.49
      - 21.50
-     - 28.65
-     - 1.33
+     - 31.85
+     - 1.48
    * - Transconductor output noise, pA/rtHz
      - 0.612
      - 0.346
@@ -595,32 +692,32 @@ and a ratio is the result over the prediction.
      - 0.99
    * - Memory-cell amplifier input noise, nV/rtHz
      - 9.71
-     - 13.30
-     - 1.37
+     - 13.63
+     - 1.40
      - 10.49
-     - 13.43
-     - 1.28
+     - 13.72
+     - 1.31
    * - Same, bias lines bypassed, nV/rtHz
      - 9.71
-     - 10.27
+     - 10.32
      - 1.06
      - 10.49
-     - 11.02
+     - 11.06
      - 1.05
    * - Three-unit switch on-resistance, ohm
      - 335
-     - 334
-     - 1.00
+     - 307
+     - 0.92
      - 509
-     - 536
-     - 1.05
+     - 489
+     - 0.96
    * - Nine-unit switch on-resistance, ohm
      - 112
-     - 119
-     - 1.06
+     - 106
+     - 0.94
      - 170
-     - 193
-     - 1.14
+     - 169
+     - 0.99
    * - Memory-cell amplifier current, uA
      - 19
      - 19.88
@@ -650,19 +747,19 @@ and a ratio is the result over the prediction.
      - 0.747
      - 1.00
    * - Three-unit switch current at the bench's rate, uA
-     - 1.65
-     - 1.65
+     - 1.90
+     - 1.91
      - 1.00
-     - 1.46
-     - 1.47
+     - 1.69
+     - 1.70
      - 1.01
    * - Nine-unit switch current at the bench's rate, uA
-     - 2.03
-     - 2.01
-     - 0.99
-     - 1.80
-     - 1.80
+     - 2.29
+     - 2.29
      - 1.00
+     - 2.02
+     - 2.04
+     - 1.01
 
 The predicted gain-bandwidth is gm/C of the sizing report, the effective
 transconductance through the level-shift capacitors over the load of the
@@ -673,16 +770,12 @@ virtual ground's capacitance, which is the bench's estimate plus the input
 capacitance that run B measures first. The predicted switch resistance is
 the ron_boot table at the sized gate-source voltage, worst over
 vdd/2 +/- 0.25 V, over the unit count. The bench takes the worst from 0.45
-to 1.30 V. The predicted switch current is the sizing's charge of a turn-on,
-(units + 2) gate units and 37 fF of boot and drive nodes at vdd, once in
-the bench's 50 ns period. The 37 fF are fitted at tt (Section 7.5), so the
-slow_hot column is the check. The switch testbench measures the three-unit
-and the nine-unit switch, and the eight-unit switch is measured only inside
-the hold buffer.
-
-The transconductor's output resistance was predicted 12 to 13 times low by
-the first version of the script, 5.3 and 4.2 Mohm at tt and slow_hot. Section
-7.4 gives the cause and the correction.
+to 1.30 V. The predicted switch current is the sizing's charge of a
+turn-on, (units + 2) gate units and 44 fF of boot and drive nodes at vdd,
+once in the bench's 50 ns period. The 44 fF are fitted at tt (Section 7.5),
+so the slow_hot column is the check. The switch testbench measures the
+three-unit and the nine-unit switch, and the eight-unit switch is measured
+only inside the hold buffer.
 
 
 7. Traces
@@ -691,120 +784,122 @@ the first version of the script, 5.3 and 4.2 Mohm at tt and slow_hot. Section
 7.1 Gain and gain error
 -----------------------
 
-The open-loop gain of both amplifiers is capped by the extracted coupling
-from OUT to the floating gates, 1.86 fF to GN and 2.12 fF to GP in the
-memory-cell amplifier and 1.57 and 2.26 fF in the hold buffer. The gate
-nodes carry about 400 fF each, so OUT feeds back about 0.5 % of its swing
-onto the gates, which caps the gain near 200. The hold buffer's gain,
-4555 at tt on its schematic in run B's deck, falls to 171 for that
-reason.
+The open-loop gains of the three netlists of both amplifiers are given
+below. Run E deletes the two capacitors from OUT to GN and GP of Section 2,
+and run F takes the schematic, which has no wiring at all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Netlist
+     - Memory cell, tt
+     - Memory cell, slow_hot
+     - Hold, tt
+     - Hold, slow_hot
+   * - Extracted (run B)
+     - 96.6
+     - 143.9
+     - 1224
+     - 1257
+   * - Extracted, OUT to GN and GP deleted (run E)
+     - 100.8
+     - 152.0
+     - 3724
+     - 3140
+   * - Schematic (run F)
+     - 111.0
+     - 167.1
+     - 4622
+     - 3832
+   * - Sizing (run C)
+     - 85
+     - 127
+     - 2707
+     - 1750
+
+The coupling from OUT to the floating gates is negative feedback around
+the amplifier, and it caps the hold buffer's gain, which is the larger.
+With the coupling deleted the hold buffer's gain rises 2.5 to 3 times, and
+the memory cell's by 4 to 6 %. The rest of the difference from the
+schematic, 9 % in the memory cell and 18 to 19 % in the hold buffer, was
+not traced further.
 
 The same coupling acts as a capacitor from OUT through the level-shift
-capacitors to VG, in parallel with the feedback capacitor, which holds no
-charge of the sample. The level-shift capacitors pass about 84 % of the
-coupling, so this capacitor is about 3.2 fF in the hold buffer and 3.3 fF
-in the memory cell. In the hold buffer the output is reset to vdd/2 while
-CH tracks, so in the slot it adds 3.2 fF / 159 fF, 2.0 %, to the gain
-error, beside (1 + CVG / CH) / A = 1.0 % from the capped gain, 3.0 % in
-all against 3.035 % measured at tt. With the two capacitors deleted from the extracted hold netlist, the
-amp_hold testbench at tt gives a gain error of 0.047 % against the
-predicted 0.050 % (3.035 % as extracted), and an unchanged hold settling of
-26.96 ns. In the memory cell the parasitic capacitor adds 3.3 fF to CBF,
-0.7 % of gain error, and the capped gain gives (1 + CVG / CBF) / A = 2.0 %
-at tt, 2.7 % in all against 2.75 % measured. With the two capacitors
-deleted, the amp_cell testbench at tt gives an open-loop gain of 105 and a
-gain error of 1.22 % against the predicted 1.34 %, with the read settling
-unchanged (6.47 ns).
+capacitors to VG, in parallel with the feedback capacitor, and it holds no
+charge of the sample. The level-shift capacitors pass about 84 % of it, so
+in the hold buffer it is 0.84 x (0.14 + 0.24) fF = 0.32 fF. The hold
+buffer's output is reset to vdd/2 while CH tracks, so in the slot this
+capacitor adds 0.32 fF / 166 fF, 0.19 %, to the gain error. The capped
+gain adds (1 + CVG / CH) / A, with CVG the 103 fF of run B and the bench's
+14 fF, which is 1.70 / 1224 = 0.14 % at tt. The sum, 0.33 %, lies near the
+0.363 % of run A at tt. The sizing, with neither term, predicts 0.050 %.
+This calculation was not checked by a run of the amp_hold testbench on the
+netlist of run E. The row is met with 0.05 % to spare at fast_hot.
 
-These runs are single ngspice runs of the committed testbenches at tt, on
-the netlists of ``signoff extract`` with the two lines ``Cw.. OUT gn`` and
-``Cw.. OUT gp`` removed. The layout of both amplifiers is being changed to
-remove this coupling.
-
-On the schematic, which has no coupling, the memory-cell amplifier's
-open-loop gain at tt is 111 against the predicted 85, from run B's deck on
-the schematic netlists in ``tests/python/test_characterise.py``. The script
-takes both input devices at 0.25 V from their rails, and the bias sets the
-pfet input at 0.38 V, where its gds is lower. The hand calculation of that
-test, with each device's table at the drain-source voltage of the run,
-gives 90. The rest, 23 %, was not traced further. The tables hold vds at
-0.1, 0.2, 0.4 and 0.8 V only, and the cascodes sit between the last two,
-where gds is interpolated linearly. A sizing run with the pfet input at
-0.38 V predicts a memory-cell gain of 91 at tt but moves the hold buffer's
-pfet rows from 5 to 4 units, so the model is left as it is, and the
-prediction errs low. The hold buffer's schematic gain, 4555 against the
-predicted 2707, errs the same way and was not traced further.
+The memory-cell gain error lies within 6 % of the prediction, and the
+memory-cell gain 13 to 14 % above it. On the schematic the gain is 111 at
+tt against the predicted 85. The script takes both input devices at
+0.25 V from their rails, and the bias sets the pfet input at 0.38 V
+(Section 3), where its gds is lower. Taking the pfet input there moves the
+hold buffer's pfet rows from 5 to 4 units, so the model is left as it is,
+and the prediction errs low (Section 8). The hold buffer's schematic gain,
+4622 against the predicted 2707, errs the same way and was not traced
+further.
 
 7.2 Gain-bandwidth and settling
 -------------------------------
 
-The memory-cell amplifier's gain-bandwidth is 24 % below the prediction at
-both corners. Its effective transconductance is 10 % low (502 against
-560 uS at tt), because the extracted gate wiring, 17 fF from GN and 11 fF
-from GP to VSS and 15 fF between them, divides the level-shift coupling
-further than the gate capacitance alone. Its total output capacitance,
-gm over 2 pi times the gain-bandwidth, is 315 fF against the 266 fF
-predicted. The extracted wiring on OUT is about 16 fF against the 10 fF
-estimate, and the virtual ground carries 20 fF of wiring to VSS, which
-raises the load through CBF. Both are the wiring estimates of Tokmere Slice Sizing,
-Section 4.5, which step 6 replaces with the extracted figures. The read
-settles 22 % slower than predicted at tt and 19 % at slow_hot, and misses
-the 8 ns row at slow_hot by 0.44 ns.
+The memory-cell amplifier's gain-bandwidth is 24 to 25 % below the
+prediction at both corners. Its effective transconductance from VG is
+11 % low (498.7 against 559.7 uS at tt in run B), because the extracted
+gate wiring divides the level-shift coupling further than the gate
+capacitance alone. Its total output capacitance, gm over 2 pi times the
+gain-bandwidth, is 315 fF against the 266 fF predicted and the 265 fF of
+the schematic in run F. Most of the difference is the virtual ground's
+capacitance, which loads the output through CBF. Run B measures 87.0 fF of
+input capacitance at VG against the 26.7 fF predicted and the 27.5 fF of
+the schematic. The extracted wiring on OUT, 18 fF in the netlist of run B
+against the 10 fF estimate, adds the rest. The read therefore settles 30 to
+36 % slower than predicted and misses the 8 ns row at slow_hot by 1.20 ns.
 
-The hold output settles 33 % slower than predicted at both corners, while
-its gain-bandwidth is only 10 % low. The cause is the virtual ground's
-capacitance. Run B measures 100 fF of input capacitance at VG against the
-46 fF predicted, from the same gate wiring and 20 fF of wiring from VG to
-VSS. With the bench's 14 fF beside it, the flip-around feedback factor
-CH / (CH + CVG) falls from the predicted 0.74 to 0.58, and with the lower
-gain-bandwidth the time constant of the linear settling grows by about
-1.4 times. The runs below, each of the amp_hold testbench at tt, split the
-settling by part.
+The hold output settles 48 to 49 % slower than predicted, while its
+gain-bandwidth is only 10 to 11 % low. The cause is again the virtual
+ground's capacitance. Run B measures 103 fF of input capacitance at VG
+against the 46 fF predicted. With the bench's 14 fF beside it, the
+flip-around feedback factor CH / (CH + CVG) falls from the predicted 0.74
+to 0.59, and with the lower gain-bandwidth the time constant of the linear
+settling grows by about 1.4 times. Run E changes neither gain-bandwidth nor
+input capacitance by more than 0.5 %, so the settling does not come from
+the coupling of Section 7.1.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 64 18 18
-
-   * - Netlists
-     - Falling, ns
-     - Rising, ns
-   * - All schematic
-     - 15.13
-     - 16.91
-   * - Schematic hold buffer, extracted flip switch
-     - 15.82
-     - 18.84
-   * - Extracted hold buffer, schematic flip switch
-     - 21.37
-     - 24.43
-   * - Same, output switch bypassed by an ideal switch
-     - 20.59
-     - 23.99
-   * - All extracted (run A)
-     - 22.16
-     - 26.60
-
-The extracted amplifier itself adds 5.5 to 7 ns, the extracted flip switch
-0.7 to 2.2 ns and the output switch under 1 ns. The estimates of the sizing,
-Section 4.5, hold 10 fF of wiring on a virtual ground and none on the gates.
-A sizing run with 30 fF on the virtual ground and 25 fF on the output moves
-vsw to 0.45 V and every amplifier size, so the estimates are left for step
-6, which replaces them with the extracted figures, and the wiring of VG,
-GN and GP is to be kept short in the layout.
+The second attempt of Section 4.1 split the hold settling at fast_hot by
+part on the layouts of that attempt. Without the 20 fF of wiring on GN and
+the 15 fF on GP it fell from 30.9 to 25.4 ns, without the 19.8 fF from VG to
+VSS to 28.2 ns, and at tt without any wiring capacitance to 18.7 ns. The
+estimates of Tokmere Slice Sizing, Section 4.5, hold 10 fF of wiring on a
+virtual ground and on an output and none on the gates. With the extracted
+values of the third attempt, 30 fF on VG, 25 fF on OUT, 20 fF on GN and
+15 fF on GP, the sizing meets both settling rows only with a memory-cell
+amplifier of 23 uA and 14 nfet units, a hold buffer of 18 uA and 8 nfet
+units, a CBF of 13 units and vsw 0.40 V. That re-sizing is the miss
+``tokmere:misses:sizing_wiring`` of Section 8.
 
 7.3 Noise
 ---------
 
-The memory-cell amplifier's input noise density at 10 MHz is 1.37 times the
+The memory-cell amplifier's input noise density at 10 MHz is 1.40 times the
 prediction at tt. With the cascode bias lines VBNC and VBPC bypassed to
-ground in run B, it falls to 10.27 nV/rtHz, 6 % above the prediction, which
+ground in run B, it falls to 10.32 nV/rtHz, 6 % above the prediction, which
 the lower effective transconductance of Section 7.2 explains. The rest is
 the noise of ``tok_bias`` on the cascode gates, which the sizing leaves
 out. A cascode of L 0.15 um has an intrinsic gain of only 7 to 20 on the
 tables, so noise on its gate reaches the output with a weight of 1/7 to
 1/20 of the input's, and each gate line comes from a diode branch of about
 1 to 2 uA. Bypass capacitors on VBNC and VBPC remove it, as run B shows.
-The noise row of step 5 judges whether the slice needs them.
+The noise row of step 5 judges whether the slice needs them. The hold
+buffer's input noise, 11.80 nV/rtHz at tt in run B, is 4 % above its
+bypassed figure and 9 % above the prediction that run B prints beside it.
 
 The transconductor's output noise is 0.57 to 0.60 times the prediction.
 The drain noise of the unit tables at 10 MHz holds the unit's flicker
@@ -814,43 +909,72 @@ script divides it by N. The measured 0.346 pA/rtHz at tt lies near the
 thermal noise of the stack, 0.31 pA/rtHz for 8.66 uS. Correcting the
 model makes the script choose a CBF of 7 units, vsw 0.40 V and new
 amplifier sizes, which re-sizes every cell of this step. The correction is
-not made in this step, and the row ``tokmere:misses:sizing_source_noise``
-of the pending list holds it. Until it is made, the input term of the noise
-budget is predicted high, 0.275 mV at tt against 0.162 mV from the measured
-density (stretch row gm_input_noise).
+the miss ``tokmere:misses:sizing_source_noise`` of Section 8. Until it is
+made, the input term of the noise budget is predicted high, 0.275 mV at tt
+against 0.162 mV from the measured density (stretch row
+``gm_input_noise``).
 
 7.4 Transconductor output resistance
 ------------------------------------
 
-The script took a unit's gds at the stack's current over the stack count,
-which predicted 5.3 Mohm at tt against 66.0 Mohm measured. A stack of N
-units in series is one device of N times the length, whose gds is the
-unit's at N times the current over N squared. The script now divides by the
-count squared, and predicts 68.9 and 55.1 Mohm at tt and slow_hot. The
-change alters no size, only section 5 of the sizing report.
+The first version of the script took a unit's gds at the stack's current
+over the stack count, which predicted 5.3 and 4.2 Mohm at tt and slow_hot.
+A stack of N units in series is one device of N times the length, whose
+gds is the unit's at N times the current over N squared. The script now
+divides by the count squared and lies within 4 % of run A. The change
+altered no size, only section 5 of the sizing report.
 
 7.5 Bootstrapped switches and currents
 --------------------------------------
 
-The on-resistance of both switches lies within 14 % of the table
-prediction, and both miss their rows at slow_hot, the nine-unit switch by
-19 ohm. The extracted wiring on G and CT, about 4 and 11 fF to fixed nets
-in the nine-unit switch, divides the boost of the four-unit boot capacitor
-beyond the sizing's gate load. The bench also takes levels up to 1.30 V
-against the sizing's 1.05 V at slow_hot. No run separated the two causes.
+The on-resistance of both switches lies 1 to 8 % below the table
+prediction, and both rows are met at slow_hot, the nine-unit switch with
+5 ohm to spare. The boot capacitor of 8 units is sized with the extracted
+wiring of G and CT (Section 2.4). With the capacitor of 4 units, sized
+without that wiring, the signoff run of commit e40708b measured 536 and
+193 ohm at slow_hot against the same rows.
 
-The first version of the script counted only the gate charge of a switch
-and its two drive units, which predicted 0.32 and 0.70 uA at the bench's
-rate at tt, 5.2 and 2.9 times low. The nine-unit switch draws 0.36 uA more
-than the three-unit one, as its six more gate units predict (0.38 uA), so
-the rest is a fixed charge of the same 37 fF at vdd in both switches at
-each turn-on, that of the boot capacitor's plates and wells and of the
-drive nodes.
-The script now adds 37 fF to each turn-on, which predicts both switches
-within 1 % at slow_hot as well. The change alters no size. The slice's
-bootstrapped switches then draw 18.7 uA at tt instead of 5.4 uA, and the
-predicted power is 0.327 mW instead of 0.303 mW, against the 0.6 mW power
-row. The 37 fF are to be measured again on the redrawn switch.
+The gate charge of a switch and its two drive units alone predicts 0.32
+and 0.70 uA at the bench's rate at tt, 6.0 and 3.3 times below the 1.91 and
+2.29 uA of run A. The nine-unit switch draws 0.38 uA more than the
+three-unit one, as its six more gate units predict (0.38 uA), so the rest
+is a fixed charge at each turn-on, the same in both switches, that of the
+boot capacitor's plates and wells and of the drive nodes. At vdd it is
+44 fF. The script adds 44 fF to each turn-on, which predicts both switches
+within 1 % at slow_hot as well. The slice's bootstrapped switches then draw
+21.2 uA at tt, and the predicted power is 0.341 mW against the 0.6 mW
+power row (Tokmere Slice Sizing, Section 5).
 
 The amplifier currents lie within 5 % of their sized values, and the bias
 draws 15.8 uA of its 17 uA budget at tt.
+
+
+8. Sizing misses
+================
+
+The traces above call for three changes of the sizing script. Each moves
+sizes of this step, so none is made in it, and each stands on the pending
+list, as given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Pending row
+     - Cause
+     - Consequence
+   * - ``tokmere:misses:sizing_wiring``
+     - The script takes 10 fF of wiring on VG and OUT and none on GN and GP,
+       two to three times below the extraction (Section 7.2).
+     - Re-sizes every cell. Until then cell_read and hold_settling are unmet
+       and print without gating.
+   * - ``tokmere:misses:sizing_source_noise``
+     - The script divides the transconductor's 10 MHz drain noise, mostly
+       flicker, by N for a stack of N units instead of N^3 (Section 7.3).
+     - Re-sizes CBF, vsw and both amplifiers. Until then the noise is predicted
+       1.7 to 1.9 times high.
+   * - ``tokmere:misses:sizing_input_vds``
+     - The script takes the amplifiers' pfet input 0.25 V from its rail where
+       the bias sets 0.38 V (Section 7.1).
+     - Moves the hold buffer's pfet units from 5 to 4. Until then the open-loop
+       gain is predicted low.

@@ -700,10 +700,12 @@ below. The entries of Sections 2 to 4 give the fixes as they now stand.
 
 Step 4 adds the seven slice cells with their schematics, layouts and own
 rows in ``signoff/slice.toml``. The runs that cover R15, R17, R18 and R22
-are listed in the table below. Run A is ``signoff run signoff/slice.toml
--j 2`` on the extracted cells at the five corners, run B is ``make
-characterise`` and run C is ``make sizing``. The Tokmere Slice Cells
-datasheet, Sections 4 to 7, gives their figures and traces.
+are listed in the table below. Run A is ``signoff run signoff/slice.toml``
+at commit c87e7b2, on the extracted cells at the five corners with the
+planted fault ``body_to_ground``. Run B is ``make characterise`` on the
+same layouts, and run C is ``make sizing``. The Tokmere Slice Cells
+datasheet, Sections 4 to 8, gives their figures, traces and the misses of
+the sizing.
 
 .. list-table::
    :header-rows: 1
@@ -716,33 +718,35 @@ datasheet, Sections 4 to 7, gives their figures and traces.
      - Amplifier testbenches amp_cell, amp_hold and bias in run A, with the
        rows cell_supply, hold_supply, cell_read, cell_gain_change,
        cell_gain_error, hold_settling, hold_nonlinearity and
-       hold_gain_error. Open-loop gain, gain-bandwidth and noise in run B.
-     - Benches run. cell_gain_error (3.95 % at fast_cold) and
-       hold_gain_error (3.57 % at fast_hot) are missed, because the
-       extracted coupling from OUT to the floating gates caps the gain and
-       adds a parasitic feedback capacitor. The amplifier layouts are being
-       changed for it. The gain_match, gain_mismatch and pattern rows stay
-       pending, steps 5 and 6.
+       hold_gain_error. Open-loop gain, gain-bandwidth and noise in run B,
+       predictions in run C.
+     - Benches run. The gain rows are met, cell_gain_error with 2.44 % at
+       fast_cold and hold_gain_error with 0.453 % at fast_hot, since the
+       amplifier layouts keep OUT off GN and GP. hold_settling misses
+       (33.26 ns at fast_hot against 25 ns) and prints without gating,
+       with the records of three attempts. The re-sizing that meets it is
+       ``tokmere:misses:sizing_wiring``. The gain_match, gain_mismatch and
+       pattern rows stay pending, steps 5 and 6.
    * - R17
      - boot_switch testbench in run A, with the rows boot_ron_w3,
        boot_ron_w9, boot_inject_w3 and boot_leak. The capacitor reset
        table in run C.
-     - Switches drawn and measured. Injection and leakage are met, and
-       the on-resistance rows are missed at slow_hot (536 and 193 ohm
-       against 523 and 174 ohm). The switch is being changed for them.
-       The reset table is printed, and the pattern row stays pending,
-       steps 5 and 6.
+     - Switches drawn with eight boot capacitor units and three-unit
+       discharge devices, and every switch row is met. The on-resistance
+       is 489 and 169 ohm at slow_hot against 523 and 174 ohm. The reset
+       table is printed, and the pattern row stays pending, steps 5
+       and 6.
    * - R18
-     - cell_read and the supply rows in run A.
-     - The read settles in 8.44 ns at slow_hot against 8 ns and misses.
-       The supply rows are met, 16.52, 21.69 and 14.45 uA for the bias,
-       the memory-cell amplifier and the hold buffer at fast_hot. The
-       power row stays pending, steps 5 and 6.
+     - cell_read and the supply rows in run A, the power in run C.
+     - The read settles in 9.20 ns at slow_hot against 8 ns and misses. It
+       prints without gating, with the same records and miss as
+       hold_settling. The supply rows are met, 16.52, 21.69 and 14.45 uA
+       for the bias, the memory-cell amplifier and the hold buffer at
+       fast_hot, and run C predicts 0.341 mW for the slice. The power row
+       stays pending, steps 5 and 6.
    * - R22
      - boot_stress in run A, from the stress script on the boot_switch
-       transient.
-     - 0.693 ns above 1.951 V at fast_hot against 0.2 ns, missed at the
-       fast corners by MP1 and MP4 after a fast step of IN while the
-       switch is off. The planted fault
-       ``body_to_ground`` of this row is being written and was not in
-       run A.
+       transient, and the planted fault ``body_to_ground``.
+     - 0.158 ns above 1.951 V at fast_hot against 0.2 ns, met. The fault
+       moves the switch device's body to the substrate, and boot_stress
+       catches it at every corner with 24.44 to 24.77 ns above 1.951 V.

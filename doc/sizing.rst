@@ -303,7 +303,8 @@ written in ``design/slice_params.spice``.
        discharge devices 3 units
 
 The predicted output noise by term is given in the table below, in mV rms.
-The budget at fast_hot is 0.527 mV x 1.10 = 0.580 mV against 0.6 mV.
+The budget at fast_hot, with the kit's low capacitance and times 1.10 for
+the estimate error, is 0.579 mV against 0.6 mV.
 
 .. list-table::
    :header-rows: 1
@@ -343,9 +344,11 @@ The budget at fast_hot is 0.527 mV x 1.10 = 0.580 mV against 0.6 mV.
      - 0.527
 
 The slice rows that the script predicts are given below with their worst
-corner. All are met by prediction. The droop, pattern, noise_model,
-model_gain and model_delay rows are not predicted, because they need the
-slice testbenches and the Verilog-A model of later steps.
+corner, together with the read and hold settling that the cell rows
+cell_read and hold_settling judge. All are met by prediction. The droop,
+pattern, noise_model, model_gain and model_delay rows are not predicted,
+because they need the slice testbenches and the Verilog-A model of later
+steps.
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +386,18 @@ slice testbenches and the Verilog-A model of later steps.
      - 0 %
      - 1 %
      - all
+   * - read settling
+     - 7.07 ns
+     - 8 ns
+     - slow_hot
+   * - hold settling
+     - 21.87 ns
+     - 25 ns
+     - fast_hot
+
+The extracted cells settle more slowly than predicted and miss both
+settling rows, because their wiring capacitance is two to three times the
+estimates of Section 4.5 (Tokmere Slice Cells, Sections 4.1 and 7.2).
 
 The supply current at tt is 76.0 uA for the four memory-cell amplifiers,
 26.0 uA for the two hold buffers, 17.0 uA for the bias, 21.2 uA for the
@@ -524,8 +539,10 @@ prediction is 1.3 to 1.7 times slower than the simulation. The memory-cell
 amplifier draws 20.4 uA against 19 uA sized, because its bias replica sits
 at another drain voltage. Scaled to the slice, the study's currents give
 about 4 x 20.4 + 2 x 14.1 uA for the amplifiers, 14 x 0.5 uA for the
-bootstrapped switches and the script's 44 uA of clock drive and 17 uA of
-bias, about 178 uA or 0.32 mW at 1.8 V.
+bootstrapped switches and the script's 49.1 uA of clock drive and 17 uA
+of bias, about 183 uA or 0.33 mW at 1.8 V. The script's own 189.3 uA
+counts 21.2 uA for the bootstrapped switches, with the boot and drive
+nodes of the extracted switches (Section 4.4).
 
 7.2 Static error
 ----------------
@@ -612,7 +629,14 @@ The limitations below hold for the sizing and the study as they stand.
 - The tables are made with the source at the rail, so the body effect of
   the cascodes is not in the sizing.
 - Units in series are treated as one device of their summed length.
-- The wiring and turn-on figures of Section 4.5 are estimates.
+- The wiring and turn-on figures of Section 4.5 are estimates. The
+  extracted amplifiers carry two to three times that wiring on the virtual
+  grounds and outputs, and 15 to 20 fF on the gates. With the extracted
+  values the script re-sizes every cell, which is not made yet (Tokmere
+  Slice Cells, Section 8).
+- The amplifiers' pfet input is taken 0.25 V from its rail, where the bias
+  sets 0.38 V, so the open-loop gain is predicted low. The correction moves
+  the hold buffer's pfet units from 5 to 4 and is not made yet.
 - The level-shift refresh gate of one unit measures 1.25 Mohm at
   slow_cold. With 332 fF of level shift its time constant is 0.41 us, so
   the park refresh state must last at least 4 us to settle to 0.1 mV.
