@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tokmere import corners, ngspice, tables
+from tokmere import corners, netlists, ngspice, tables
 
 ROOT       = Path(__file__).resolve().parents[2]
 BENCHES    = ROOT / "benches"
@@ -141,6 +141,34 @@ def read_time_constant(corner, sizes, bench):
     return load / (feedback * gm) + resistance * ch
 
 
+def bias_units(path):
+    """Units of the bias netlist's devices, summed by drain, gate and source."""
+    units = {}
+    for line in netlists.logical_lines(Path(path).read_text()):
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("XM"):
+            continue
+        count = [int(field[2:]) for field in fields if field.lower().startswith("m=")]
+        if len(count) != 1:
+            raise ValueError(f"{path}: '{fields[0]}' has no single m=")
+        key = tuple(net.upper() for net in fields[1:4])
+        units[key] = units.get(key, 0) + count[0]
+    return units
+
+
+def amplifier_currents(sizes, bench):
+    """Each amplifier's current from the reference through the mirror ratios."""
+    units = bias_units(NETLISTS / "tok_bias.spice")
+    unit_current = bench["iref"] / units[("IREF", "IREF", "VSS")]
+    pfet_current = unit_current * units[("PB", "IREF", "VSS")] / units[("PB", "PB", "VDD")]
+    found = {}
+    for amplifier, replica in (("cell", "NRC"), ("hold", "NRH")):
+        branch = pfet_current * units[(f"VBN_{amplifier.upper()}", "PB", "VDD")]
+        replica_units = units[(replica, f"VBN_{amplifier.upper()}", "VSS")]
+        found[amplifier] = branch * sizes[f"{amplifier}_nin_m"] / replica_units
+    return found
+
+
 # ---------------------------------------------------------------------------
 # Cases
 # ---------------------------------------------------------------------------
@@ -167,6 +195,14 @@ class Cells(unittest.TestCase):
         kelvin = corners.corner(CORNER)["temp"] + KELVIN
         predicted = math.sqrt(4 * BOLTZMANN * kelvin * GAMMA * source_transconductance(CORNER, self.sizes))
         self.within(measured * 1e-12, predicted)
+
+    def test_amplifier_supply(self):
+        bench = parameters(BENCHES / "bias.sp")
+        bias = run("bias", deck_text("bias", ["tok_bias", "tok_amp_cell", "tok_amp_hold"], CORNER))
+        predicted = amplifier_currents(self.sizes, bench)
+        for amplifier in ("cell", "hold"):
+            (measured,) = bias[f"{amplifier}_supply_ua"]
+            self.within(measured * 1e-6, predicted[amplifier])
 
     def test_read_time_constant(self):
         predicted = read_time_constant(CORNER, self.sizes, parameters(BENCHES / "amp_cell.sp"))
