@@ -40,17 +40,23 @@ Xcell  vg out_cell gn_cell gp_cell vbn_cell vbnc_cell vbpc_cell vdd 0 vdd_cell 0
 Xhold  vg out_hold gn_hold gp_hold vbn_hold vbnc_hold vbpc_hold vdd 0 vdd_hold 0 tok_amplifier
 + nin_m={hold_nin_m} nin_l={hold_nin_l} ncas_m={hold_ncas_m} ncas_l={hold_ncas_l} pcas_m={hold_pcas_m} pcas_l={hold_pcas_l} pin_m={hold_pin_m} pin_l={hold_pin_l} cls_m={hold_cls_m}
 
-* The same amplifiers with the output held at vdd/2 - swing and vdd/2 +
-* swing. Each keeps the gates of refresh, as the level-shift capacitors
-* do once refresh ends.
+* The same amplifiers with the output held at vdd/2, vdd/2 - swing and
+* vdd/2 + swing. Each keeps the gates of refresh, as the level-shift
+* capacitors do once refresh ends. The input drain voltages are read at
+* vdd/2 here, because Xcell and Xhold settle their outputs away from it.
 Egp_cell  gp_cell_copy  0  gp_cell  0  1
 Egp_hold  gp_hold_copy  0  gp_hold  0  1
+Vmid      out_mid       0  {vdd/2}
 Vlow      out_low       0  {vdd/2 - swing}
 Vhigh     out_high      0  {vdd/2 + swing}
+Xcell_mid  vg out_mid vbn_cell gp_cell_copy vbn_cell vbnc_cell vbpc_cell 0 vdd vdd 0 tok_amplifier
++ nin_m={cell_nin_m} nin_l={cell_nin_l} ncas_m={cell_ncas_m} ncas_l={cell_ncas_l} pcas_m={cell_pcas_m} pcas_l={cell_pcas_l} pin_m={cell_pin_m} pin_l={cell_pin_l} cls_m={cell_cls_m}
 Xcell_low  vg out_low vbn_cell gp_cell_copy vbn_cell vbnc_cell vbpc_cell 0 vdd vdd 0 tok_amplifier
 + nin_m={cell_nin_m} nin_l={cell_nin_l} ncas_m={cell_ncas_m} ncas_l={cell_ncas_l} pcas_m={cell_pcas_m} pcas_l={cell_pcas_l} pin_m={cell_pin_m} pin_l={cell_pin_l} cls_m={cell_cls_m}
 Xcell_high  vg out_high vbn_cell gp_cell_copy vbn_cell vbnc_cell vbpc_cell 0 vdd vdd 0 tok_amplifier
 + nin_m={cell_nin_m} nin_l={cell_nin_l} ncas_m={cell_ncas_m} ncas_l={cell_ncas_l} pcas_m={cell_pcas_m} pcas_l={cell_pcas_l} pin_m={cell_pin_m} pin_l={cell_pin_l} cls_m={cell_cls_m}
+Xhold_mid  vg out_mid vbn_hold gp_hold_copy vbn_hold vbnc_hold vbpc_hold 0 vdd vdd 0 tok_amplifier
++ nin_m={hold_nin_m} nin_l={hold_nin_l} ncas_m={hold_ncas_m} ncas_l={hold_ncas_l} pcas_m={hold_pcas_m} pcas_l={hold_pcas_l} pin_m={hold_pin_m} pin_l={hold_pin_l} cls_m={hold_cls_m}
 Xhold_low  vg out_low vbn_hold gp_hold_copy vbn_hold vbnc_hold vbpc_hold 0 vdd vdd 0 tok_amplifier
 + nin_m={hold_nin_m} nin_l={hold_nin_l} ncas_m={hold_ncas_m} ncas_l={hold_ncas_l} pcas_m={hold_pcas_m} pcas_l={hold_pcas_l} pin_m={hold_pin_m} pin_l={hold_pin_l} cls_m={hold_cls_m}
 Xhold_high  vg out_high vbn_hold gp_hold_copy vbn_hold vbnc_hold vbpc_hold 0 vdd vdd 0 tok_amplifier
@@ -107,6 +113,13 @@ print cell_low_nin_mv cell_low_ncas_mv cell_low_pcas_mv cell_low_pin_mv
 print cell_high_nin_mv cell_high_ncas_mv cell_high_pcas_mv cell_high_pin_mv
 print hold_low_nin_mv hold_low_ncas_mv hold_low_pcas_mv hold_low_pin_mv
 print hold_high_nin_mv hold_high_ncas_mv hold_high_pcas_mv hold_high_pin_mv
+
+* Input drain voltages, |vds|, with the output at vdd/2
+let cell_nin_vds_v = abs(@m.xcell_mid.xmnin.msky130_fd_pr__nfet_01v8[vds])
+let cell_pin_vds_v = abs(@m.xcell_mid.xmpin.msky130_fd_pr__pfet_01v8[vds])
+let hold_nin_vds_v = abs(@m.xhold_mid.xmnin.msky130_fd_pr__nfet_01v8[vds])
+let hold_pin_vds_v = abs(@m.xhold_mid.xmpin.msky130_fd_pr__pfet_01v8[vds])
+print cell_nin_vds_v cell_pin_vds_v hold_nin_vds_v hold_pin_vds_v
 .endc
 
 .end

@@ -35,7 +35,8 @@ BRANCHES = ["pdiode_ua", "replica_cell_ua", "replica_hold_ua", "gate_n_cell_ua",
 VOLTAGES = ["vbn_cell_v", "vbnc_cell_v", "vbpc_cell_v", "vbn_hold_v", "vbnc_hold_v", "vbpc_hold_v"]
 MARGINS  = [f"{amplifier}_{level}_{device}_mv" for amplifier in AMPLIFIERS
             for level in LEVELS for device in DEVICES]
-PRINTED  = SUPPLIES + BRANCHES + VOLTAGES + MARGINS
+DRAINS   = [f"{amplifier}_{device}_vds_v" for amplifier in AMPLIFIERS for device in ["nin", "pin"]]
+PRINTED  = SUPPLIES + BRANCHES + VOLTAGES + MARGINS + DRAINS
 
 
 class BiasError(Exception):
@@ -131,7 +132,11 @@ ROWS = [
 ] + [(f"Margin, {amplifier} {label}", "mV",
       (lambda key: lambda f: worst_margins(f)[key])(f"{amplifier}_{device}_mv"), "{:.0f}")
      for amplifier in AMPLIFIERS
-     for device, label in zip(DEVICES, ["nfet input", "nfet cascode", "pfet cascode", "pfet input"])]
+     for device, label in zip(DEVICES, ["nfet input", "nfet cascode", "pfet cascode", "pfet input"])
+] + [(f"Drain-source voltage, {amplifier} {label}", "V",
+      (lambda key: lambda f: f[key])(f"{amplifier}_{device}_vds_v"), "{:.4f}")
+     for amplifier in AMPLIFIERS
+     for device, label in zip(["nin", "pin"], ["nfet input", "pfet input"])]
 
 
 def report(results, netlist, wall_s):
@@ -148,6 +153,8 @@ def report(results, netlist, wall_s):
              "amplifier and the hold buffer of design/feasibility/amplifier.spice in park",
              "refresh. A margin is the smaller |vds| - |vdsat| of a device with the",
              "output held at vdd/2 - 0.2 V and at vdd/2 + 0.2 V and the gates of refresh.",
+             "A drain-source voltage is the |vds| of an input device with the output",
+             "held at vdd/2 and the gates of refresh.",
              ""]
     header = f"{'Figure':<42}{'Unit':<6}" + "".join(f"{name:>11}" for name in names)
     lines.append(header)

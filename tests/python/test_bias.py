@@ -16,6 +16,7 @@ def printed(**changes):
     """An ngspice log that prints every figure, all limits met."""
     values = {name: 150.0 for name in bias.MARGINS}
     values.update({name: 1.0 for name in bias.BRANCHES + bias.VOLTAGES})
+    values.update({name: 0.3 for name in bias.DRAINS})
     values.update({"supply_ua": 15.0, "amp_cell_ua": 19.0, "amp_hold_ua": 13.0,
                    "sized_cell_ua": 19.0, "sized_hold_ua": 13.0})
     values.update(changes)
