@@ -9,7 +9,9 @@ from unittest import mock
 
 from tokmere import bias
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT  = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "bias"
+RUNS  = ROOT / "build" / "bias_tests"
 
 
 def printed(**changes):
@@ -107,9 +109,57 @@ class Deck(unittest.TestCase):
     def test_missing_netlist_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             status = bias.main(["--netlist", str(Path(folder) / "none.spice"),
-                                "--report", str(Path(folder) / "report.txt")])
+                                "--report", str(Path(folder) / "report.txt"),
+                                "--points", str(Path(folder) / "points.csv")])
             self.assertEqual(status, 1)
             self.assertFalse((Path(folder) / "report.txt").exists())
+            self.assertFalse((Path(folder) / "points.csv").exists())
+
+    def test_cell_pfet_drain_against_node_voltages(self):
+        # Second print line on the device's nodes, against the committed table
+        text = bias.DECK.read_text()
+        check = "let check_pin_vds_v = v(vdd) - v(xcell_mid.pd)\nprint check_pin_vds_v\n.endc\n"
+        self.assertEqual(text.count("\n.endc\n"), 1)
+        RUNS.mkdir(parents=True, exist_ok=True)
+        deck = RUNS / "bias.sp"
+        deck.write_text(text.replace(".endc\n", check))
+
+        figures = bias.run("tt", bias.NETLIST, RUNS, deck)
+        committed = bias.input_drains()[("tt", "cell")][1]
+        self.assertAlmostEqual(figures["check_pin_vds_v"], committed, delta=0.010)
+
+
+class Points(unittest.TestCase):
+
+    def test_good_case(self):
+        drains = bias.input_drains(CASES / "good.csv")
+        self.assertEqual(len(drains), 10)
+        self.assertEqual(drains[("tt", "cell")], (0.2531, 0.3818))
+        self.assertEqual(drains[("fast_cold", "hold")], (0.2150, 0.2687))
+
+    def test_written_table_reads_back(self):
+        results = {name: bias.figures_of(printed(hold_pin_vds_v=0.31234))
+                   for name in bias.kit.corners()}
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "bias_points.csv"
+            path.write_text(bias.points_text(results))
+            drains = bias.input_drains(path)
+        self.assertEqual(drains[("slow_cold", "hold")], (0.3, 0.3123))
+
+    def test_failures(self):
+        cases = {
+            "none.csv":              "is missing",
+            "missing_column.csv":    "columns",
+            "garbled.csv":           "'0.3818V' is not a number",
+            "infinite.csv":          "'nan' is not a finite",
+            "unknown_corner.csv":    "corner 'ss'",
+            "unknown_amplifier.csv": "amplifier 'gm'",
+            "duplicate.csv":         "second row for tt cell",
+            "missing_row.csv":       "no row for slow_cold hold$",
+        }
+        for name, message in cases.items():
+            with self.subTest(name), self.assertRaisesRegex(bias.BiasError, message):
+                bias.input_drains(CASES / name)
 
 
 class Report(unittest.TestCase):

@@ -39,7 +39,7 @@ commands below rebuild the design files that are committed under design/.
 | `make tables` | Extracts the unit fingers from their layouts and sweeps them with ngspice at every corner into design/tables/. |
 | `make sizing` | Sizes the slice from the tables into design/slice_params.spice, design/slice_params.tcl and design/sizing_report.txt. |
 | `make feasibility` | Runs the read feasibility study of one memory cell and one hold stage and writes design/feasibility/read_report.txt. |
-| `make bias` | Runs the bias design study on the bias schematic's netlist at every corner and writes design/bias/bias_report.txt. |
+| `make bias` | Runs the bias design study on the bias schematic's netlist at every corner and writes design/bias/bias_report.txt and the input drain voltages of both amplifiers, design/bias/bias_points.csv. |
 
 `make characterise` extracts both amplifiers and the bias with `signoff
 extract` and writes their gain, gain-bandwidth and noise at every corner,
