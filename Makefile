@@ -27,9 +27,15 @@ NETLISTS := tok_gm tok_amp_cell tok_amp_hold \
 
 # top_is_subckt writes the top cell as a .subckt with the ports of its
 # symbol. The PDK's xschemrc opens a TCP port for a waveform viewer, which a
-# batch run on a shared machine must not hold, so the port is cleared.
+# batch run on a shared machine must not hold, so the port is cleared. The
+# sized multipliers of the schematics read the sizing's parameters through
+# tcleval, as the layout scripts do.
 XSCHEM   := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem --rcfile $(XSCHEMRC) \
-            --tcl 'set top_is_subckt 1; set bespice_listen_port {}' -n -s -q -x -r
+            --tcl 'set top_is_subckt 1; set bespice_listen_port {}; source $(CURDIR)/design/slice_params.tcl' \
+            -n -s -q -x -r
+
+# Cells whose extracted wiring the sizing reads
+WIRED    := tok_amp_cell tok_amp_hold tok_boot_switch_w9
 
 # Magic's thick-oxide device types, the same as in tcl/checks/ring_check.tcl
 THICK    := mvnmos mvpmos mvnnmos nnmos mvnmosesd mvpmosesd mvvaractor \
@@ -38,7 +44,7 @@ THICK    := mvnmos mvpmos mvnnmos nnmos mvnmosesd mvpmosesd mvvaractor \
 # Leaf units and four-unit rows are tiled inside rings, so ring-check skips them
 EXEMPT   := tok_nfet_hv_unit tok_pfet_hv_unit tok_nfet_hv_row4 tok_pfet_hv_row4
 
-.PHONY: all layout netlist units venv tables sizing feasibility bias characterise unit-tests bench-tests python-tests \
+.PHONY: all layout netlist extract units venv tables sizing feasibility bias characterise unit-tests bench-tests python-tests \
         tap-check ring-check signoff test pending clean
 
 # ---------------------------------------------------------------------------
@@ -124,8 +130,31 @@ units: layout
 tables: venv units
 	$(VPYTHON) -m tokmere.tables
 
+# Extracted netlists of the cells whose wiring the sizing reads
+extract: netlist
+	signoff extract signoff/slice.toml $(WIRED)
+
+# Sizing, layout and extraction in turn until the parameters stop changing.
+# Each pass extracts the cells as the current parameters draw them, so a
+# pass that changes nothing ends the loop.
 sizing: venv
-	$(VPYTHON) -m tokmere.sizing
+	@mkdir -p build/sizing; \
+	for pass in 1 2 3; do \
+	    echo "sizing: pass $$pass"; \
+	    $(MAKE) --no-print-directory extract > build/sizing/extract_$$pass.log 2>&1 \
+	        || { cat build/sizing/extract_$$pass.log; exit 1; }; \
+	    cp design/slice_params.spice build/sizing/before.spice; \
+	    $(VPYTHON) -m tokmere.sizing > build/sizing/pass_$$pass.txt || { cat build/sizing/pass_$$pass.txt; exit 1; }; \
+	    sed -n '/^2. Wiring/,/^4. Switches/p;/^10. Slice rows/,/^The gain_match/p' build/sizing/pass_$$pass.txt; \
+	    if cmp -s build/sizing/before.spice design/slice_params.spice; then \
+	        echo "sizing: parameters unchanged in pass $$pass"; \
+	        exit 0; \
+	    fi; \
+	    echo "sizing: parameters changed in pass $$pass:"; \
+	    diff build/sizing/before.spice design/slice_params.spice | grep '^[<>] .param' || true; \
+	done; \
+	echo "sizing: the parameters still change after three passes"; \
+	exit 1
 
 # FEASIBILITY_ARGS="--params FILE" runs on a parameter file other than
 # design/slice_params.spice
@@ -155,11 +184,12 @@ unit-tests: layout
 bench-tests:
 	$(PYTHON) tests/benches/bench_test.py
 
-# The netlists are made first. A cell that fails to netlist fails the target
-# after the tests have run.
+# The netlists and the extracted netlists of the sizing are made first. A
+# cell that fails to netlist or extract fails the target after the tests
+# have run.
 python-tests: venv units
 	@status=0; \
-	$(MAKE) --no-print-directory netlist || status=1; \
+	$(MAKE) --no-print-directory extract || status=1; \
 	$(VPYTHON) -m unittest discover --start-directory tests/python --top-level-directory . || status=1; \
 	exit $$status
 

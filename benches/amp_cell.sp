@@ -43,15 +43,15 @@ Memory-cell amplifier testbench
 .param swing_half = 0.2
 .param read_level = 0.2
 
-* Loads that no cell of the bench holds, the largest of the sizing's
-* estimates over the corners: the summation node hung on the virtual ground
-* while writing, the off write and reset switches and wiring on the virtual
-* ground, and the off output-reset switch and wiring on the output
-.param c_node     = 58f
-.param c_vg       = 47f
-.param c_out      = 20f
+* What the slice joins to each node and no cell of the bench holds, from
+* the sizing (Tokmere Slice Sizing, Section 4.5): the summation node hung on
+* the virtual ground while writing, the off write and reset switches and
+* routing on the virtual ground, the off output-reset switch, the bottom
+* plate of CBF and routing on the output, and on CH the bottom plate,
+* routing and the off read and flip switches of the other side
 
 Vdd_cell  vdd_cell  0  {vdd}
+Vdd_hold  vdd_hold  0  {vdd}
 Vdd_bias  vdd_bias  0  {vdd}
 Vdd_boot  vdd_boot  0  {vdd}
 Vsw       vsw       0  {vsw}
@@ -61,8 +61,7 @@ Vcm       vcm       0  {vcm}
 * Bias
 * ---------------------------------------------------------------------------
 
-* The slice's own bias from its 2.5 uA reference, with the hold buffer's
-* outputs left open
+* The slice's own bias from its 2.5 uA reference
 .param iref = 2.5u
 
 Iref      vdd_bias  iref  {iref}
@@ -74,15 +73,15 @@ Xbias     iref vbn vbnc vbpc vbn_hold vbnc_hold vbpc_hold vdd_bias 0 tok_bias
 
 Xdut      vg out vbn vbnc vbpc refresh refreshb vdd_cell 0 tok_amp_cell
 XCBF      out vg sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m={cbf_m}
-Cvg       vg  0  {c_vg}
-Cout      out 0  {c_out}
+Cvg       vg  0  {load_cell_vg}
+Cout      out 0  {load_cell_out}
 
 * Resets and write
 .model sw_ideal sw vt=0.5 vh=0.1 ron=10 roff=1e15
 Srst_vg   vg    vsw   p_vg    0 sw_ideal
 Srst_out  out   vcm   p_reset 0 sw_ideal
 Swrite    vg    node  p_write 0 sw_ideal
-Cnode     node  0     {c_node}
+Cnode     node  0     {load_node}
 Rnode     node  vsw   1g
 
 * Charge steps, each moving the output by its step on CBF
@@ -110,10 +109,17 @@ Sforce    vg         vg_stepped p_force 0 sw_ideal
 
 * CH is preset to the level opposite the cell's output. Its other plate is
 * the hold stage's virtual ground, held at vsw by its switch of hold_vg_m
-* nfet units as in the slice.
+* nfet units as in the slice, with the hold buffer's level-shift
+* capacitors on it. The hold buffer's output is reset to vcm while CH
+* tracks, and its output switch is off.
 Xread     out  chl  on_read onb_read vdd_boot 0 tok_boot_switch_w3
 XCH       chl  vgh  sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m={ch_m}
+Cch       chl  0    {load_read_ch}
 XMHOLDVG  vgh  vdd_boot vsw 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 m={hold_vg_m}
+Cvgh      vgh  0    {load_route}
+Xhold     vgh out_hold sout_hold 0 vdd_hold vbn_hold vbnc_hold vbpc_hold refresh refreshb vdd_hold 0
++         tok_amp_hold
+Srst_hold out_hold vcm vdd_hold 0 sw_ideal
 Spreset   chl  preset p_preset 0 sw_ideal
 Vpreset   preset 0 PWL(0 {vcm-read_level} {t_read2-30n} {vcm-read_level} {t_read2-30n+tedge} {vcm+read_level})
 

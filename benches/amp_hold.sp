@@ -10,14 +10,16 @@ Hold buffer testbench
 * ---------------------------------------------------------------------------
 
 * The run starts from an operating point with refresh on, which is the end
-* of a park refresh of any length. The slot is twice the slice's, so that
-* the final value of the settling figure is known. Each named time is the
-* start of an edge.
+* of a park refresh of any length. The gain, offset and linearity are read
+* at the end of the slice's 25 ns slot. The bench holds the output switch on
+* for twice that, only so that the settling figure has a final value. Each
+* named time is the start of an edge.
 .param tedge      = 100p
 .param t_refresh  = 20n
 .param t_first    = 25n
 .param track_len  = 10n
 .param gap        = 0.5n
+.param slot       = 25n
 .param slot_len   = 50n
 .param frame      = {track_len + gap + slot_len + 2n + 2*tedge}
 .param frames     = 5
@@ -35,11 +37,11 @@ Hold buffer testbench
 .param level5 =  0
 .param swing  =  0.4
 
-* Loads that no cell of the bench holds, the sizing's estimates: the off
-* output-reset switch and wiring on the output, and the off virtual-ground
-* switch and wiring on the virtual ground
-.param c_out  = 20f
-.param c_vg   = 14f
+* What the slice joins to each node and no cell of the bench holds, from
+* the sizing (Tokmere Slice Sizing, Section 4.5): the off output-reset
+* switch and routing on the output, the off virtual-ground switch and
+* routing on the virtual ground, and on the other plate of CH its bottom
+* plate, routing and the two off read switches
 .param c_load = 0.5p
 
 Vdd_hold  vdd_hold  0  {vdd}
@@ -66,8 +68,9 @@ Xbias     iref vbn_cell vbnc_cell vbpc_cell vbn vbnc vbpc vdd_bias 0 tok_bias
 Xdut      vg out sout drive driveb vbn vbnc vbpc refresh refreshb vdd_hold 0 tok_amp_hold
 XCH       chl vg sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m={ch_m}
 Xflip     out chl on_flip onb_flip vdd_boot 0 tok_boot_switch_w3
-Cout      out  0  {c_out}
-Cvg       vg   0  {c_vg}
+Cout      out  0  {load_hold_out}
+Cvg       vg   0  {load_hold_vg}
+Cch       chl  0  {load_flip_ch}
 Cload     sout 0  {c_load}
 
 * Track, reset and output preset. The output is preset to the level
@@ -112,6 +115,7 @@ Bdriveb    driveb    0 V = {vdd} * (1 - v(p_slot))
 .csparam t_first   = {t_first}
 .csparam t_slot    = {t_slot}
 .csparam track_len = {track_len}
+.csparam slot      = {slot}
 .csparam slot_len  = {slot_len}
 .csparam frame     = {frame}
 .csparam tedge     = {tedge}
@@ -123,35 +127,40 @@ Bdriveb    driveb    0 V = {vdd} * (1 - v(p_slot))
 .control
 tran 20p $&t_stop 0 50p
 
-* Held levels and slot outputs
+* Held levels, and the outputs at the end of the slice's slot
 let ch = v(chl) - v(vg)
 let held1_at = t_first + track_len - 0.6n
 let held2_at = held1_at + frame
 let held3_at = held1_at + 2*frame
 let held4_at = held1_at + 3*frame
 let held5_at = held1_at + 4*frame
-let end1_at  = t_slot + slot_len
-let end2_at  = end1_at + frame
-let end3_at  = end1_at + 2*frame
-let end4_at  = end1_at + 3*frame
-let end5_at  = end1_at + 4*frame
+let read1_at = t_slot + slot
+let read2_at = read1_at + frame
+let read3_at = read1_at + 2*frame
+let read4_at = read1_at + 3*frame
+let read5_at = read1_at + 4*frame
 meas tran held1 find ch at=$&held1_at
 meas tran held2 find ch at=$&held2_at
 meas tran held3 find ch at=$&held3_at
 meas tran held4 find ch at=$&held4_at
 meas tran held5 find ch at=$&held5_at
-meas tran out1 find v(sout) at=$&end1_at
-meas tran out2 find v(sout) at=$&end2_at
-meas tran out3 find v(sout) at=$&end3_at
-meas tran out4 find v(sout) at=$&end4_at
-meas tran out5 find v(sout) at=$&end5_at
+meas tran out1 find v(sout) at=$&read1_at
+meas tran out2 find v(sout) at=$&read2_at
+meas tran out3 find v(sout) at=$&read3_at
+meas tran out4 find v(sout) at=$&read4_at
+meas tran out5 find v(sout) at=$&read5_at
 
 * Settling of the output to 0.4 mV of its final value after each 400 mV
-* step, from the middle of the flip switch's turn-on edge
-let on1_at = t_slot + tedge/2
-let on2_at = on1_at + frame
-let error1 = abs(v(sout) - out1)
-let error2 = abs(v(sout) - out2)
+* step, from the middle of the flip switch's turn-on edge. The final value
+* is the output at the end of the bench's longer slot.
+let on1_at  = t_slot + tedge/2
+let on2_at  = on1_at + frame
+let end1_at = t_slot + slot_len
+let end2_at = end1_at + frame
+meas tran final1 find v(sout) at=$&end1_at
+meas tran final2 find v(sout) at=$&end2_at
+let error1 = abs(v(sout) - final1)
+let error2 = abs(v(sout) - final2)
 meas tran settled1 when error1=0.4m cross=last from=$&on1_at to=$&end1_at
 meas tran settled2 when error2=0.4m cross=last from=$&on2_at to=$&end2_at
 let hold_ns = 1e9 * (settled1 - on1_at)
@@ -159,7 +168,8 @@ print hold_ns
 let hold_ns = 1e9 * (settled2 - on2_at)
 print hold_ns
 
-* Least-squares line of the output against the held level
+* Least-squares line of the output at the end of the slot against the
+* held level
 let held_mean = (held1 + held2 + held3 + held4 + held5) / 5
 let out_mean  = (out1 + out2 + out3 + out4 + out5) / 5
 let sxy = (held1-held_mean)*(out1-out_mean) + (held2-held_mean)*(out2-out_mean) + (held3-held_mean)*(out3-out_mean) + (held4-held_mean)*(out4-out_mean) + (held5-held_mean)*(out5-out_mean)

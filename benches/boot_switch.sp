@@ -39,7 +39,7 @@ Xinj9    in_l     inj9     on_l     onb_l    vdd      0        tok_boot_switch_w
 Cinj9    inj9     0        {hold_cap}
 
 * ---------------------------------------------------------------------------
-* Stress and supply current, 25 ns slots
+* Stress, 25 ns slots
 * ---------------------------------------------------------------------------
 
 * On for 25 ns of every 50 ns from 10 ns. IN steps by 400 mV 5 ns after
@@ -60,15 +60,6 @@ Xst3     in_s     st3      on_s     onb_s    vdd      0        tok_boot_switch_w
 Cst3     st3      0        {hold_cap}
 Xst9     in_s     st9      on_s     onb_s    vdd      0        tok_boot_switch_w9
 Cst9     st9      0        {hold_cap}
-
-* Supply current at mid-rail from a supply of each switch's own
-Vsup3    vsup3    0        {vdd}
-Xsup3    mid      sup3     on_s     onb_s    vsup3    0        tok_boot_switch_w3
-Csup3    sup3     0        {hold_cap}
-Vsup9    vsup9    0        {vdd}
-Xsup9    mid      sup9     on_s     onb_s    vsup9    0        tok_boot_switch_w9
-Csup9    sup9     0        {hold_cap}
-Vmid     mid      0        {0.5 * vdd}
 
 * ---------------------------------------------------------------------------
 * Leakage
@@ -93,7 +84,7 @@ Cleak9l  leak9l   0        {hold_cap}
 * Held sides start at their first IN level, or 400 mV from it on the
 * stress switches, so that no turn-on finds a larger step than the stress
 * transient's
-.ic v(inj3)=0.45 v(inj9)=0.45 v(st3)=0.9 v(st9)=0.9 v(sup3)={0.5 * vdd} v(sup9)={0.5 * vdd}
+.ic v(inj3)=0.45 v(inj9)=0.45 v(st3)=0.9 v(st9)=0.9
 .ic v(leak3h)=1.3 v(leak9h)=1.3 v(leak3l)=0.45 v(leak9l)=0.45
 
 * ---------------------------------------------------------------------------
@@ -155,13 +146,6 @@ while index < 18
     let index = index + 1
 end
 print ron_w3_ohm ron_w9_ohm inject_w3_mv inject_w9_mv
-
-* Supply over the third 50 ns period, after the first two have settled
-meas tran step_s3 avg i(vsup3) from=110n to=160n
-meas tran step_s9 avg i(vsup9) from=110n to=160n
-let supply_w3_ua = -1e6 * step_s3
-let supply_w9_ua = -1e6 * step_s9
-print supply_w3_ua supply_w9_ua
 
 * Leakage over 2 us of hold. The default gmin of 1 pS across each junction
 * moves a held node by 30 to 90 uV in 2 us, twenty times the devices' own

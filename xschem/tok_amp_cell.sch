@@ -22,7 +22,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -330 0 0 {name=MPIN
 L=0.15
 W=2
 nf=1
-mult=6
+mult="tcleval($tokmere::slice::cell_pin_m)"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -38,7 +38,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPCAS
 L=0.15
 W=2
 nf=1
-mult=6
+mult="tcleval($tokmere::slice::cell_pcas_m)"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -54,7 +54,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MNCAS
 L=0.15
 W=1
 nf=1
-mult=10
+mult="tcleval($tokmere::slice::cell_ncas_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -70,7 +70,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 70 0 0 {name=MNIN
 L=0.15
 W=1
 nf=1
-mult=10
+mult="tcleval($tokmere::slice::cell_nin_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -86,7 +86,7 @@ T {Level shift} 230 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -250 0 0 {name=CLN
 W=5
 L=5
-MF=6
+MF="tcleval($tokmere::slice::cell_cls_m)"
 model=cap_mim_m3_1
 spiceprefix=X
 }
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 300 -200 0 0 {name=l18 sig_type=std_logic lab=GN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -50 0 0 {name=CLP
 W=5
 L=5
-MF=6
+MF="tcleval($tokmere::slice::cell_cls_m)"
 model=cap_mim_m3_1
 spiceprefix=X
 }
@@ -110,7 +110,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 -330 0 0 {name=MRNN
 L=0.15
 W=1
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::refresh_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -126,7 +126,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MRNP
 L=0.15
 W=2
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::refresh_m)"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -142,7 +142,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MRPN
 L=0.15
 W=1
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::refresh_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -158,7 +158,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 70 0 0 {name=MRPP
 L=0.15
 W=2
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::refresh_m)"
 model=pfet_01v8
 spiceprefix=X
 }

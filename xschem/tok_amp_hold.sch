@@ -25,7 +25,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -330 0 0 {name=MPIN
 L=0.50
 W=2
 nf=1
-mult=5
+mult="tcleval($tokmere::slice::hold_pin_m)"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -41,7 +41,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPCAS
 L=0.50
 W=2
 nf=1
-mult=5
+mult="tcleval($tokmere::slice::hold_pcas_m)"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -57,7 +57,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MNCAS
 L=0.50
 W=1
 nf=1
-mult=6
+mult="tcleval($tokmere::slice::hold_ncas_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -73,7 +73,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 70 0 0 {name=MNIN
 L=0.50
 W=1
 nf=1
-mult=6
+mult="tcleval($tokmere::slice::hold_nin_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -89,7 +89,7 @@ T {Level shift} 230 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -250 0 0 {name=CLN
 W=5
 L=5
-MF=6
+MF="tcleval($tokmere::slice::hold_cls_m)"
 model=cap_mim_m3_1
 spiceprefix=X
 }
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 300 -200 0 0 {name=l18 sig_type=std_logic lab=GN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -50 0 0 {name=CLP
 W=5
 L=5
-MF=6
+MF="tcleval($tokmere::slice::hold_cls_m)"
 model=cap_mim_m3_1
 spiceprefix=X
 }
@@ -113,7 +113,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 -330 0 0 {name=MRNN
 L=0.15
 W=1
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::refresh_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -129,7 +129,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MRNP
 L=0.15
 W=2
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::refresh_m)"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -145,7 +145,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MRPN
 L=0.15
 W=1
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::refresh_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -161,7 +161,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 70 0 0 {name=MRPP
 L=0.15
 W=2
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::refresh_m)"
 model=pfet_01v8
 spiceprefix=X
 }

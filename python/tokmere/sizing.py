@@ -11,8 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
+from tokmere import bias as bias_study
 from tokmere import corners as corner_table
 from tokmere import tables
+from tokmere import wiring as wiring_reader
 
 ROOT       = Path(__file__).resolve().parents[2]
 DESIGN     = ROOT / "design"
@@ -68,20 +70,20 @@ HOLD_LENGTH    = 0.50
 SWITCH_LENGTH  = 0.15
 SOURCE_LENGTH  = 1.00
 
-# Estimates that no table gives. Each is replaced by extraction in step 6.
-WIRE_VG        = 10e-15
-WIRE_OUT       = 10e-15
+# Wiring of nodes that no drawn cell holds yet, replaced by extraction when
+# the slice is laid out. The named nodes of the drawn cells (VG, OUT, GN and
+# GP of both amplifiers, G and CT of the bootstrapped switch) are read from
+# their extracted netlists instead (wiring.py).
+ROUTE_NODE     = 10e-15
 WIRE_NODE      = 20e-15
 WIRE_PHASE     = 30e-15
 BOOT_TURN_ON   = 0.5e-9
 
-# Extracted wiring of tok_boot_switch_w9 with the eight-unit boot capacitor
-# (signoff pex of signoff/slice.toml): G to every net but CT, and CT to VDD
-# and VSS. Both take charge from the boot capacitor at every turn-on. The
-# 4-unit capacitor sized without them left the nine-unit switch 11 % above
-# its on-resistance limit at slow_hot.
-WIRE_BOOT_GATE = 14e-15
-WIRE_BOOT_TOP  = 15e-15
+# Bottom plate of a MiM unit to the substrate and its neighbours, 1.4 to
+# 4.3 fF a unit in the extracted reference capacitor array, on the plate of
+# CBF and CH that an amplifier drives: the memory-cell output and the side
+# of CH that the read switch drives
+MIM_BOTTOM     = 2.5e-15
 
 # An inverter amplifier whose input swings past its overdrive delivers more
 # than its quiescent current; the slewing phase takes twice that current
@@ -89,10 +91,16 @@ SLEW_FACTOR    = 2.0
 ROUTING        = 2.0
 BUFFER_FACTOR  = 2.0
 
+# Shares of the slice rows that the cells' own rows take, in % (Tokmere
+# Slice Cells, budget table). The sizing keeps its predictions within
+# GAIN_MARGIN of them.
+CELL_GAIN_ERROR = 2.5
+HOLD_GAIN_ERROR = 0.3
+GAIN_MARGIN     = 0.8
+
 # Design choices
 VSW_CHOICES    = (0.40, 0.45, 0.50)
 VCM_RATIO      = 0.5
-INPUT_VDS      = 0.25
 SETTLE_MARGIN  = 0.9
 SOURCE_RATIO   = 0.75
 MARGIN         = 0.10
@@ -123,7 +131,9 @@ BOOT_DISCHARGE = 3
 HOLD_VG_RC     = 0.3e-9
 WRITE_MIN      = 4
 INPUT_UNITS    = np.array([2, 3, 4, 5, 6, 8, 10, 12, 14, 16, 20, 24, 28, 32])
-LEVEL_SHIFT    = np.array([1, 2, 3, 4, 5, 6])
+
+# Each level-shift capacitor takes whole groups of two MiM units
+LEVEL_SHIFT    = np.array([2, 4, 6, 8, 10, 12])
 CURRENTS       = np.arange(2e-6, 201e-6, 1e-6)
 CAP_UNITS      = range(2, 25)
 
@@ -199,6 +209,56 @@ class Finger:
         if upper == lower:
             return first
         second = self._at(corner, upper, current)
+        weight = (vds - lower) / (upper - lower)
+        return {key: first[key] + weight * (second[key] - first[key]) for key in first}
+
+
+class Stack:
+    """Series stacks of L 1.00 unit fingers as drawn, by count, from their .noise runs."""
+
+    def __init__(self, family, folder=None):
+        self.family = family
+        rows = load_table(f"stack_{family}_{length_tag(SOURCE_LENGTH)}", folder)
+        names = np.array(rows["corner"])
+        self.curves = {}
+        for corner in sorted(set(rows["corner"])):
+            for count in sorted(set(rows["count"][names == corner])):
+                for vds in sorted(set(rows["vds_v"][(names == corner) & (rows["count"] == count)])):
+                    mask = (names == corner) & (rows["count"] == count) & (rows["vds_v"] == vds) \
+                        & (rows["id_a"] >= ID_FLOOR)
+                    order = np.argsort(rows["vgs_v"][mask])
+                    curve = {key: rows[key][mask][order] for key in rows if key != "corner"}
+                    if len(curve["id_a"]) < 2 or np.any(np.diff(curve["id_a"]) <= 0):
+                        raise SizingError(f"stack_{family}: drain current does not rise with vgs "
+                                          f"at {corner}, {count:.0f} units, vds {vds}")
+                    self.curves[(corner, int(count), float(vds))] = curve
+        if not self.curves:
+            raise SizingError(f"stack_{family} has no curve")
+
+    def counts(self, corner):
+        return sorted({count for c, count, _ in self.curves if c == corner})
+
+    def _at(self, corner, count, vds, current):
+        curve = self.curves[(corner, count, vds)]
+        log_id = np.log(curve["id_a"])
+        wanted = math.log(current)
+        if wanted < log_id[0] or wanted > log_id[-1]:
+            return {key: math.nan for key in curve if key != "id_a"}
+        return {key: float(np.interp(wanted, log_id, values))
+                for key, values in curve.items() if key != "id_a"}
+
+    def at(self, corner, count, vds, current):
+        """Quantities of a stack of count units at a drain current, NaN outside the table."""
+        grid = sorted(v for c, n, v in self.curves if c == corner and n == count)
+        if not grid:
+            raise SizingError(f"stack_{self.family} has no stack of {count} units at {corner}")
+        vds = min(max(vds, grid[0]), grid[-1])
+        lower = max(v for v in grid if v <= vds)
+        upper = min(v for v in grid if v >= vds)
+        first = self._at(corner, count, lower, current)
+        if upper == lower:
+            return first
+        second = self._at(corner, count, upper, current)
         weight = (vds - lower) / (upper - lower)
         return {key: first[key] + weight * (second[key] - first[key]) for key in first}
 
@@ -287,25 +347,51 @@ class Kit:
     switches: Switches
     mim: dict
     area: dict
+    stacks: dict
+    wiring: dict
+    wiring_sources: dict
+    drains: dict
 
     @classmethod
-    def load(cls, folder=None):
+    def load(cls, folder=None, extracted=wiring_reader.EXTRACTED, drains=bias_study.POINTS):
         specification = corner_table.corners()
         nfet = {length: Finger("nfet", length, folder)
                 for length in (CELL_LENGTH, HOLD_LENGTH, SOURCE_LENGTH)}
         pfet = {length: Finger("pfet", length, folder)
                 for length in (CELL_LENGTH, HOLD_LENGTH, SOURCE_LENGTH)}
+        stacks = {family: Stack(family, folder) for family in ("nfet", "pfet")}
         mim = mim_units(folder)
         for name in specification:
             if name not in mim:
                 raise SizingError(f"mim table has no row at {name}")
-        return cls(specification, nfet, pfet, Switches(folder), mim, footprints())
+        try:
+            values, sources = wiring_reader.extracted(extracted)
+        except wiring_reader.WiringError as error:
+            raise SizingError(str(error)) from None
+        try:
+            points = bias_study.input_drains(drains)
+        except bias_study.BiasError as error:
+            raise SizingError(str(error)) from None
+        return cls(specification, nfet, pfet, Switches(folder), mim, footprints(), stacks,
+                   values, sources, points)
 
     def kt(self, corner):
         return BOLTZMANN * (self.corners[corner]["temp"] + KELVIN)
 
     def vdd(self, corner):
         return self.corners[corner]["vdd"]
+
+    def wire(self, key):
+        """Extracted wiring of a named node, in farad."""
+        if key not in self.wiring:
+            raise SizingError(f"no extracted wiring for {key}")
+        return self.wiring[key]
+
+    def drain(self, corner, name):
+        """Drain-source voltages of the nfet and pfet inputs that the bias sets."""
+        if (corner, name) not in self.drains:
+            raise SizingError(f"the bias study gives no input drain voltage of {name} at {corner}")
+        return self.drains[(corner, name)]
 
 
 def series(first, second):
@@ -342,24 +428,35 @@ class Amplifier:
         return self.pin
 
 
-def telescopic_devices(kit, corner, length, current, nin, pin, shift):
-    """Unit quantities of the four stacked devices with the output at vcm + shift."""
+def telescopic_devices(kit, corner, name, length, current, nin, pin, shift):
+    """Unit quantities of the four stacked devices with the output at vcm + shift.
+
+    The input devices sit at the drain voltages that the bias sets at vcm
+    and the cascodes take the rest of the supply.
+    """
     vdd, centre = kit.vdd(corner), vcm(kit, corner) + shift
-    return (kit.nfet[length].at(corner, INPUT_VDS, current / nin),
-            kit.pfet[length].at(corner, INPUT_VDS, current / pin),
-            kit.nfet[length].at(corner, centre - INPUT_VDS, current / nin),
-            kit.pfet[length].at(corner, vdd - centre - INPUT_VDS, current / pin))
+    nin_vds, pin_vds = kit.drain(corner, name)
+    return (kit.nfet[length].at(corner, nin_vds, current / nin),
+            kit.pfet[length].at(corner, pin_vds, current / pin),
+            kit.nfet[length].at(corner, centre - nin_vds, current / nin),
+            kit.pfet[length].at(corner, vdd - centre - pin_vds, current / pin))
 
 
-def amplifier_point(kit, corner, length, current, nin, pin, cls, c_unit):
-    """Small-signal figures of the amplifier, vectorised over unit counts."""
+def amplifier_point(kit, corner, name, current, nin, pin, cls, c_unit, shift=0.0):
+    """Small-signal figures of the amplifier, vectorised over unit counts.
+
+    The level-shift capacitors carry the extracted wiring from VG to each
+    gate beside them, and each gate its extracted wiring to the quiet nets.
+    """
+    length = CELL_LENGTH if name == "cell" else HOLD_LENGTH
     nin, pin, cls = (np.asarray(x, dtype=float) for x in (nin, pin, cls))
-    n, p, ncas, pcas = telescopic_devices(kit, corner, length, current, nin, pin, 0.0)
-    level_shift = cls * c_unit
-    gate_n = nin * n["cgg_f"]
-    gate_p = pin * p["cgg_f"]
-    alpha_n = level_shift / (level_shift + gate_n)
-    alpha_p = level_shift / (level_shift + gate_p)
+    n, p, ncas, pcas = telescopic_devices(kit, corner, name, length, current, nin, pin, shift)
+    shift_n = cls * c_unit + kit.wire(f"{name}_vg_gn")
+    shift_p = cls * c_unit + kit.wire(f"{name}_vg_gp")
+    gate_n = nin * n["cgg_f"] + kit.wire(f"{name}_gn")
+    gate_p = pin * p["cgg_f"] + kit.wire(f"{name}_gp")
+    alpha_n = shift_n / (shift_n + gate_n)
+    alpha_p = shift_p / (shift_p + gate_p)
     gm = alpha_n * nin * n["gm_s"] + alpha_p * pin * p["gm_s"]
     noise_current = nin * n["sid_a2hz"] + pin * p["sid_a2hz"]
     rout = 1.0 / (nin * ncas["gds_s"] * n["gds_s"] / ncas["gm_s"]
@@ -368,8 +465,12 @@ def amplifier_point(kit, corner, length, current, nin, pin, cls, c_unit):
         "gm":       gm,
         "noise":    noise_current / gm ** 2,
         "gain":     gm * rout,
-        "input":    series(level_shift, gate_n) + series(level_shift, gate_p),
-        "output":   nin * (ncas["cdb_f"] + ncas["cgd_f"]) + pin * (pcas["cdb_f"] + pcas["cgd_f"]),
+        "shift":    shift_n + shift_p,
+        "series":   series(shift_n, gate_n) + series(shift_p, gate_p),
+        "coupling": kit.wire(f"{name}_out_gn") + kit.wire(f"{name}_out_gp"),
+        "input":    series(shift_n, gate_n) + series(shift_p, gate_p) + kit.wire(f"{name}_vg"),
+        "output":   nin * (ncas["cdb_f"] + ncas["cgd_f"]) + pin * (pcas["cdb_f"] + pcas["cgd_f"])
+                    + kit.wire(f"{name}_out"),
         "low":      2 * current / (nin * n["gm_s"]) + 2 * current / (nin * ncas["gm_s"]),
         "high":     2 * current / (pin * p["gm_s"]) + 2 * current / (pin * pcas["gm_s"]),
     }
@@ -394,6 +495,8 @@ class Design:
     faulted: dict = field(default_factory=dict)
     power: dict = field(default_factory=dict)
     area: float = 0.0
+    loads: dict = field(default_factory=dict)
+    failed: str = ""
 
 
 def vcm(kit, corner):
@@ -410,55 +513,65 @@ def size_source(kit, design):
     nominal = kit.mim["tt"] * design.cbf
     design.full_scale = FULL_SCALE * nominal / FRAME
     bias = SOURCE_RATIO * design.full_scale
-    nfet, pfet = kit.nfet[SOURCE_LENGTH], kit.pfet[SOURCE_LENGTH]
+    nstack, pstack = kit.stacks["nfet"], kit.stacks["pfet"]
 
-    stacks = np.arange(1, 401)
-
-    def transconductance(finger, corner, vds):
-        return np.nan_to_num(finger.at(corner, vds, bias * stacks)["gm_s"] / stacks, nan=0.0)
+    def transconductance(stack, corner, count, vds):
+        value = stack.at(corner, count, vds, bias)["gm_s"]
+        return 0.0 if math.isnan(value) else value
 
     # The pfet half matches the nfet half's transconductance at tt
+    counts_n, counts_p = nstack.counts("tt"), pstack.counts("tt")
     vds_p = kit.vdd("tt") - design.vsw
-    gm_n = transconductance(nfet, "tt", design.vsw)
-    gm_p = transconductance(pfet, "tt", vds_p)
-    matched = np.argmin(np.abs(gm_p[None, :] - gm_n[:, None]), axis=1)
+    gm_n = {count: transconductance(nstack, "tt", count, design.vsw) for count in counts_n}
+    gm_p = {count: transconductance(pstack, "tt", count, vds_p) for count in counts_p}
+    matched = {count: min(counts_p, key=lambda other: abs(gm_p[other] - gm_n[count]))
+               for count in counts_n}
 
     # Most nfet units in series, for the largest overdrive, that keep both
     # halves saturated at vsw at every corner
-    fits = np.ones(stacks.shape, dtype=bool)
-    for corner in kit.corners:
-        vdd = kit.vdd(corner)
-        with np.errstate(divide="ignore"):
-            low = 2 * bias / transconductance(nfet, corner, design.vsw)
-            high = vdd - 2 * bias / transconductance(pfet, corner, vdd - design.vsw)[matched]
-        fits &= (low <= design.vsw - MARGIN) & (high >= design.vsw + MARGIN)
-    if not np.any(fits):
+    fitting = []
+    for count in counts_n:
+        fits = True
+        for corner in kit.corners:
+            vdd = kit.vdd(corner)
+            gm_n = transconductance(nstack, corner, count, design.vsw)
+            gm_p = transconductance(pstack, corner, matched[count], vdd - design.vsw)
+            if gm_n <= 0 or gm_p <= 0:
+                fits = False
+                break
+            low, high = 2 * bias / gm_n, vdd - 2 * bias / gm_p
+            fits &= low <= design.vsw - MARGIN and high >= design.vsw + MARGIN
+        if fits:
+            fitting.append(count)
+    if not fitting:
         raise SizingError(f"no source stack stays saturated at vsw {design.vsw} V")
-    index = int(np.nonzero(fits)[0][-1])
-    stack_n, stack_p = int(stacks[index]), int(stacks[matched[index]])
-    design.source = {"bias": bias, "stack_n": stack_n, "stack_p": stack_p}
+    design.source = {"bias": bias, "stack_n": fitting[-1], "stack_p": matched[fitting[-1]]}
 
 
 def source_point(kit, design, corner):
+    """Transconductor at vsw from the .noise runs of its two stacks as drawn.
+
+    The drain capacitance is that of the stack's top unit, a unit finger at
+    the stack's current.
+    """
     bias = design.source["bias"]
     stack_n, stack_p = design.source["stack_n"], design.source["stack_p"]
     vdd = kit.vdd(corner)
-    n = kit.nfet[SOURCE_LENGTH].at(corner, design.vsw, bias * stack_n)
-    p = kit.pfet[SOURCE_LENGTH].at(corner, vdd - design.vsw, bias * stack_p)
-    if any(np.isnan(v) for v in list(n.values()) + list(p.values())):
-        raise SizingError(f"transconductor bias is outside the L 1.00 tables at {corner}")
-
-    # A unit at the stack's current stands for the stack as one device of
-    # the summed length, whose gm is the unit's over the count and whose gds
-    # is the unit's over the count squared
+    n = kit.stacks["nfet"].at(corner, stack_n, design.vsw, bias)
+    p = kit.stacks["pfet"].at(corner, stack_p, vdd - design.vsw, bias)
+    top_n = kit.nfet[SOURCE_LENGTH].at(corner, 0.1, bias)
+    top_p = kit.pfet[SOURCE_LENGTH].at(corner, 0.1, bias)
+    values = list(n.values()) + list(p.values()) + [top_n["cdb_f"], top_p["cdb_f"]]
+    if any(np.isnan(v) for v in values):
+        raise SizingError(f"transconductor bias is outside the stack tables at {corner}")
     return {
-        "noise":     n["sid_a2hz"] / stack_n + p["sid_a2hz"] / stack_p,
-        "gm":        n["gm_s"] / stack_n + p["gm_s"] / stack_p,
-        "rout":      1.0 / (n["gds_s"] / stack_n ** 2 + p["gds_s"] / stack_p ** 2),
-        "low":       2 * bias / (n["gm_s"] / stack_n),
-        "high":      vdd - 2 * bias / (p["gm_s"] / stack_p),
-        "output":    n["cdb_f"] + n["cgd_f"] + p["cdb_f"] + p["cgd_f"],
-        "input":     design.full_scale / (n["gm_s"] / stack_n + p["gm_s"] / stack_p),
+        "noise":     n["sid_a2hz"] + p["sid_a2hz"],
+        "gm":        n["gm_s"] + p["gm_s"],
+        "rout":      1.0 / (n["gds_s"] + p["gds_s"]),
+        "low":       2 * bias / n["gm_s"],
+        "high":      vdd - 2 * bias / p["gm_s"],
+        "output":    float(top_n["cdb_f"] + top_n["cgd_f"] + top_p["cdb_f"] + top_p["cgd_f"]),
+        "input":     design.full_scale / (n["gm_s"] + p["gm_s"]),
     }
 
 
@@ -477,77 +590,126 @@ def node_capacitance(kit, design, corner, source):
 
 
 def vg_parasitic(kit, design, corner):
+    """Virtual-ground capacitance outside tok_amp_cell: off write and reset switches, routing."""
     level = design.vsw
     return (NODES * design.units["write"] * kit.switches.nfet_cap(corner, level, False)
-            + design.units["reset_vg"] * kit.switches.nfet_cap(corner, level, False) + WIRE_VG)
+            + design.units["reset_vg"] * kit.switches.nfet_cap(corner, level, False) + ROUTE_NODE)
 
 
 def out_parasitic(kit, design, corner, switches):
+    """Off bootstrapped switches on an amplifier output, and its routing outside the cell."""
     level = vcm(kit, corner)
     return sum(design.units[name] for name in switches) \
-        * kit.switches.nfet_cap(corner, min(level, 0.8), False) + WIRE_OUT
+        * kit.switches.nfet_cap(corner, min(level, 0.8), False) + ROUTE_NODE
 
 
-def boot_load(units, gate):
+def ch_plate(kit, design, corner):
+    """Side of CH that the read and flip switches drive: bottom plate, switches, routing."""
+    level = vcm(kit, corner)
+    switches = 2 * design.units["boot_read"] + design.units["boot_flip"]
+    return design.ch * MIM_BOTTOM + ROUTE_NODE \
+        + switches * kit.switches.nfet_cap(corner, min(level, 0.8), False)
+
+
+def boot_load(kit, units, gate):
     """Capacitance that shares the boot capacitor's charge, with the largest switch."""
     largest = max(units[name] for name in ("boot_read", "boot_reset", "boot_flip", "boot_out"))
-    return (largest + 3 * units["boot_aux"]) * gate + 2e-15 + WIRE_BOOT_GATE + WIRE_BOOT_TOP
+    return (largest + 3 * units["boot_aux"]) * gate + 2e-15 \
+        + kit.wire("boot_gate") + kit.wire("boot_top")
 
 
 def boot_vgs(kit, design, corner):
     """Gate-to-source voltage of the bootstrapped switches after charge sharing."""
     gate = kit.nfet[SWITCH_LENGTH].curves[(corner, 0.1)]["cgg_f"][-1]
     boot = design.units["boot_cap"] * kit.mim[corner]
-    return kit.vdd(corner) * boot / (boot + boot_load(design.units, gate))
+    return kit.vdd(corner) * boot / (boot + boot_load(kit, design.units, gate))
+
+
+def hold_input(kit, design, corner):
+    """Capacitance on the hold virtual ground while CH tracks, with its switch open."""
+    hold = design.hold
+    point = amplifier_point(kit, corner, "hold", hold.current, hold.nin, hold.pin, hold.cls,
+                            kit.mim[corner])
+    return float(point["input"]) + ROUTE_NODE \
+        + design.units["hold_vg"] * kit.switches.nfet_cap(corner, design.vsw, False)
+
+
+def gain_error(point, c_vg, feedback_cap):
+    """Closed-loop gain error of a stage whose output settles on its feedback
+    capacitor: the finite gain, and the output's wiring to the gates.
+
+    With the gates held still by the loop, a capacitor Cc from the output to
+    the gates moves the virtual ground by Cc / Cls of the output, which the
+    charge on the virtual ground turns into a gain error of that times
+    (Cf + Cvg + Cls) / Cf, where Cls is both level-shift capacitors and Cvg
+    the rest of the virtual ground's capacitance.
+    """
+    others = c_vg - point["series"] + point["shift"]
+    finite = (1 + c_vg / feedback_cap) / point["gain"]
+    coupled = point["coupling"] / point["shift"] * (feedback_cap + others) / feedback_cap
+    return finite + coupled
 
 
 def read_figures(kit, design, corner, nin, pin, cls, current):
-    """Settling of the memory-cell read onto CH, vectorised."""
+    """Settling of the memory-cell read onto CH, vectorised.
+
+    The hold stage's virtual ground lies behind CH, held at vsw by its
+    switch, with the hold amplifier's input beside the switch.
+    """
     c_unit = kit.mim[corner]
-    point = amplifier_point(kit, corner, CELL_LENGTH, current, nin, pin, cls, c_unit)
+    point = amplifier_point(kit, corner, "cell", current, nin, pin, cls, c_unit)
     cbf, ch = design.cbf * c_unit, design.ch * c_unit
     c_vg = point["input"] + vg_parasitic(kit, design, corner)
     feedback = cbf / (cbf + c_vg)
+    plate = ch_plate(kit, design, corner)
     load = point["output"] + out_parasitic(kit, design, corner, ("boot_reset", "boot_read")) \
-        + ch + series(cbf, c_vg)
-    resistance = kit.switches.boot_ron(corner, boot_vgs(kit, design, corner), mid_levels(kit, corner)) \
-        / design.units["boot_read"] + kit.switches.nfet_ron(corner, design.vsw) / design.units["hold_vg"]
+        + design.cbf * MIM_BOTTOM + plate + ch + series(cbf, c_vg)
+    read = kit.switches.boot_ron(corner, boot_vgs(kit, design, corner), mid_levels(kit, corner)) \
+        / design.units["boot_read"]
+    hold_vg = kit.switches.nfet_ron(corner, design.vsw) / design.units["hold_vg"]
+    switch_tau = read * (ch + plate) + hold_vg * (ch + hold_input(kit, design, corner))
     time = settle_time(load, feedback, point["gm"], current, SWING * ch / load,
-                       BOOT_TURN_ON, resistance * ch)
-    return time, dict(point, feedback=feedback, load=load, c_vg=c_vg, switch=resistance)
+                       BOOT_TURN_ON, switch_tau)
+    return time, dict(point, feedback=feedback, load=load, c_vg=c_vg, switch=read + hold_vg,
+                      error=gain_error(point, c_vg, cbf))
 
 
 def hold_figures(kit, design, corner, nin, pin, cls, current):
     """Settling of the flip-around hold buffer into the output load, vectorised."""
     c_unit = kit.mim[corner]
-    point = amplifier_point(kit, corner, HOLD_LENGTH, current, nin, pin, cls, c_unit)
+    point = amplifier_point(kit, corner, "hold", current, nin, pin, cls, c_unit)
     ch = design.ch * c_unit
-    c_vgh = point["input"] + design.units["hold_vg"] * kit.switches.nfet_cap(corner, design.vsw, False) \
-        + WIRE_VG
+    c_vgh = point["input"] + ROUTE_NODE \
+        + design.units["hold_vg"] * kit.switches.nfet_cap(corner, design.vsw, False)
     feedback = ch / (ch + c_vgh)
+    plate = ch_plate(kit, design, corner)
     load = point["output"] + out_parasitic(kit, design, corner, ("boot_flip", "boot_out", "boot_reset")) \
-        + LOAD + series(ch, c_vgh)
+        + plate + LOAD + series(ch, c_vgh)
     vgs = boot_vgs(kit, design, corner)
     levels = mid_levels(kit, corner)
     resistance_out = kit.switches.boot_ron(corner, vgs, levels) / design.units["boot_out"]
     resistance_flip = kit.switches.boot_ron(corner, vgs, levels) / design.units["boot_flip"]
-    switch_tau = resistance_out * LOAD + resistance_flip * series(ch, c_vgh)
+    switch_tau = resistance_out * LOAD + resistance_flip * (series(ch, c_vgh) + plate)
     time = settle_time(load, feedback, point["gm"], current, SWING * LOAD / load,
                        BOOT_TURN_ON, switch_tau)
     return time, dict(point, feedback=feedback, load=load, c_vg=c_vgh,
-                      switch=resistance_out + resistance_flip)
+                      switch=resistance_out + resistance_flip, error=gain_error(point, c_vgh, ch))
 
 
-def size_amplifier(kit, design, name, limit, figures):
-    """Smallest current, then fastest unit counts, that settle at SETTLE_CORNERS."""
+def size_amplifier(kit, design, name, limit, figures, error_limit):
+    """Smallest current, then fastest unit counts, that settle at SETTLE_CORNERS
+    with a gain error within error_limit at every corner."""
     grid_n, grid_p, grid_c = np.meshgrid(INPUT_UNITS, INPUT_UNITS, LEVEL_SHIFT, indexing="ij")
     grid_n, grid_p, grid_c = grid_n.ravel(), grid_p.ravel(), grid_c.ravel()
 
     def worst(current):
         slowest = np.zeros(grid_n.shape)
-        for corner in SETTLE_CORNERS:
-            time, _ = figures(kit, design, corner, grid_n, grid_p, grid_c, current)
-            slowest = np.maximum(slowest, np.nan_to_num(time, nan=np.inf))
+        for corner in kit.corners:
+            time, point = figures(kit, design, corner, grid_n, grid_p, grid_c, current)
+            if corner in SETTLE_CORNERS:
+                slowest = np.maximum(slowest, np.nan_to_num(time, nan=np.inf))
+            error = np.nan_to_num(point["error"], nan=np.inf)
+            slowest = np.where(error * 100 <= error_limit, slowest, np.inf)
         return slowest
 
     # Settling improves with current, so the smallest current is found by bisection
@@ -608,7 +770,7 @@ def size_switches(kit, design):
 
     # Round up to whole groups of the capacitor array, two units each
     def boot_capacitor():
-        loaded = boot_load(units, gate)
+        loaded = boot_load(kit, units, gate)
         return 2 * max(1, math.ceil(BOOT_RATIO / (1 - BOOT_RATIO) * loaded / low / 2))
 
     # The capacitor is sized before the switches in each pass, because the
@@ -640,7 +802,8 @@ def noise_terms(kit, design, corner, cbf_scale=1.0):
     source = source_point(kit, design, corner)
     cell, hold = design.cell, design.hold
 
-    scaled = Design(design.vsw, design.cbf * cbf_scale, design.ch, units=design.units)
+    scaled = Design(design.vsw, design.cbf * cbf_scale, design.ch, units=design.units,
+                    cell=cell, hold=hold)
     _, read = read_figures(kit, scaled, corner, cell.nin, cell.pin, cell.cls, cell.current)
     _, buffer = hold_figures(kit, design, corner, hold.nin, hold.pin, hold.cls, hold.current)
     base, per_input = node_capacitance(kit, design, corner, source)
@@ -651,7 +814,7 @@ def noise_terms(kit, design, corner, cbf_scale=1.0):
     c_vg = read["c_vg"]
     write_feedback = cbf / (cbf + c_vg + node_worst)
     write_load = read["output"] + out_parasitic(kit, design, corner, ("boot_reset", "boot_read")) \
-        + series(cbf, c_vg + node_worst)
+        + design.cbf * cbf_scale * MIM_BOTTOM + series(cbf, c_vg + node_worst)
     write_band = write_feedback * read["gm"] / write_load / 4
     vg_variance = read["noise"] * write_band
     read_band = read["feedback"] * read["gm"] / read["load"] / 4
@@ -671,31 +834,31 @@ def cell_gain(kit, design, corner, cbf_scale=1.0):
     """Charge-to-output gain of a memory cell with its finite amplifier gain, in V/C."""
     c_unit = kit.mim[corner]
     cbf = design.cbf * c_unit * cbf_scale
-    scaled = Design(design.vsw, design.cbf * cbf_scale, design.ch, units=design.units)
     cell, hold = design.cell, design.hold
+    scaled = Design(design.vsw, design.cbf * cbf_scale, design.ch, units=design.units,
+                    cell=cell, hold=hold)
     _, read = read_figures(kit, scaled, corner, cell.nin, cell.pin, cell.cls, cell.current)
     _, buffer = hold_figures(kit, design, corner, hold.nin, hold.pin, hold.cls, hold.current)
-    cell_error = (1 + read["c_vg"] / cbf) / read["gain"]
-    hold_error = (1 + buffer["c_vg"] / (design.ch * c_unit)) / buffer["gain"]
-    return float(1 / cbf / (1 + cell_error) / (1 + hold_error)), float(cell_error), float(hold_error)
+    cell_error, hold_error = float(read["error"]), float(buffer["error"])
+    return float(1 / cbf / (1 + cell_error) / (1 + hold_error)), cell_error, hold_error
 
 
 def nonlinearity(kit, design, corner):
-    """Best-fit deviation over the swing from the change of the gain error, in %."""
+    """Best-fit deviation over the swing from the change of the gain error, in %.
+
+    A gain error that changes evenly by d over the swing bows the transfer
+    by d/12 of the swing from its least-squares line.
+    """
     cell = design.cell
+    c_unit = kit.mim[corner]
+    cbf = design.cbf * c_unit
     errors = []
     for shift in (-SWING / 2, SWING / 2):
-        c_unit = kit.mim[corner]
-        point = amplifier_point(kit, corner, CELL_LENGTH, cell.current, cell.nin, cell.pin,
-                                cell.cls, c_unit)
-        n, p, ncas, pcas = telescopic_devices(kit, corner, CELL_LENGTH, cell.current, cell.nin,
-                                              cell.pin, shift)
-        rout = 1.0 / (cell.nin * ncas["gds_s"] * n["gds_s"] / ncas["gm_s"]
-                      + cell.pin * pcas["gds_s"] * p["gds_s"] / pcas["gm_s"])
-        cbf = design.cbf * c_unit
+        point = amplifier_point(kit, corner, "cell", cell.current, cell.nin, cell.pin, cell.cls,
+                                c_unit, shift)
         c_vg = point["input"] + vg_parasitic(kit, design, corner)
-        errors.append(float((1 + c_vg / cbf) / (point["gm"] * rout)))
-    return abs(errors[1] - errors[0]) / 6 * 100
+        errors.append(float((1 + c_vg / cbf) / point["gain"]))
+    return abs(errors[1] - errors[0]) / 12 * 100
 
 
 def clock_lines(kit, design, corner):
@@ -772,15 +935,57 @@ def area(kit, design):
 # Search
 # ---------------------------------------------------------------------------
 
+def bench_loads(kit, design):
+    """Capacitance that the cell testbenches add for what the slice joins to
+    each node and no cell of theirs holds, the largest over the corners.
+
+    The read testbench holds the memory-cell amplifier with CBF, one read
+    switch, CH, the hold virtual-ground switch and the hold buffer; the
+    hold testbench holds the hold buffer with CH and the flip switch.
+    """
+    found = {}
+
+    def keep(name, value):
+        found[name] = max(found.get(name, 0.0), float(value))
+
+    for corner in kit.corners:
+        off = kit.switches.nfet_cap(corner, min(vcm(kit, corner), 0.8), False)
+        source = source_point(kit, design, corner)
+        base, per_input = node_capacitance(kit, design, corner, source)
+        bottom = design.ch * MIM_BOTTOM + ROUTE_NODE
+        keep("load_cell_vg",  vg_parasitic(kit, design, corner))
+        keep("load_cell_out", out_parasitic(kit, design, corner, ("boot_reset",))
+             + design.cbf * MIM_BOTTOM)
+        keep("load_node",     base + INPUTS * per_input)
+        keep("load_read_ch",  bottom + (design.units["boot_read"] + design.units["boot_flip"]) * off)
+        keep("load_flip_ch",  bottom + 2 * design.units["boot_read"] * off)
+        keep("load_hold_vg",  ROUTE_NODE
+             + design.units["hold_vg"] * kit.switches.nfet_cap(corner, design.vsw, False))
+        keep("load_hold_out", out_parasitic(kit, design, corner, ("boot_reset",)))
+        keep("load_route",    ROUTE_NODE)
+    return found
+
+
 def build(kit, vsw, cbf, ch):
-    """A complete design at one vsw, CBF and CH, or None if an amplifier cannot settle."""
+    """A complete design at one vsw, CBF and CH, or one whose field failed
+    says which amplifier cannot be sized and why.
+
+    The hold buffer is sized first, because the read sees its input behind
+    CH. An amplifier that settles at no current fails with 'settling'; one
+    that settles only with too large a gain error fails with 'gain error'.
+    """
     design = Design(vsw, cbf, ch)
     size_source(kit, design)
     size_switches(kit, design)
-    design.cell = size_amplifier(kit, design, "cell", SETTLE_MARGIN * READ_TIME, read_figures)
-    design.hold = size_amplifier(kit, design, "hold", SETTLE_MARGIN * SLOT_TIME, hold_figures)
-    if design.cell is None or design.hold is None:
-        return None
+    for name, limit, figures, error in (
+            ("hold", SETTLE_MARGIN * SLOT_TIME, hold_figures, HOLD_GAIN_ERROR),
+            ("cell", SETTLE_MARGIN * READ_TIME, read_figures, CELL_GAIN_ERROR)):
+        amplifier = size_amplifier(kit, design, name, limit, figures, GAIN_MARGIN * error)
+        if amplifier is None:
+            settles = size_amplifier(kit, design, name, limit, figures, math.inf) is not None
+            design.failed = f"{name} {'gain error' if settles else 'settling'}"
+            return design
+        setattr(design, name, amplifier)
     evaluate(kit, design)
     return design
 
@@ -834,6 +1039,7 @@ def evaluate(kit, design):
         }
     design.power = supply(kit, design, POWER_CORNER)
     design.area = area(kit, design)
+    design.loads = bench_loads(kit, design)
     judge(kit, design)
 
 
@@ -871,26 +1077,33 @@ def judge(kit, design):
 
 def search(kit):
     """The pair CBF and CH of least total capacitance that meets the noise
-    budget, at the vsw of least power. For each CBF the smallest CH is found
-    by bisection, because the budget falls as CH grows."""
+    budget, at the vsw of least power.
+
+    For each CBF the smallest CH is found by bisection. The budget falls as
+    CH grows, and the read stops settling at some large CH, so a CH whose
+    design meets the budget or cannot settle lies above the one sought.
+    """
     def meets(design):
-        return design is not None and budget(design) <= NOISE_BUDGET
+        return not design.failed and budget(design) <= NOISE_BUDGET
+
+    def above(design):
+        return design.failed.endswith("settling") or meets(design)
 
     best = None
     for cbf in CAP_UNITS:
         if best is not None and cbf + CAP_UNITS[0] > best[0][0]:
             break
         for vsw in VSW_CHOICES:
-            if not meets(build(kit, vsw, cbf, CAP_UNITS[-1])):
-                continue
             low, high = 0, len(CAP_UNITS) - 1
             while low < high:
                 middle = (low + high) // 2
-                if meets(build(kit, vsw, cbf, CAP_UNITS[middle])):
+                if above(build(kit, vsw, cbf, CAP_UNITS[middle])):
                     high = middle
                 else:
                     low = middle + 1
             found = build(kit, vsw, cbf, CAP_UNITS[high])
+            if not meets(found):
+                continue
             rank = (found.cbf + found.ch, sum(found.power.values()), found.cbf, found.vsw)
             if best is None or rank < best[0]:
                 best = (rank, found)
@@ -937,6 +1150,48 @@ def switch_table(kit, design):
         ron, corner = lookup(key)
         table.append((name, count, node, level, kind, units[key], ron, corner))
     return table
+
+
+def wiring_table(kit, design):
+    """Each named node's wiring with whether it was extracted or estimated."""
+    def shown(key):
+        path = kit.wiring_sources[key]
+        try:
+            path = path.resolve().relative_to(ROOT)
+        except ValueError:
+            pass
+        return f"extracted, {path}"
+
+    labels = [
+        ("cell_vg",    "memory-cell virtual ground in tok_amp_cell"),
+        ("cell_out",   "memory-cell output in tok_amp_cell"),
+        ("cell_gn",    "memory-cell GN"),
+        ("cell_gp",    "memory-cell GP"),
+        ("cell_vg_gn", "memory-cell VG to GN, beside CLN"),
+        ("cell_vg_gp", "memory-cell VG to GP, beside CLP"),
+        ("hold_vg",    "hold virtual ground in tok_amp_hold"),
+        ("hold_out",   "hold output in tok_amp_hold"),
+        ("hold_gn",    "hold GN"),
+        ("hold_gp",    "hold GP"),
+        ("hold_vg_gn", "hold VG to GN, beside CLN"),
+        ("hold_vg_gp", "hold VG to GP, beside CLP"),
+        ("boot_gate",  "bootstrapped switch G"),
+        ("boot_top",   "bootstrapped switch CT"),
+    ]
+    rows = [(label, kit.wire(key), shown(key)) for key, label in labels]
+    estimated = "estimated, no layout yet"
+    rows += [
+        ("memory-cell virtual ground outside tok_amp_cell", ROUTE_NODE, estimated),
+        ("memory-cell output outside tok_amp_cell", ROUTE_NODE + design.cbf * MIM_BOTTOM,
+         f"estimated, no layout yet (CBF bottom plate {design.cbf} x {MIM_BOTTOM * 1e15:.1f} fF)"),
+        ("CH, plate of the read and flip switches", ROUTE_NODE + design.ch * MIM_BOTTOM,
+         f"estimated, no layout yet (CH bottom plate {design.ch} x {MIM_BOTTOM * 1e15:.1f} fF)"),
+        ("CH, plate of the hold virtual ground outside tok_amp_hold", ROUTE_NODE, estimated),
+        ("hold output outside tok_amp_hold", ROUTE_NODE, estimated),
+        ("summation node", WIRE_NODE, estimated),
+        ("clock phase line", WIRE_PHASE, estimated),
+    ]
+    return rows
 
 
 def capacitor_table(kit, design):
@@ -990,6 +1245,7 @@ def parameters(design):
         ("gm_pstack_m", str(design.source["stack_p"])),
         ("gm_l", f"{SOURCE_LENGTH:.2f}"),
     ]
+    values += [(name, f"{value * 1e15:.0f}f") for name, value in design.loads.items()]
     return values
 
 
@@ -1044,10 +1300,17 @@ def report(kit, design):
                         f"pfet {design.hold.pin} units of L {design.hold.length:.2f}, "
                         f"level shift {design.hold.cls} MiM units"],
     ])
-    table("2. Switches", ["Switch", "Count", "Node", "Level", "Kind", "Units", "Worst ron", "At"],
+    table("2. Wiring of the named nodes", ["Node", "Wiring, fF", "Source"],
+          [[label, f"{value * 1e15:.2f}", source] for label, value, source in wiring_table(kit, design)])
+
+    table("3. Input drain voltages from the bias, V", ["Device"] + corners,
+          [[f"{name} {device} input"] + [f"{kit.drain(c, name)[index]:.3f}" for c in corners]
+           for name in ("cell", "hold") for index, device in enumerate(("nfet", "pfet"))])
+
+    table("4. Switches", ["Switch", "Count", "Node", "Level", "Kind", "Units", "Worst ron", "At"],
           [[n, c, node, level, kind, u, f"{r:.0f} ohm", corner]
            for n, c, node, level, kind, u, r, corner in switch_table(kit, design)])
-    table("3. Capacitors and their reset", ["Capacitor", "Count", "MiM units", "Plate one", "Plate two"],
+    table("5. Capacitors and their reset", ["Capacitor", "Count", "MiM units", "Plate one", "Plate two"],
           [[n, c, u if u else "-", a, b] for n, c, u, a, b in capacitor_table(kit, design)])
 
     keys = [("read_ns", "CH read settling, ns", "{:.2f}"), ("hold_ns", "Output settling, ns", "{:.2f}"),
@@ -1066,7 +1329,7 @@ def report(kit, design):
             ("tgate_ron", "Transmission-gate unit worst ron, ohm", "{:.0f}"),
             ("write_tau_ns", "Summation-node time constant, ns", "{:.3f}"),
             ("nonlinearity", "Nonlinearity, %", "{:.4f}")]
-    table("4. Amplifiers and switches by corner", ["Figure"] + corners,
+    table("6. Amplifiers and switches by corner", ["Figure"] + corners,
           [[label] + [fmt.format(design.corners[c][key]) for c in corners] for key, label, fmt in keys])
 
     source_keys = [("noise", "Output noise, pA/rtHz", lambda v: f"{math.sqrt(v) * 1e12:.3f}"),
@@ -1074,14 +1337,14 @@ def report(kit, design):
                    ("low", "Compliance low, V", lambda v: f"{v:.2f}"),
                    ("high", "Compliance high, V", lambda v: f"{v:.2f}"),
                    ("input", "Input full scale, mV peak", lambda v: f"{v * 1e3:.0f}")]
-    table("5. Transconductor by corner", ["Figure"] + corners,
+    table("7. Transconductor by corner", ["Figure"] + corners,
           [[label] + [fmt(float(design.corners[c]["source"][key])) for c in corners]
            for key, label, fmt in source_keys])
 
     terms = ["input", "reset", "amplifier", "write", "hold", "buffer"]
     rows = [[term] + [f"{design.corners[c]['terms'][term] * 1e3:.3f}" for c in corners] for term in terms]
     rows.append(["total"] + [f"{design.corners[c]['noise_mv']:.3f}" for c in corners])
-    table("6. Output noise by term, mV rms", ["Term"] + corners, rows)
+    table("8. Output noise by term, mV rms", ["Term"] + corners, rows)
     out(f"Budget at {BUDGET_CORNER} with the kit's low capacitance and {ESTIMATE_ERROR * 100:.0f} % "
         f"estimate error: {budget(design) * 1e3:.3f} mV against {NOISE_BUDGET * 1e3:.1f} mV.")
 
@@ -1089,14 +1352,14 @@ def report(kit, design):
     vdd = kit.vdd(POWER_CORNER)
     rows = [[name, f"{value * 1e6:.1f}", f"{value * vdd * 1e3:.3f}"] for name, value in power.items()]
     rows.append(["total", f"{sum(power.values()) * 1e6:.1f}", f"{sum(power.values()) * vdd * 1e3:.3f}"])
-    table(f"7. Supply at {POWER_CORNER}, {vdd:.2f} V", ["Consumer", "uA", "mW"], rows)
+    table(f"9. Supply at {POWER_CORNER}, {vdd:.2f} V", ["Consumer", "uA", "mW"], rows)
 
-    table(f"7.1 Clock lines at {POWER_CORNER}", ["Line", "Count", "Gates, fF", "Wire, fF", "Toggles a frame",
+    table(f"9.1 Clock lines at {POWER_CORNER}", ["Line", "Count", "Gates, fF", "Wire, fF", "Toggles a frame",
                                                   "Current, uA"],
           [[name, count, f"{load * 1e15:.1f}", f"{WIRE_PHASE * 1e15:.0f}", rate, f"{current * 1e6:.1f}"]
            for name, count, load, rate, current in clock_lines(kit, design, POWER_CORNER)])
 
-    table("8. Slice rows by prediction", ["Row", "Predicted", "Limit", "Worst corner", "Verdict"],
+    table("10. Slice rows by prediction", ["Row", "Predicted", "Limit", "Worst corner", "Verdict"],
           [[name, f"{value:.4g} {unit}", f"{limit:g} {unit}", corner, "met" if met else "unmet"]
            for name, (value, unit, limit, corner, met) in design.rows.items()])
 
@@ -1104,7 +1367,7 @@ def report(kit, design):
     out("pattern, noise_model, model_gain and model_delay rows are not predicted here; they need the")
     out("slice testbenches and the Verilog-A model of later steps.")
 
-    table("9. Memory cell 1 with CBF halved", ["Figure"] + list(NOISE_CORNERS), [
+    table("11. Memory cell 1 with CBF halved", ["Figure"] + list(NOISE_CORNERS), [
         ["noise, mV rms"] + [f"{design.faulted[c]['noise_mv']:.3f}" for c in NOISE_CORNERS],
         ["gain_match, %"] + [f"{design.faulted[c]['gain_match_pct']:.1f}" for c in NOISE_CORNERS],
     ])
@@ -1116,9 +1379,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tokmere.sizing")
     parser.add_argument("--tables", type=Path, default=None, help="folder of the device tables")
     parser.add_argument("--output", type=Path, default=DESIGN, help="folder of the parameter files")
+    parser.add_argument("--extracted", type=Path, default=wiring_reader.EXTRACTED,
+                        help="folder of the netlists that signoff extract writes")
+    parser.add_argument("--drains", type=Path, default=bias_study.POINTS,
+                        help="input drain voltages from the bias study")
     arguments = parser.parse_args(argv)
     try:
-        kit = Kit.load(arguments.tables)
+        kit = Kit.load(arguments.tables, arguments.extracted, arguments.drains)
         design = search(kit)
     except (SizingError, tables.TableError, corner_table.CornerError) as error:
         print(f"sizing: {error}", file=sys.stderr)
