@@ -114,8 +114,8 @@ $(VENV)/.installed: python/requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r python/requirements.txt
 	touch $@
 
-# Device tables from ngspice sweeps of the extracted units at every corner,
-# committed under design/
+# Device tables from ngspice sweeps of the extracted units and series stacks
+# at every corner, committed under design/
 units: layout
 	rm -rf build/units
 	$(MAGIC) layout/units.tcl </dev/null > build/units.log 2>&1 || { cat build/units.log; exit 1; }
