@@ -1,5 +1,5 @@
 # ===========================================================================
-# tables.py  Device tables of the unit fingers at every corner
+# tables.py  Device tables of the units and stacks at every corner
 # ===========================================================================
 
 import math
@@ -18,6 +18,9 @@ TABLES    = ROOT / "design" / "tables"
 RUNS      = ROOT / "build" / "tables"
 UNITS     = ROOT / "build" / "units"
 GENERATOR = "python/tokmere/tables.py"
+
+# Each ngspice run is single-threaded in its own folder (ngspice.run), so
+# the runs in flight take WORKERS cores
 WORKERS   = 2
 
 # Small-signal figures come from .ac at one frequency. The models are
@@ -26,11 +29,18 @@ WORKERS   = 2
 PROBE_HZ  = 1e6
 NOISE_HZ  = 10e6
 
+# The inner nodes of a stack in weak inversion charge through gigaohms, so
+# that at PROBE_HZ their capacitance would take part of the drain current.
+# The stack's gm and gds are read at 1 Hz instead.
+STACK_PROBE_HZ = 1.0
+
+# Drain current noise, sensed by a zero-volt source in the drain whose
+# current a 1-ohm transresistance turns into the noise output
+NOISE = [f"noise v(sense) vg lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
+         "let sid_a2hz = onoise_spectrum^2", "print sid_a2hz"]
+
 POINT = re.compile(r"^point (\d+)\s*$")
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-# Figures that may take either sign, all others must be positive
-SIGNED = {"cgd_f"}
 
 
 class TableError(Exception):
@@ -46,6 +56,10 @@ FAMILIES = {
     "pfet": {"device": "sky130_fd_pr__pfet_01v8", "width": 2.0},
 }
 LENGTHS = {"l0p15": 0.15, "l0p50": 0.50, "l1p00": 1.00}
+
+# Series stacks of the summing transconductor, drawn by layout/units.tcl
+STACK_LENGTH = "l1p00"
+STACK_COUNTS = range(2, 41)
 
 GMID_COLUMNS = [
     ("corner",   "",      "corner of the slice specification"),
@@ -79,10 +93,26 @@ RON_BOOT_COLUMNS = [
     ("level_v",  "V",     "voltage of both switch terminals"),
     ("ron_ohm",  "ohm",   "on-resistance at zero drain-source voltage"),
 ]
+STACK_COLUMNS = [
+    ("corner",   "",      "corner of the slice specification"),
+    ("count",    "",      "units in series"),
+    ("vds_v",    "V",     "drain-source voltage of the stack, magnitude"),
+    ("vgs_v",    "V",     "gate-source voltage, magnitude"),
+    ("id_a",     "A",     "drain current, magnitude"),
+    ("gm_s",     "S",     "transconductance at the terminals"),
+    ("gds_s",    "S",     "output conductance at the terminals"),
+    ("sid_a2hz", "A2/Hz", "drain current noise density at 10 MHz"),
+]
 MIM_COLUMNS = [
     ("corner",   "",      "corner of the slice specification"),
     ("c_unit_f", "F",     "capacitance of one MiM unit"),
 ]
+
+
+UNIT_EXTRACTED  = ["The unit is the one extracted by Magic from its layout (layout/units.tcl),",
+                   "with its junction and wiring capacitance."]
+STACK_EXTRACTED = ["The stack is the one drawn by tokmere::stack and extracted by Magic",
+                   "(layout/units.tcl), with its junction and wiring capacitance."]
 
 
 def kinds():
@@ -101,7 +131,29 @@ def kinds():
                           "in saturation.",
                           "Rows are sorted by corner in the order of the specification, "
                           "then by vds_v and vgs_v."],
+                "extracted": UNIT_EXTRACTED,
+                "signed":    {"cgd_f"},
             }
+    for family, device in FAMILIES.items():
+        rail = "0 V" if family == "nfet" else "vdd"
+        found[f"stack_{family}_{STACK_LENGTH}"] = {
+            "columns": STACK_COLUMNS,
+            "keys":    ["count", "vds_v", "vgs_v"],
+            "about": [f"Series stack of count {device['device']} units, "
+                      f"W {device['width']:.0f} um, L {LENGTHS[STACK_LENGTH]:.2f} um each, "
+                      "all gates together.",
+                      f"Source and body at {rail}, drain vds_v from the source. "
+                      "Voltages and currents are magnitudes.",
+                      "gm_s and gds_s are read at 1 Hz, sid_a2hz at 10 MHz.",
+                      "Where the drain current is near vds_v times 1 pS, it is that of the gmin of "
+                      "ngspice across",
+                      "the junctions, and gm_s there is at the resolution of the solver and can be "
+                      "slightly negative.",
+                      "Rows are sorted by corner in the order of the specification, "
+                      "then by count, vds_v and vgs_v."],
+            "extracted": STACK_EXTRACTED,
+            "signed":    {"gm_s"},
+        }
     found["ron_nfet"] = {
         "columns": RON_NFET_COLUMNS,
         "keys":    ["level_v"],
@@ -110,6 +162,8 @@ def kinds():
                   "the capacitance of both terminals driven together. The off capacitance",
                   "is that of one terminal with the other terminal held.",
                   "Rows are sorted by corner in the order of the specification, then by level_v."],
+        "extracted": UNIT_EXTRACTED,
+        "signed":    set(),
     }
     found["ron_tgate"] = {
         "columns": RON_TGATE_COLUMNS,
@@ -117,6 +171,8 @@ def kinds():
         "about": ["On-resistance of the switch unit, nfet W 1 um and pfet W 2 um, L 0.15 um.",
                   "nfet gate at vdd and body at 0 V, pfet gate at 0 V and body at vdd.",
                   "Rows are sorted by corner in the order of the specification, then by level_v."],
+        "extracted": UNIT_EXTRACTED,
+        "signed":    set(),
     }
     found["ron_boot"] = {
         "columns": RON_BOOT_COLUMNS,
@@ -125,12 +181,16 @@ def kinds():
                   "Body tied to the source, gate held vgs_v above both terminals.",
                   "Rows are sorted by corner in the order of the specification, "
                   "then by vgs_v and level_v."],
+        "extracted": UNIT_EXTRACTED,
+        "signed":    set(),
     }
     found["mim"] = {
         "columns": MIM_COLUMNS,
         "keys":    [],
         "about": ["Capacitance between the plates of the MiM unit cap_mim_m3_1, W 5 um, L 5 um, from .ac.",
                   "Rows are in the order of the specification."],
+        "extracted": UNIT_EXTRACTED,
+        "signed":    set(),
     }
     return found
 
@@ -154,6 +214,13 @@ def steps(start, stop, step):
     return [round(start + index * step, 6) for index in range(count + 1)]
 
 
+def stack_drains(family, vdd):
+    """Drain-source voltages of a stack, for the pfet only those up to vdd - 0.30 V."""
+    if family == "nfet":
+        return [0.30, 0.40, 0.50, 0.60]
+    return [vds for vds in steps(1.00, 1.60, 0.10) if vds <= vdd - 0.30 + 1e-9]
+
+
 def boot_gates(vdd):
     return sorted({vgs for vgs in (1.20, 1.30, 1.40, 1.50, vdd) if vgs <= vdd + 1e-9})
 
@@ -172,11 +239,11 @@ def point_lines(index, settings, analyses):
     return lines
 
 
-def ac_lines(driven, figures):
+def ac_lines(driven, figures, hertz=PROBE_HZ):
     """One .ac with the sources in driven at 1 V, and the figures it gives."""
-    omega = f"(2*pi*{PROBE_HZ:g})"
+    omega = f"(2*pi*{hertz:g})"
     lines = [f"alter @{source}[acmag] = 1" for source in driven]
-    lines.append(f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}")
+    lines.append(f"ac lin 1 {hertz:g} {hertz:g}")
     lines += [f"let {name} = {expression.replace('OMEGA', omega)}" for name, expression in figures]
     lines.append("print " + " ".join(name for name, _ in figures))
     lines += [f"alter @{source}[acmag] = 0" for source in driven]
@@ -210,8 +277,6 @@ def gmid_job(family, length, corner):
     sign   = 1.0 if family == "nfet" else -1.0
     model  = f"@m.xdut.{device_instance(cell, device)}.m{device}"
 
-    # The drain current is sensed by a zero-volt source, whose current a
-    # 1-ohm transresistance turns into the noise output.
     netlist = [
         f"xdut d g s b {cell}",
         "vdrive dd 0 0 ac 0",
@@ -228,8 +293,7 @@ def gmid_job(family, length, corner):
         ac_lines(["vdrive"], [("gds_s", "real(i(vsense))"), ("cgd_f", "imag(i(vg))/OMEGA"),
                               ("cdb_f", "imag(i(vb))/OMEGA")]),
         ac_lines(["vs"],     [("cgs_f", "imag(i(vg))/OMEGA")]),
-        [f"noise v(sense) vg lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
-         "let sid_a2hz = onoise_spectrum^2", "print sid_a2hz"],
+        NOISE,
     ]
 
     # Sweep
@@ -242,6 +306,40 @@ def gmid_job(family, length, corner):
     name = f"gmid_{family}_{length}"
     return {"table": name, "run": f"{name}_{corner['name']}", "corner": corner, "rows": rows,
             "deck": deck(name, cell, netlist, points)}
+
+
+def stack_job(family, count, corner):
+    vdd  = corner["vdd"]
+    cell = f"tok_stack_{family}_{STACK_LENGTH}_n{count}"
+    rail = 0.0 if family == "nfet" else vdd
+    sign = 1.0 if family == "nfet" else -1.0
+
+    # The bodies are tied to the rail port inside the stack
+    netlist = [
+        f"xdut d g s {cell}",
+        "vdrive dd 0 0 ac 0",
+        "vsense dd d 0",
+        "vg g 0 0 ac 0",
+        f"vs s 0 {rail:g} ac 0",
+        "hsense sense 0 vsense 1",
+    ]
+    analyses = [
+        ["op", "let id_a = abs(i(vsense))", "print id_a"],
+        ac_lines(["vg"],     [("gm_s", "real(i(vsense))")], STACK_PROBE_HZ),
+        ac_lines(["vdrive"], [("gds_s", "real(i(vsense))")], STACK_PROBE_HZ),
+        NOISE,
+    ]
+
+    # Sweep
+    rows, points = [], []
+    for vds in stack_drains(family, vdd):
+        for vgs in steps(0.30, vdd, 0.025):
+            settings = [("vg", rail + sign * vgs), ("vdrive", rail + sign * vds)]
+            points.append(point_lines(len(points), settings, analyses))
+            rows.append({"corner": corner["name"], "count": count, "vds_v": vds, "vgs_v": vgs})
+    name = f"stack_{family}_{STACK_LENGTH}"
+    return {"table": name, "run": f"{name}_n{count}_{corner['name']}", "corner": corner,
+            "rows": rows, "deck": deck(name, cell, netlist, points)}
 
 
 def ron_nfet_job(corner):
@@ -328,6 +426,9 @@ def jobs(table):
             for length in LENGTHS:
                 found.append(gmid_job(family, length, corner))
         found += [ron_nfet_job(corner), ron_tgate_job(corner), ron_boot_job(corner), mim_job(corner)]
+        for family in FAMILIES:
+            for count in STACK_COUNTS:
+                found.append(stack_job(family, count, corner))
     return found
 
 
@@ -340,8 +441,11 @@ def errors(text):
         raise TableError(f"ngspice: {line}")
 
 
-def parse(text, count, names):
-    """Figures of count points from ngspice output, as one dict per point."""
+def parse(text, count, names, signed=frozenset()):
+    """Figures of count points from ngspice output, as one dict per point.
+
+    Figures in signed may take either sign, all others must be positive.
+    """
     errors(text)
 
     points, current = [], None
@@ -363,7 +467,7 @@ def parse(text, count, names):
                 raise TableError(f"point {len(points) - 1}: {name} = {number} is not a number") from None
             if not math.isfinite(value):
                 raise TableError(f"point {len(points) - 1}: {name} = {number} is not finite")
-            if value <= 0 and name not in SIGNED:
+            if value <= 0 and name not in signed:
                 raise TableError(f"point {len(points) - 1}: {name} = {number} is not positive")
             current[name] = value
 
@@ -385,7 +489,7 @@ def run(job):
     names = [column for column in columns(job["table"]) if column not in job["rows"][0]]
     try:
         text = ngspice.run(folder, job["deck"], ["set numdgt=12"])
-        figures = parse(text, len(job["rows"]), names)
+        figures = parse(text, len(job["rows"]), names, kinds()[job["table"]]["signed"])
     except (TableError, ngspice.NgspiceError) as error:
         raise TableError(f"{job['run']}: {error} (see {folder / 'ngspice.out'})") from None
     return [row | point for row, point in zip(job["rows"], figures)]
@@ -413,6 +517,8 @@ def run_all(todo):
 def field(column, value, keys):
     if column == "corner":
         return value
+    if column == "count":
+        return f"{value:d}"
     if column in keys:
         return f"{value:.3f}"
     return f"{value:.6e}"
@@ -423,9 +529,7 @@ def text(name, rows, order):
     names = columns(name)
     width = max(len(column) for column in names)
     lines = [f"# {name}.csv  generated by {GENERATOR} through `make tables`. Do not edit.",
-             *[f"# {line}" for line in table["about"]],
-             "# The unit is the one extracted by Magic from its layout (layout/units.tcl),",
-             "# with its junction and wiring capacitance.",
+             *[f"# {line}" for line in table["about"] + table["extracted"]],
              "# Columns, units and meaning:"]
     for column, unit, meaning in table["columns"]:
         lines.append(f"#   {column:<{width}}  {unit or '-':<5}  {meaning}")
@@ -535,6 +639,12 @@ def ron_boot(folder=TABLES):
 
 def mim(folder=TABLES):
     return load("mim", folder)
+
+
+def stack(family, folder=TABLES):
+    if family not in FAMILIES:
+        raise TableError(f"no stack table for {family}")
+    return load(f"stack_{family}_{STACK_LENGTH}", folder)
 
 
 # ---------------------------------------------------------------------------
