@@ -2,11 +2,14 @@
 # test_tables.py  Device table reader, parser and figure checks
 # ===========================================================================
 
+import math
 import os
 import re
 import shutil
 import unittest
 from pathlib import Path
+
+import numpy as np
 
 from tokmere import ngspice, tables
 from tokmere.corners import ROOT, corners
@@ -17,6 +20,12 @@ RUNS  = ROOT / "build" / "table_tests"
 
 # Names printed per point in the ngspice output cases
 RON_NAMES = ["ron_ohm", "c_on_f", "c_off_f"]
+
+BOLTZMANN = 1.380649e-23
+
+# Below this drain current the gmin of ngspice swamps the channel, as in
+# the sizing's look-ups
+ID_FLOOR  = 1e-10
 
 
 # ---------------------------------------------------------------------------
@@ -74,6 +83,28 @@ class Reader(unittest.TestCase):
     def test_unknown_table(self):
         with self.assertRaises(TableError):
             tables.gmid("nfet", "l0p25")
+        with self.assertRaises(TableError):
+            tables.stack("nmos")
+
+    def test_stack_good_case(self):
+        table = tables.stack("nfet", CASES / "good")
+        self.assertEqual(list(table), tables.columns("stack_nfet_l1p00"))
+        self.assertEqual(list(table["count"]), [2, 14, 14])
+        row = tables.select(table, "tt", count=14, vds_v=0.5)
+        self.assertAlmostEqual(row["sid_a2hz"][0] / 4.010766e-26, 1.0, places=9)
+        self.assertLess(tables.select(table, "slow_cold", count=14)["gm_s"][0], 0)
+
+    def test_stack_garbled_number(self):
+        with self.assertRaisesRegex(TableError, "sid_a2hz '4.01O766e-26' is not a number"):
+            tables.stack("nfet", CASES / "garbled")
+
+    def test_stack_missing_column(self):
+        with self.assertRaisesRegex(TableError, "columns"):
+            tables.stack("pfet", CASES / "missing_column")
+
+    def test_stack_missing_file(self):
+        with self.assertRaisesRegex(TableError, "is missing"):
+            tables.stack("pfet", CASES / "good")
 
 
 # ---------------------------------------------------------------------------
@@ -123,6 +154,12 @@ class Sweeps(unittest.TestCase):
         with self.assertRaises(TableError):
             tables.steps(0.20, 1.61, 0.025)
 
+    def test_stack_drains(self):
+        self.assertEqual(tables.stack_drains("nfet", 1.80), [0.30, 0.40, 0.50, 0.60])
+        self.assertEqual(tables.stack_drains("pfet", 1.60), [1.0, 1.1, 1.2, 1.3])
+        self.assertEqual(tables.stack_drains("pfet", 1.80)[-1], 1.5)
+        self.assertEqual(tables.stack_drains("pfet", 1.95)[-1], 1.6)
+
     def test_boot_gates(self):
         self.assertEqual(tables.boot_gates(1.60), [1.2, 1.3, 1.4, 1.5, 1.6])
         self.assertEqual(tables.boot_gates(1.50), [1.2, 1.3, 1.4, 1.5])
@@ -141,6 +178,16 @@ class Sweeps(unittest.TestCase):
         table = tables.ron_tgate(folder)
         self.assertEqual(table["corner"], ["tt", "tt", "slow_hot"])
         self.assertEqual(list(table["ron_ohm"]), [800.0, 900.0, 2000.0])
+
+    def test_stack_count_is_written_whole(self):
+        order = {"tt": 0}
+        figures = {"id_a": 3e-7, "gm_s": 2.6e-6, "gds_s": 5e-9, "sid_a2hz": 4e-26}
+        rows = [{"corner": "tt", "count": 14, "vds_v": 0.5, "vgs_v": 0.8} | figures,
+                {"corner": "tt", "count": 2, "vds_v": 0.6, "vgs_v": 0.8} | figures]
+        content = tables.text("stack_nfet_l1p00", rows, order)
+        lines = [line for line in content.splitlines() if not line.startswith("#")]
+        self.assertEqual(lines[1], "tt,2,0.600,0.800,3.000000e-07,2.600000e-06,5.000000e-09,4.000000e-26")
+        self.assertTrue(lines[2].startswith("tt,14,0.500,"))
 
 
 # ---------------------------------------------------------------------------
@@ -201,6 +248,69 @@ class Figures(unittest.TestCase):
         expected = area_f * (area + dw_um / 2 * perimeter + dw_um ** 2) + float(wiring[0]) * 1e-15
         unit = tables.select(tables.mim(), "tt")["c_unit_f"][0]
         self.assertAlmostEqual(unit / expected, 1.0, delta=0.005)
+
+
+# ---------------------------------------------------------------------------
+# Series stacks against hand calculations
+# ---------------------------------------------------------------------------
+
+def curve(table, corner, **equal):
+    """Rows of one drain-current curve above the floor, in rising current."""
+    rows = tables.select(table, corner, **equal)
+    keep = rows["id_a"] >= ID_FLOOR
+    order = np.argsort(rows["vgs_v"][keep])
+    found = {column: values[keep][order] for column, values in rows.items() if column != "corner"}
+    if np.any(np.diff(found["id_a"]) <= 0):
+        raise AssertionError(f"drain current does not rise with vgs at {corner}, {equal}")
+    return found
+
+
+def at_current(rows, current, column):
+    """A figure of a curve at a drain current, interpolated in log current."""
+    if not rows["id_a"][0] <= current <= rows["id_a"][-1]:
+        raise AssertionError(f"{current:.3e} A is outside the curve")
+    return float(np.interp(math.log(current), np.log(rows["id_a"]), rows[column]))
+
+
+class Stacks(unittest.TestCase):
+
+    # Transconductor bias of the sizing report and the slice's nfet stack
+    CURRENT = 747e-9
+    COUNT   = 14
+
+    @classmethod
+    def setUpClass(cls):
+        cls.stack = tables.stack("nfet")
+        cls.unit  = tables.gmid("nfet", "l1p00")
+        cls.temp  = corners()["tt"]["temp"] + 273.15
+
+    def test_long_stack_noise_is_thermal(self):
+        # Flicker noise is small at 10 MHz for a long stack, so the noise
+        # lies between 4kT (2/3) gm of strong inversion and twice 4kT gm.
+        # The row at 732 nA gives 0.87 x 4kT gm.
+        rows = curve(self.stack, "tt", count=self.COUNT, vds_v=0.5)
+        row = int(np.argmin(np.abs(np.log(rows["id_a"] / 0.75e-6))))
+        thermal = 4 * BOLTZMANN * self.temp * rows["gm_s"][row]
+        self.assertAlmostEqual(rows["id_a"][row] / 0.75e-6, 1.0, delta=0.25)
+        self.assertGreater(rows["sid_a2hz"][row], 2 / 3 * thermal)
+        self.assertLess(rows["sid_a2hz"][row], 2 * thermal)
+
+    def test_short_stack_is_noisier(self):
+        short = at_current(curve(self.stack, "tt", count=2, vds_v=0.5), 0.75e-6, "sid_a2hz")
+        long  = at_current(curve(self.stack, "tt", count=self.COUNT, vds_v=0.5), 0.75e-6, "sid_a2hz")
+        self.assertGreater(short, long)
+
+    def test_stack_below_unit_over_count(self):
+        # The sizing's model of a stack: one unit at the same gm/ID, that is
+        # at COUNT times the current, with its noise over COUNT. The unit's flicker
+        # noise falls as 1/COUNT^3 in the stack, so the stack is well below.
+        # At tt the stack gives 0.22 of the model.
+        stack = at_current(curve(self.stack, "tt", count=self.COUNT, vds_v=0.5),
+                           self.CURRENT, "sid_a2hz")
+        lower = at_current(curve(self.unit, "tt", vds_v=0.4), self.COUNT * self.CURRENT, "sid_a2hz")
+        upper = at_current(curve(self.unit, "tt", vds_v=0.8), self.COUNT * self.CURRENT, "sid_a2hz")
+        model = (lower + (upper - lower) * (0.5 - 0.4) / (0.8 - 0.4)) / self.COUNT
+        self.assertLess(stack / model, 0.4)
 
 
 if __name__ == "__main__":
