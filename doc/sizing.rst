@@ -31,7 +31,10 @@ signoff run.
 ``make tables`` extracts each unit finger from its layout with Magic
 (``layout/units.tcl``), so that the tables carry the junction and wiring
 capacitance of the drawn unit, and sweeps it with ngspice at the five
-corners of the slice specification. The tables are listed below.
+corners of the slice specification. The same script draws series stacks of
+2 to 40 units of L 1.00 um with ``tokmere::stack``, as in the summing
+transconductor, and extracts them in the same way. The tables are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -53,12 +56,19 @@ corners of the slice specification. The tables are listed below.
        fixed gate-to-source voltage, as in a bootstrapped switch.
    * - ``mim.csv``
      - Capacitance between the plates of the MiM unit.
+   * - ``stack_FAMILY_l1p00.csv``
+     - Drain current, gm, gds and drain noise density at 10 MHz of the
+       nfet and pfet series stacks, against count and vgs at the drain
+       voltages of the summing transconductor's stacks.
 
 Small-signal figures are taken at the unit's terminals from ``.ac`` runs, so
 they include the model's series resistance and overlap capacitance. The
 nfet's drain noise at 10 MHz holds a large flicker part (13.9, 5.7 and 3.8
 times 4kT gm at L 0.15, 0.50 and 1.00 um at tt), and the sizing uses that
-density as white noise over the whole band.
+density as white noise over the whole band. In a series stack the flicker
+part falls about as the cube of the count against one unit at the same
+gm/ID. The 14-unit nfet stack at 747 nA, vds 0.5 V and tt has 0.87 times
+4kT gm, where one unit at the same gm/ID, at 10.5 uA, has 3.9 times 4kT gm.
 
 
 3. Topology as sized

@@ -36,7 +36,7 @@ commands below rebuild the design files that are committed under design/.
 
 | Command | Result |
 |---|---|
-| `make tables` | Extracts the unit fingers from their layouts and sweeps them with ngspice at every corner into design/tables/. |
+| `make tables` | Extracts the unit fingers and the transconductor's series stacks from their layouts and sweeps them with ngspice at every corner into design/tables/. |
 | `make sizing` | Sizes the slice from the tables into design/slice_params.spice, design/slice_params.tcl and design/sizing_report.txt. |
 | `make feasibility` | Runs the read feasibility study of one memory cell and one hold stage and writes design/feasibility/read_report.txt. |
 | `make bias` | Runs the bias design study on the bias schematic's netlist at every corner and writes design/bias/bias_report.txt. |
