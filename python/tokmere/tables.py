@@ -57,9 +57,13 @@ FAMILIES = {
 }
 LENGTHS = {"l0p15": 0.15, "l0p50": 0.50, "l1p00": 1.00}
 
-# Series stacks of the summing transconductor, drawn by layout/units.tcl
-STACK_LENGTH = "l1p00"
-STACK_COUNTS = range(2, 41)
+# Series stacks of the summing transconductor, drawn by layout/units.tcl.
+# Only the rows within the transconductor's range of bias are kept, because
+# the tables are committed.
+STACK_LENGTH  = "l1p00"
+STACK_COUNTS  = range(2, 33)
+STACK_VGS     = 0.05
+STACK_CURRENT = (1e-8, 5e-6)
 
 GMID_COLUMNS = [
     ("corner",   "",      "corner of the slice specification"),
@@ -145,14 +149,16 @@ def kinds():
                       f"Source and body at {rail}, drain vds_v from the source. "
                       "Voltages and currents are magnitudes.",
                       "gm_s and gds_s are read at 1 Hz, sid_a2hz at 10 MHz.",
-                      "Where the drain current is near vds_v times 1 pS, it is that of the gmin of "
-                      "ngspice across",
-                      "the junctions, and gm_s there is at the resolution of the solver and can be "
-                      "slightly negative.",
+                      f"vgs_v steps by {STACK_VGS:g} V, and only rows with id_a from "
+                      f"{STACK_CURRENT[0]:g} to {STACK_CURRENT[1]:g} A are kept.",
                       "Rows are sorted by corner in the order of the specification, "
                       "then by count, vds_v and vgs_v."],
             "extracted": STACK_EXTRACTED,
+            # Below about 1 nA the drain current is the gmin of ngspice across
+            # the junctions, where gm_s is at the solver's resolution and can be
+            # slightly negative; those rows are not kept
             "signed":    {"gm_s"},
+            "keep":      lambda row: STACK_CURRENT[0] <= row["id_a"] <= STACK_CURRENT[1],
         }
     found["ron_nfet"] = {
         "columns": RON_NFET_COLUMNS,
@@ -215,10 +221,11 @@ def steps(start, stop, step):
 
 
 def stack_drains(family, vdd):
-    """Drain-source voltages of a stack, for the pfet only those up to vdd - 0.30 V."""
+    """Drain-source voltages of a stack with its drain at 0.40 V and 0.50 V,
+    the ends of the sizing's choices of vsw."""
     if family == "nfet":
-        return [0.30, 0.40, 0.50, 0.60]
-    return [vds for vds in steps(1.00, 1.60, 0.10) if vds <= vdd - 0.30 + 1e-9]
+        return [0.40, 0.50]
+    return [round(vdd - 0.50, 3), round(vdd - 0.40, 3)]
 
 
 def boot_gates(vdd):
@@ -333,7 +340,7 @@ def stack_job(family, count, corner):
     # Sweep
     rows, points = [], []
     for vds in stack_drains(family, vdd):
-        for vgs in steps(0.30, vdd, 0.025):
+        for vgs in steps(0.30, vdd, STACK_VGS):
             settings = [("vg", rail + sign * vgs), ("vdrive", rail + sign * vds)]
             points.append(point_lines(len(points), settings, analyses))
             rows.append({"corner": corner["name"], "count": count, "vds_v": vds, "vgs_v": vgs})
@@ -537,7 +544,8 @@ def text(name, rows, order):
 
     keys = table["keys"]
     key  = lambda row: (order[row["corner"]], *[row[column] for column in keys])
-    for row in sorted(rows, key=key):
+    kept = [row for row in rows if table.get("keep", lambda row: True)(row)]
+    for row in sorted(kept, key=key):
         lines.append(",".join(field(column, row[column], keys) for column in names))
     return "\n".join(lines) + "\n"
 

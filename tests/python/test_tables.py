@@ -155,10 +155,17 @@ class Sweeps(unittest.TestCase):
             tables.steps(0.20, 1.61, 0.025)
 
     def test_stack_drains(self):
-        self.assertEqual(tables.stack_drains("nfet", 1.80), [0.30, 0.40, 0.50, 0.60])
-        self.assertEqual(tables.stack_drains("pfet", 1.60), [1.0, 1.1, 1.2, 1.3])
-        self.assertEqual(tables.stack_drains("pfet", 1.80)[-1], 1.5)
-        self.assertEqual(tables.stack_drains("pfet", 1.95)[-1], 1.6)
+        self.assertEqual(tables.stack_drains("nfet", 1.80), [0.40, 0.50])
+        self.assertEqual(tables.stack_drains("pfet", 1.60), [1.10, 1.20])
+        self.assertEqual(tables.stack_drains("pfet", 1.95), [1.45, 1.55])
+
+    def test_stack_rows_kept(self):
+        keep = tables.kinds()["stack_nfet_l1p00"]["keep"]
+        low, high = tables.STACK_CURRENT
+        self.assertTrue(keep({"id_a": low}))
+        self.assertTrue(keep({"id_a": high}))
+        self.assertFalse(keep({"id_a": low * 0.99}))
+        self.assertFalse(keep({"id_a": high * 1.01}))
 
     def test_boot_gates(self):
         self.assertEqual(tables.boot_gates(1.60), [1.2, 1.3, 1.4, 1.5, 1.6])
