@@ -94,8 +94,8 @@ BUFFER_FACTOR  = 2.0
 # Shares of the slice rows that the cells' own rows take, in % (Tokmere
 # Slice Cells, budget table). The sizing keeps its predictions within
 # GAIN_MARGIN of them.
-CELL_GAIN_ERROR = 2.5
-HOLD_GAIN_ERROR = 0.3
+CELL_GAIN_ERROR = 5.0
+HOLD_GAIN_ERROR = 0.5
 GAIN_MARGIN     = 0.8
 
 # Design choices
@@ -130,12 +130,13 @@ BOOT_DISCHARGE = 3
 # other switches
 HOLD_VG_RC     = 0.3e-9
 WRITE_MIN      = 4
-INPUT_UNITS    = np.array([2, 3, 4, 5, 6, 8, 10, 12, 14, 16, 20, 24, 28, 32])
+INPUT_UNITS    = np.array([2, 4, 6, 8, 10, 12, 14, 16, 20, 24, 28, 32])
 
 # Each level-shift capacitor takes whole groups of two MiM units
 LEVEL_SHIFT    = np.array([2, 4, 6, 8, 10, 12])
 CURRENTS       = np.arange(2e-6, 201e-6, 1e-6)
-CAP_UNITS      = range(2, 25)
+CBF_UNITS      = range(4, 21)
+CH_UNITS       = range(2, 17)
 
 # Below this drain current the junction leakage swamps the channel, so
 # table rows under it are left out of the look-ups
@@ -187,19 +188,29 @@ class Finger:
         if not self.curves:
             raise SizingError(f"gmid_{family}_{length_tag(length)} has no curve")
 
+        # Every quantity of a curve in one array, so that a look-up finds its
+        # place in the curve once for all of them
+        self.keys = [key for key in rows if key not in ("corner", "id_a")]
+        self.stacked = {place: (np.log(curve["id_a"]), np.array([curve[key] for key in self.keys]))
+                        for place, curve in self.curves.items()}
+        self.grids = {corner: sorted(v for c, v in self.curves if c == corner)
+                      for corner in set(rows["corner"])}
+
     def _at(self, corner, vds, current):
-        curve = self.curves.get((corner, vds))
-        if curve is None:
+        if (corner, vds) not in self.stacked:
             raise SizingError(f"{self.family} L {self.length}: no curve at {corner}, vds {vds}")
-        log_id = np.log(curve["id_a"])
+        log_id, values = self.stacked[(corner, vds)]
         wanted = np.log(np.asarray(current, dtype=float))
         outside = (wanted < log_id[0]) | (wanted > log_id[-1])
-        return {key: np.where(outside, np.nan, np.interp(wanted, log_id, values))
-                for key, values in curve.items() if key != "id_a"}
+        upper = np.clip(np.searchsorted(log_id, wanted), 1, len(log_id) - 1)
+        weight = (wanted - log_id[upper - 1]) / (log_id[upper] - log_id[upper - 1])
+        found = values[:, upper - 1] + weight * (values[:, upper] - values[:, upper - 1])
+        found = np.where(outside, np.nan, found)
+        return dict(zip(self.keys, found))
 
     def at(self, corner, vds, current):
         """Quantities of one unit at a drain current, NaN outside the table."""
-        grid = sorted(v for c, v in self.curves if c == corner)
+        grid = self.grids.get(corner)
         if not grid:
             raise SizingError(f"{self.family} L {self.length}: no curve at {corner}")
         vds = min(max(vds, grid[0]), grid[-1])
@@ -698,40 +709,47 @@ def hold_figures(kit, design, corner, nin, pin, cls, current):
 
 def size_amplifier(kit, design, name, limit, figures, error_limit):
     """Smallest current, then fastest unit counts, that settle at SETTLE_CORNERS
-    with a gain error within error_limit at every corner."""
+    with a gain error within error_limit at every corner.
+
+    Settling improves with current, so the smallest current that settles is
+    found by bisection. More current lowers the open-loop gain, so the
+    currents from there up are tried in turn until one also keeps the gain
+    error within its limit.
+    """
     grid_n, grid_p, grid_c = np.meshgrid(INPUT_UNITS, INPUT_UNITS, LEVEL_SHIFT, indexing="ij")
     grid_n, grid_p, grid_c = grid_n.ravel(), grid_p.ravel(), grid_c.ravel()
 
-    def worst(current):
+    def worst(current, checked):
         slowest = np.zeros(grid_n.shape)
-        for corner in kit.corners:
+        for corner in kit.corners if checked else SETTLE_CORNERS:
             time, point = figures(kit, design, corner, grid_n, grid_p, grid_c, current)
             if corner in SETTLE_CORNERS:
                 slowest = np.maximum(slowest, np.nan_to_num(time, nan=np.inf))
-            error = np.nan_to_num(point["error"], nan=np.inf)
-            slowest = np.where(error * 100 <= error_limit, slowest, np.inf)
+            if checked:
+                error = np.nan_to_num(point["error"], nan=np.inf)
+                slowest = np.where(error * 100 <= error_limit, slowest, np.inf)
         return slowest
 
-    # Settling improves with current, so the smallest current is found by bisection
-    def fits(index):
-        slowest = worst(CURRENTS[index])
-        return float(slowest.min()) <= limit
+    def fits(index, checked):
+        return float(worst(CURRENTS[index], checked).min()) <= limit
 
     low, high = 0, len(CURRENTS) - 1
-    if not fits(high):
+    if not fits(high, False):
         return None
     while low < high:
         middle = (low + high) // 2
-        if fits(middle):
+        if fits(middle, False):
             high = middle
         else:
             low = middle + 1
-    current = CURRENTS[high]
-    slowest = worst(current)
-    best = int(np.argmin(slowest))
-    length = CELL_LENGTH if name == "cell" else HOLD_LENGTH
-    return Amplifier(name, length, float(current), int(grid_n[best]), int(grid_p[best]),
-                     int(grid_c[best]))
+    for index in range(high, len(CURRENTS)):
+        slowest = worst(CURRENTS[index], True)
+        if float(slowest.min()) <= limit:
+            best = int(np.argmin(slowest))
+            length = CELL_LENGTH if name == "cell" else HOLD_LENGTH
+            return Amplifier(name, length, float(CURRENTS[index]), int(grid_n[best]),
+                             int(grid_p[best]), int(grid_c[best]))
+    return None
 
 
 def size_switches(kit, design):
@@ -1076,39 +1094,46 @@ def judge(kit, design):
 
 
 def search(kit):
-    """The pair CBF and CH of least total capacitance that meets the noise
-    budget, at the vsw of least power.
+    """The design of least supply current that meets the noise budget.
 
-    For each CBF the smallest CH is found by bisection. The budget falls as
-    CH grows, and the read stops settling at some large CH, so a CH whose
-    design meets the budget or cannot settle lies above the one sought.
+    For each vsw and CBF the smallest CH is found by bisection, because the
+    budget and the hold buffer's gain error fall as CH grows while the read
+    needs more current, until at some large CH an amplifier can no longer
+    be sized. A CH whose design meets every limit, or fails for any reason
+    but the hold buffer's gain error, lies at or above the one sought.
     """
     def meets(design):
         return not design.failed and budget(design) <= NOISE_BUDGET
 
     def above(design):
-        return design.failed.endswith("settling") or meets(design)
+        return meets(design) or (design.failed and design.failed != "hold gain error")
+
+    built = {}
+
+    def design(vsw, cbf, ch):
+        if (vsw, cbf, ch) not in built:
+            built[(vsw, cbf, ch)] = build(kit, vsw, cbf, ch)
+        return built[(vsw, cbf, ch)]
 
     best = None
-    for cbf in CAP_UNITS:
-        if best is not None and cbf + CAP_UNITS[0] > best[0][0]:
-            break
-        for vsw in VSW_CHOICES:
-            low, high = 0, len(CAP_UNITS) - 1
+    for vsw in VSW_CHOICES:
+        for cbf in CBF_UNITS:
+            low, high = 0, len(CH_UNITS) - 1
             while low < high:
                 middle = (low + high) // 2
-                if above(build(kit, vsw, cbf, CAP_UNITS[middle])):
+                if above(design(vsw, cbf, CH_UNITS[middle])):
                     high = middle
                 else:
                     low = middle + 1
-            found = build(kit, vsw, cbf, CAP_UNITS[high])
+            found = design(vsw, cbf, CH_UNITS[high])
             if not meets(found):
                 continue
-            rank = (found.cbf + found.ch, sum(found.power.values()), found.cbf, found.vsw)
+            rank = (sum(found.power.values()), found.cbf + found.ch, found.cbf, found.vsw)
             if best is None or rank < best[0]:
                 best = (rank, found)
     if best is None:
-        raise SizingError(f"no CBF and CH up to {CAP_UNITS[-1]} units meet the noise budget")
+        raise SizingError(f"no CBF of {CBF_UNITS[0]} to {CBF_UNITS[-1]} units and CH of "
+                          f"{CH_UNITS[0]} to {CH_UNITS[-1]} units meets the noise budget")
     return best[1]
 
 
