@@ -96,7 +96,7 @@ BUFFER_FACTOR  = 2.0
 # GAIN_MARGIN of them.
 CELL_GAIN_ERROR = 5.0
 HOLD_GAIN_ERROR = 0.5
-GAIN_MARGIN     = 0.8
+GAIN_MARGIN     = 0.9
 
 # Design choices
 VSW_CHOICES    = (0.40, 0.45, 0.50)
@@ -132,8 +132,16 @@ HOLD_VG_RC     = 0.3e-9
 WRITE_MIN      = 4
 INPUT_UNITS    = np.array([2, 4, 6, 8, 10, 12, 14, 16, 20, 24, 28, 32])
 
-# Each level-shift capacitor takes whole groups of two MiM units
-LEVEL_SHIFT    = np.array([2, 4, 6, 8, 10, 12])
+# Space that the amplifier's layout keeps beside its nfet tile under the
+# level-shift array: the output space of 2 um, the switch column and the
+# dummy ring's tie (tokmere::amplifier_plan), with 1 um to spare
+ARRAY_MARGIN   = 4.0
+
+# Each level-shift capacitor takes whole groups of two MiM units. The
+# sizing scales the extracted wiring of the array in proportion to its
+# units, which held from 6 to 12 units of drawn arrays but not for smaller
+# ones, whose dummy ring weighs more.
+LEVEL_SHIFT    = np.array([6, 8, 10, 12])
 CURRENTS       = np.arange(2e-6, 201e-6, 1e-6)
 CBF_UNITS      = range(4, 21)
 CH_UNITS       = range(2, 17)
@@ -338,7 +346,7 @@ def footprints():
     for line in done.stdout.splitlines():
         fields = line.split()
         try:
-            found[(fields[0], float(fields[1]))] = float(fields[2]) * float(fields[3])
+            found[(fields[0], float(fields[1]))] = (float(fields[2]), float(fields[3]))
         except (IndexError, ValueError):
             raise SizingError(f"{FOOTPRINTS.name}: unparsed line '{line}'") from None
     if not found:
@@ -361,6 +369,7 @@ class Kit:
     stacks: dict
     wiring: dict
     wiring_sources: dict
+    drawn: dict
     drains: dict
 
     @classmethod
@@ -377,6 +386,8 @@ class Kit:
                 raise SizingError(f"mim table has no row at {name}")
         try:
             values, sources = wiring_reader.extracted(extracted)
+            drawn = {name: wiring_reader.drawn_units(cell, extracted)
+                     for name, cell in (("cell", "tok_amp_cell"), ("hold", "tok_amp_hold"))}
         except wiring_reader.WiringError as error:
             raise SizingError(str(error)) from None
         try:
@@ -384,7 +395,7 @@ class Kit:
         except bias_study.BiasError as error:
             raise SizingError(str(error)) from None
         return cls(specification, nfet, pfet, Switches(folder), mim, footprints(), stacks,
-                   values, sources, points)
+                   values, sources, drawn, points)
 
     def kt(self, corner):
         return BOLTZMANN * (self.corners[corner]["temp"] + KELVIN)
@@ -397,6 +408,22 @@ class Kit:
         if key not in self.wiring:
             raise SizingError(f"no extracted wiring for {key}")
         return self.wiring[key]
+
+    def amplifier_wire(self, name, key, nin, pin, cls):
+        """Extracted wiring of an amplifier's node, scaled from the units drawn
+        to the units of a candidate.
+
+        The virtual ground, the gates and their coupling are mostly the
+        level-shift array with its dummy ring and scale with its units; the
+        output runs along the tiles and scales with the input units.
+        """
+        drawn = self.drawn[name]
+        value = self.wire(f"{name}_{key}")
+        if key in ("vg", "gn", "gp", "vg_gn", "vg_gp"):
+            return value * cls / drawn["cls"]
+        if key == "out":
+            return value * (nin + pin) / (drawn["nin"] + drawn["pin"])
+        return value
 
     def drain(self, corner, name):
         """Drain-source voltages of the nfet and pfet inputs that the bias sets."""
@@ -462,10 +489,13 @@ def amplifier_point(kit, corner, name, current, nin, pin, cls, c_unit, shift=0.0
     length = CELL_LENGTH if name == "cell" else HOLD_LENGTH
     nin, pin, cls = (np.asarray(x, dtype=float) for x in (nin, pin, cls))
     n, p, ncas, pcas = telescopic_devices(kit, corner, name, length, current, nin, pin, shift)
-    shift_n = cls * c_unit + kit.wire(f"{name}_vg_gn")
-    shift_p = cls * c_unit + kit.wire(f"{name}_vg_gp")
-    gate_n = nin * n["cgg_f"] + kit.wire(f"{name}_gn")
-    gate_p = pin * p["cgg_f"] + kit.wire(f"{name}_gp")
+    def wire(key):
+        return kit.amplifier_wire(name, key, nin, pin, cls)
+
+    shift_n = cls * c_unit + wire("vg_gn")
+    shift_p = cls * c_unit + wire("vg_gp")
+    gate_n = nin * n["cgg_f"] + wire("gn")
+    gate_p = pin * p["cgg_f"] + wire("gp")
     alpha_n = shift_n / (shift_n + gate_n)
     alpha_p = shift_p / (shift_p + gate_p)
     gm = alpha_n * nin * n["gm_s"] + alpha_p * pin * p["gm_s"]
@@ -478,10 +508,10 @@ def amplifier_point(kit, corner, name, current, nin, pin, cls, c_unit, shift=0.0
         "gain":     gm * rout,
         "shift":    shift_n + shift_p,
         "series":   series(shift_n, gate_n) + series(shift_p, gate_p),
-        "coupling": kit.wire(f"{name}_out_gn") + kit.wire(f"{name}_out_gp"),
-        "input":    series(shift_n, gate_n) + series(shift_p, gate_p) + kit.wire(f"{name}_vg"),
+        "coupling": wire("out_gn") + wire("out_gp"),
+        "input":    series(shift_n, gate_n) + series(shift_p, gate_p) + wire("vg"),
         "output":   nin * (ncas["cdb_f"] + ncas["cgd_f"]) + pin * (pcas["cdb_f"] + pcas["cgd_f"])
-                    + kit.wire(f"{name}_out"),
+                    + wire("out"),
         "low":      2 * current / (nin * n["gm_s"]) + 2 * current / (nin * ncas["gm_s"]),
         "high":     2 * current / (pin * p["gm_s"]) + 2 * current / (pin * pcas["gm_s"]),
     }
@@ -719,8 +749,16 @@ def size_amplifier(kit, design, name, limit, figures, error_limit):
     grid_n, grid_p, grid_c = np.meshgrid(INPUT_UNITS, INPUT_UNITS, LEVEL_SHIFT, indexing="ij")
     grid_n, grid_p, grid_c = grid_n.ravel(), grid_p.ravel(), grid_c.ravel()
 
+    # The amplifier's layout lays its nfet tile of input and cascode units
+    # and two dummies, and the output space, under the level-shift array and
+    # needs one column of the array's dummy ring left of it
+    length = CELL_LENGTH if name == "cell" else HOLD_LENGTH
+    finger = kit.area[("nfet", length)][0]
+    column = kit.area[("mim", 0.0)][0]
+    drawable = grid_c * column >= (2 * grid_n + 2) * finger + column + ARRAY_MARGIN
+
     def worst(current, checked):
-        slowest = np.zeros(grid_n.shape)
+        slowest = np.where(drawable, 0.0, np.inf)
         for corner in kit.corners if checked else SETTLE_CORNERS:
             time, point = figures(kit, design, corner, grid_n, grid_p, grid_c, current)
             if corner in SETTLE_CORNERS:
@@ -746,7 +784,6 @@ def size_amplifier(kit, design, name, limit, figures, error_limit):
         slowest = worst(CURRENTS[index], True)
         if float(slowest.min()) <= limit:
             best = int(np.argmin(slowest))
-            length = CELL_LENGTH if name == "cell" else HOLD_LENGTH
             return Amplifier(name, length, float(CURRENTS[index]), int(grid_n[best]),
                              int(grid_p[best]), int(grid_c[best]))
     return None
@@ -932,9 +969,9 @@ def supply(kit, design, corner):
 def area(kit, design):
     """Drawn unit area of the slice times a routing factor, in um^2."""
     units = design.units
-    nfet = lambda length: kit.area[("nfet", length)]
-    pfet = lambda length: kit.area[("pfet", length)]
-    mim = kit.area[("mim", 0.0)]
+    nfet = lambda length: math.prod(kit.area[("nfet", length)])
+    pfet = lambda length: math.prod(kit.area[("pfet", length)])
+    mim = math.prod(kit.area[("mim", 0.0)])
     cell, hold = design.cell, design.hold
     amplifiers = CELLS * (2 * cell.nin * nfet(cell.length) + 2 * cell.pin * pfet(cell.length)) \
         + HOLDS * (2 * hold.nin * nfet(hold.length) + 2 * hold.pin * pfet(hold.length))
@@ -1135,6 +1172,20 @@ def search(kit):
         raise SizingError(f"no CBF of {CBF_UNITS[0]} to {CBF_UNITS[-1]} units and CH of "
                           f"{CH_UNITS[0]} to {CH_UNITS[-1]} units meets the noise budget")
     return best[1]
+
+
+def chosen(kit, vsw, cbf, ch):
+    """The design at a given vsw, CBF and CH, which must meet every limit."""
+    try:
+        vsw, cbf, ch = float(vsw), int(cbf), int(ch)
+    except ValueError:
+        raise SizingError(f"--design takes a vsw in V and CBF and CH in MiM units") from None
+    design = build(kit, vsw, cbf, ch)
+    if design.failed:
+        raise SizingError(f"vsw {vsw} V, CBF {cbf} and CH {ch}: the {design.failed} fails")
+    if budget(design) > NOISE_BUDGET:
+        raise SizingError(f"vsw {vsw} V, CBF {cbf} and CH {ch} miss the noise budget")
+    return design
 
 
 # ---------------------------------------------------------------------------
@@ -1408,10 +1459,15 @@ def main(argv=None):
                         help="folder of the netlists that signoff extract writes")
     parser.add_argument("--drains", type=Path, default=bias_study.POINTS,
                         help="input drain voltages from the bias study")
+    parser.add_argument("--design", nargs=3, metavar=("VSW", "CBF", "CH"),
+                        help="size this vsw, CBF and CH instead of searching")
     arguments = parser.parse_args(argv)
     try:
         kit = Kit.load(arguments.tables, arguments.extracted, arguments.drains)
-        design = search(kit)
+        if arguments.design is None:
+            design = search(kit)
+        else:
+            design = chosen(kit, *arguments.design)
     except (SizingError, tables.TableError, corner_table.CornerError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

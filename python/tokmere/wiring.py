@@ -141,6 +141,31 @@ def wiring(cell, folder=EXTRACTED):
     return result
 
 
+def drawn_units(cell, folder=EXTRACTED):
+    """Level-shift units and input units of an extracted amplifier, counted
+    as drawn: MiM units from VG to GN, and the nfet and pfet units whose gate
+    is GN or GP."""
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise WiringError(f"{path} is missing")
+    counts = {"cls": 0, "nin": 0, "pin": 0}
+    for line in logical_lines(path.read_text()):
+        fields = [field for field in line.split() if "=" not in field]
+        if line[0] not in "xX" or len(fields) < 4:
+            continue
+        model = fields[-1].lower()
+        if model.endswith("cap_mim_m3_1") and fields[1:3] == ["VG", "gn"]:
+            counts["cls"] += 1
+        elif model.endswith("nfet_01v8") and len(fields) == 6 and fields[2] == "gn":
+            counts["nin"] += 1
+        elif model.endswith("pfet_01v8") and len(fields) == 6 and fields[2] == "gp":
+            counts["pin"] += 1
+    missing = [name for name, count in counts.items() if count == 0]
+    if missing:
+        raise WiringError(f"{path}: no {' or '.join(missing)} unit found")
+    return counts
+
+
 def extracted(folder=EXTRACTED):
     """Wiring of every named node by key, and the netlist of each cell.
 

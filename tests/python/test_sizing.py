@@ -159,6 +159,50 @@ class Settling(unittest.TestCase):
 
 
 # ---------------------------------------------------------------------------
+# Gain error against the charge on the virtual ground
+# ---------------------------------------------------------------------------
+
+def flipped(ch, other, shift, gate_n, gate_p, coupling, gm, rout, held=0.2):
+    """Gain error of a flip-around stage from the charge on its virtual ground
+    and gates, solved directly. The output starts at 0 and CH holds held;
+    the amplifier drives the output by -(gm gn + gm gp) rout."""
+    cls, cc = shift / 2, coupling / 2
+    matrix = np.array([
+        [ch + other + shift, -cls, -cls, -ch],
+        [-cls, cls + gate_n + cc, 0.0, -cc],
+        [-cls, 0.0, cls + gate_p + cc, -cc],
+        [0.0, gm * rout, gm * rout, 1.0]])
+    charge = np.array([-ch * held, 0.0, 0.0, 0.0])
+    output = np.linalg.solve(matrix, charge)[3]
+    return 1 - output / held
+
+
+class GainError(unittest.TestCase):
+
+    def check(self, gain, coupling):
+        ch, other, shift, gate_n, gate_p, gm = 150e-15, 30e-15, 600e-15, 40e-15, 60e-15, 100e-6
+        cls = shift / 2
+        alpha = cls / (cls + gate_n + coupling / 2) + cls / (cls + gate_p + coupling / 2)
+        rout = gain / (alpha * gm)
+        series = sizing.series(cls, gate_n) + sizing.series(cls, gate_p)
+        point = {"gain": gain, "shift": shift, "series": series, "coupling": coupling}
+        predicted = sizing.gain_error(point, series + other, ch)
+        solved = flipped(ch, other, shift, gate_n, gate_p, coupling, gm, rout)
+        self.assertLess(abs(predicted / solved - 1), 0.05, (predicted, solved))
+        return predicted
+
+    def test_finite_gain(self):
+        # (1 + CVG / CH) / A with CVG = 300 x 40 / 340 + 300 x 60 / 360 + 30 fF
+        # = 115.29 fF, CH = 150 fF and A = 100
+        self.assertAlmostEqual(self.check(100, 0.0), (1 + 115.294e-15 / 150e-15) / 100, places=6)
+
+    def test_output_to_gates(self):
+        # 0.4 fF from the output to the gates of a 3000-fold amplifier takes
+        # the gain error from 0.06 % to about 0.4 %
+        self.assertGreater(self.check(3000, 0.4e-15), 6 * self.check(3000, 0.0))
+
+
+# ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
 
@@ -227,21 +271,21 @@ class Noise(unittest.TestCase):
         cls.kit, cls.design = committed_design()
 
     def test_input_current_noise(self):
-        # Output variance 4 x S x 12.5 ns / CBF^2, with S the two source
-        # stacks' drain noise read off the nearest table rows
+        # Output variance 4 x S x 12.5 ns / CBF^2, with S the drain noise of
+        # the two series stacks as drawn, read off the nearest rows of their
+        # tables
         corner = "fast_hot"
         design, kit = self.design, self.kit
         bias = design.source["bias"]
         density = 0.0
-        for family, stack, vds in (("nfet", design.source["stack_n"], design.vsw),
+        for family, count, vds in (("nfet", design.source["stack_n"], design.vsw),
                                    ("pfet", design.source["stack_p"], kit.vdd(corner) - design.vsw)):
-            rows = tables.load(f"gmid_{family}_l1p00")
-            keep = np.array([c == corner for c in rows["corner"]])
+            rows = tables.stack(family)
+            keep = np.array([c == corner for c in rows["corner"]]) & (rows["count"] == count)
             grid = sorted(set(rows["vds_v"][keep]))
-            nearest = min(grid, key=lambda v: abs(v - vds))
-            keep &= rows["vds_v"] == nearest
-            index = np.argmin(np.abs(np.log(rows["id_a"][keep] / (bias * stack))))
-            density += rows["sid_a2hz"][keep][index] / stack
+            keep &= rows["vds_v"] == min(grid, key=lambda v: abs(v - vds))
+            index = np.argmin(np.abs(np.log(rows["id_a"][keep] / bias)))
+            density += rows["sid_a2hz"][keep][index]
         cbf = design.cbf * kit.mim[corner]
         hand = math.sqrt(4 * density * 12.5e-9) / cbf
         predicted = design.corners[corner]["terms"]["input"]
@@ -264,14 +308,39 @@ class Noise(unittest.TestCase):
 
 class Rebuild(unittest.TestCase):
 
+    def setUp(self):
+        text = (DESIGN / "slice_params.spice").read_text()
+        self.values = dict(re.findall(r"^\.param\s+(\w+)\s+=\s+(\S+)", text, re.M))
+
     def test_parameters_rebuild_identically(self):
+        # The whole search takes minutes, so the files are rebuilt at the
+        # committed vsw, CBF and CH; make sizing runs the search
         folder = Path(tempfile.mkdtemp(prefix="sizing_"))
+        choice = [self.values["vsw"], self.values["cbf_m"], self.values["ch_m"]]
         try:
-            self.assertEqual(sizing.main(["--output", str(folder)]), 0)
+            self.assertEqual(sizing.main(["--output", str(folder), "--design", *choice]), 0)
             for name in ("slice_params.spice", "slice_params.tcl", "sizing_report.txt"):
                 self.assertEqual((folder / name).read_text(), (DESIGN / name).read_text(), name)
         finally:
             shutil.rmtree(folder)
+
+    def test_search_near_the_committed_design(self):
+        vsw, cbf, ch = float(self.values["vsw"]), int(self.values["cbf_m"]), int(self.values["ch_m"])
+        saved = sizing.VSW_CHOICES, sizing.CBF_UNITS, sizing.CH_UNITS
+        sizing.VSW_CHOICES = (vsw,)
+        sizing.CBF_UNITS = range(cbf - 1, cbf + 2)
+        sizing.CH_UNITS = range(max(2, ch - 1), ch + 2)
+        try:
+            found = sizing.search(sizing.Kit.load())
+        finally:
+            sizing.VSW_CHOICES, sizing.CBF_UNITS, sizing.CH_UNITS = saved
+        self.assertEqual((found.vsw, found.cbf, found.ch), (vsw, cbf, ch))
+
+    def test_design_that_misses(self):
+        with self.assertRaises(sizing.SizingError):
+            sizing.chosen(sizing.Kit.load(), "0.45", "2", "2")
+        with self.assertRaises(sizing.SizingError):
+            sizing.chosen(sizing.Kit.load(), "0.45", "nine", "3")
 
 
 if __name__ == "__main__":

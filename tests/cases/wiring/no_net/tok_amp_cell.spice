@@ -1,0 +1,24 @@
+* tok_amp_cell, a small hand-written case of an extracted netlist
+.subckt tok_amp_cell VG OUT VBN VBNC VBPC REFRESH REFRESHB VDD VSS
+X0 ND gn VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X1 ND gn VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X2 PD gq VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
+X3 VG gn sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X4 VG gn sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X5 VG gq sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X6 VG gq sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X7 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X8 OUT VBNC ND VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+Cw0 VG VSS 1.0e-14
+Cw1 VG gn 2.0e-15
+Cw2 VG gq 3.0e-15
+Cw3 OUT VSS 4.0e-15
+Cw4 OUT VDD 5.0e-15
+Cw5 OUT gn 1.0e-16
+Cw6 OUT gq 2.0e-16
+Cw7 gn VSS 6.0e-15
+Cw8 gn gq 7.0e-15
+Cw9 gq VDD 8.0e-15
+Cw10 VBN gn
++ 9.0e-16
+.ends tok_amp_cell
