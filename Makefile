@@ -23,7 +23,7 @@ SEGMENTS := $(foreach family,ptap ntap ptap_hv ntap_hv,\
 
 # Cells netlisted from their xschem schematics into build/spice
 NETLISTS := tok_gm tok_amp_cell tok_amp_hold \
-            tok_boot_switch_w3 tok_boot_switch_w8 tok_boot_switch_w9 tok_bias
+            tok_boot_read tok_boot_output tok_boot_reset tok_bias
 
 # top_is_subckt writes the top cell as a .subckt with the ports of its
 # symbol. The PDK's xschemrc opens a TCP port for a waveform viewer, which a
@@ -35,7 +35,7 @@ XSCHEM   := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem --rcfile $(XSCHEMRC
             -n -s -q -x -r
 
 # Cells whose extracted wiring the sizing reads
-WIRED    := tok_amp_cell tok_amp_hold tok_boot_switch_w9
+WIRED    := tok_amp_cell tok_amp_hold tok_boot_reset
 
 # Magic's thick-oxide device types, the same as in tcl/checks/ring_check.tcl
 THICK    := mvnmos mvpmos mvnnmos nnmos mvnmosesd mvpmosesd mvvaractor \

@@ -112,7 +112,7 @@ Sforce    vg         vg_stepped p_force 0 sw_ideal
 * nfet units as in the slice, with the hold buffer's level-shift
 * capacitors on it. The hold buffer's output is reset to vcm while CH
 * tracks, and its output switch is off.
-Xread     out  chl  on_read onb_read vdd_boot 0 tok_boot_switch_w3
+Xread     out  chl  on_read onb_read vdd_boot 0 tok_boot_read
 XCH       chl  vgh  sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m={ch_m}
 Cch       chl  0    {load_read_ch}
 XMHOLDVG  vgh  vdd_boot vsw 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 m={hold_vg_m}

@@ -67,7 +67,7 @@ Xbias     iref vbn_cell vbnc_cell vbpc_cell vbn vbnc vbpc vdd_bias 0 tok_bias
 
 Xdut      vg out sout drive driveb vbn vbnc vbpc refresh refreshb vdd_hold 0 tok_amp_hold
 XCH       chl vg sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m={ch_m}
-Xflip     out chl on_flip onb_flip vdd_boot 0 tok_boot_switch_w3
+Xflip     out chl on_flip onb_flip vdd_boot 0 tok_boot_read
 Cout      out  0  {load_hold_out}
 Cvg       vg   0  {load_hold_vg}
 Cch       chl  0  {load_flip_ch}

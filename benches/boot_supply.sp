@@ -12,10 +12,10 @@ Vonb     onb      0        pulse({vdd} 0 10n 0.1n 0.1n 24.9n 50n)
 Vmid     mid      0        {0.5 * vdd}
 
 Vsup3    vsup3    0        {vdd}
-Xsup3    mid      sup3     on       onb      vsup3    0        tok_boot_switch_w3
+Xsup3    mid      sup3     on       onb      vsup3    0        tok_boot_read
 Csup3    sup3     0        {hold_cap}
 Vsup9    vsup9    0        {vdd}
-Xsup9    mid      sup9     on       onb      vsup9    0        tok_boot_switch_w9
+Xsup9    mid      sup9     on       onb      vsup9    0        tok_boot_reset
 Csup9    sup9     0        {hold_cap}
 
 .ic v(sup3)={0.5 * vdd} v(sup9)={0.5 * vdd}

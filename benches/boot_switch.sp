@@ -28,14 +28,14 @@ Vin_l    in_l     0        pwl(0 0.45 13.5n 0.45 13.6n 0.50 23.5n 0.50 23.6n 0.5
 +                              173.5n 1.25 173.6n 1.30)
 
 * The probe source holds OUT 10 mV below IN, and its current is the switch's
-Xron3    in_l     ron3     on_l     onb_l    vdd      0        tok_boot_switch_w3
+Xron3    in_l     ron3     on_l     onb_l    vdd      0        tok_boot_read
 Vron3    in_l     ron3     {probe}
-Xron9    in_l     ron9     on_l     onb_l    vdd      0        tok_boot_switch_w9
+Xron9    in_l     ron9     on_l     onb_l    vdd      0        tok_boot_reset
 Vron9    in_l     ron9     {probe}
 
-Xinj3    in_l     inj3     on_l     onb_l    vdd      0        tok_boot_switch_w3
+Xinj3    in_l     inj3     on_l     onb_l    vdd      0        tok_boot_read
 Cinj3    inj3     0        {hold_cap}
-Xinj9    in_l     inj9     on_l     onb_l    vdd      0        tok_boot_switch_w9
+Xinj9    in_l     inj9     on_l     onb_l    vdd      0        tok_boot_reset
 Cinj9    inj9     0        {hold_cap}
 
 * ---------------------------------------------------------------------------
@@ -56,9 +56,9 @@ Vin_s    in_s     0        pwl(0 0.5 15n 0.5 15.1n 0.9 40n 0.9 40.1n 1.3 65n 1.3
 +                              75n 0.9 75.1n 1.3 90n 1.3 90.1n 0.9 115n 0.9 115.1n 0.5
 +                              140n 0.5 140.1n 0.9 165n 0.9 165.1n 1.3 190n 1.3 190.1n 0.9)
 
-Xst3     in_s     st3      on_s     onb_s    vdd      0        tok_boot_switch_w3
+Xst3     in_s     st3      on_s     onb_s    vdd      0        tok_boot_read
 Cst3     st3      0        {hold_cap}
-Xst9     in_s     st9      on_s     onb_s    vdd      0        tok_boot_switch_w9
+Xst9     in_s     st9      on_s     onb_s    vdd      0        tok_boot_reset
 Cst9     st9      0        {hold_cap}
 
 * ---------------------------------------------------------------------------
@@ -72,13 +72,13 @@ Vonb_k   onb_k    0        pulse({vdd} 0 2n 0.1n 0.1n 9.9n 1 1)
 Vin_kh   in_kh    0        pwl(0 1.3 15n 1.3 15.1n 0.45)
 Vin_kl   in_kl    0        pwl(0 0.45 15n 0.45 15.1n 1.3)
 
-Xleak3h  in_kh    leak3h   on_k     onb_k    vdd      0        tok_boot_switch_w3
+Xleak3h  in_kh    leak3h   on_k     onb_k    vdd      0        tok_boot_read
 Cleak3h  leak3h   0        {hold_cap}
-Xleak3l  in_kl    leak3l   on_k     onb_k    vdd      0        tok_boot_switch_w3
+Xleak3l  in_kl    leak3l   on_k     onb_k    vdd      0        tok_boot_read
 Cleak3l  leak3l   0        {hold_cap}
-Xleak9h  in_kh    leak9h   on_k     onb_k    vdd      0        tok_boot_switch_w9
+Xleak9h  in_kh    leak9h   on_k     onb_k    vdd      0        tok_boot_reset
 Cleak9h  leak9h   0        {hold_cap}
-Xleak9l  in_kl    leak9l   on_k     onb_k    vdd      0        tok_boot_switch_w9
+Xleak9l  in_kl    leak9l   on_k     onb_k    vdd      0        tok_boot_reset
 Cleak9l  leak9l   0        {hold_cap}
 
 * Held sides start at their first IN level, or 400 mV from it on the

@@ -11,7 +11,7 @@ magic::addpath [file join $root build mag]
 
 namespace eval hold {
     variable name    tok_amp_hold
-    variable switch  tok_boot_switch_w8
+    variable switch  tok_boot_output
     variable ports   {VG OUT SOUT DRIVE DRIVEB VBN VBNC VBPC REFRESH REFRESHB VDD VSS}
 
     # Space from the array to the switch, and height of the switch's lower

@@ -1,5 +1,5 @@
 # ===========================================================================
-# tok_boot_switch.tcl  Bootstrapped switches of 3, 8 and 9 units
+# tok_boot_switch.tcl  Bootstrapped read, output and reset switches
 # ===========================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -10,8 +10,12 @@ magic::addpath [file join $root build mag]
 source [file join $root design slice_params.tcl]
 
 namespace eval boot {
-    # Switch units of the read and flip, output and output-reset switches
-    variable widths    {3 8 9}
+    # Switch units of each cell by role. The read cell serves the flip
+    # switches as well, so boot_flip_m must equal boot_read_m.
+    variable widths [dict create \
+        read   $tokmere::slice::boot_read_m \
+        output $tokmere::slice::boot_out_m \
+        reset  $tokmere::slice::boot_reset_m]
     variable length    0.15
     variable generator layout/tok_boot_switch.tcl
 
@@ -242,7 +246,7 @@ proc boot::extend {box y} {
 # Floorplan
 # ---------------------------------------------------------------------------
 
-# Cells, origins and routing heights of tok_boot_switch_wN in top-cell um.
+# Cells, origins and routing heights of a switch cell in top-cell um.
 # Lower row: auxiliary ring, substrate tile, switch ring. Middle row:
 # supply and top-plate tiles. Upper row: the capacitor.
 proc boot::floorplan {ring} {
@@ -357,18 +361,18 @@ proc boot::body_wire {x0 x1 y width} {
     tokmere::wire m2 [list $x0 $y $x1 $y] $width
 }
 
-# Draw tok_boot_switch_wN with a switch of the given units, on the shared
-# cells drawn before. Ports IN OUT ON ONB VDD VSS.
-proc boot::switch_cell {units} {
+# Draw tok_boot_ROLE with a switch of the given units, on the shared cells
+# drawn before. Ports IN OUT ON ONB VDD VSS.
+proc boot::switch_cell {role units} {
     variable cap_groups
     variable plate_width
     variable line_width
     variable port_length
     variable overshoot
     variable length
-    set name   tok_boot_switch_w$units
-    set device tok_boot_msw_w$units
-    set ring   tok_boot_msw_ring_w$units
+    set name   tok_boot_$role
+    set device tok_boot_msw_$role
+    set ring   tok_boot_msw_ring_$role
 
     boot::switch_tile $device $units
     tokmere::guard_ring $ring $device ntap 1
@@ -521,14 +525,21 @@ proc boot::build {} {
     if {$tokmere::slice::boot_cap_m % 2 != 0} {
         error "boot_cap_m = $tokmere::slice::boot_cap_m is not a whole number of groups of two"
     }
+    if {$tokmere::slice::boot_flip_m != $tokmere::slice::boot_read_m} {
+        error "boot_flip_m = $tokmere::slice::boot_flip_m differs from boot_read_m =\
+               $tokmere::slice::boot_read_m, and one cell serves both"
+    }
+    if {$tokmere::slice::boot_aux_m != 1} {
+        error "boot_aux_m = $tokmere::slice::boot_aux_m, and the auxiliary tiles hold one unit a device"
+    }
     boot::aux_core tok_boot_aux
     tokmere::guard_ring tok_boot_aux_ring tok_boot_aux ntap 1
     boot::substrate_tile
     boot::supply_tile
     boot::top_plate_tile
     tokmere::capacitor_array tok_boot_cap $cap_groups
-    foreach units $widths {
-        puts "switch: [boot::switch_cell $units]"
+    dict for {role units} $widths {
+        puts "switch: [boot::switch_cell $role $units]"
     }
 }
 

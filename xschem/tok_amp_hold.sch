@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 620 20 0 1 {name=l35 sig_type=std_logic lab=OUT}
 N 620 70 680 70 {}
 C {devices/lab_pin.sym} 680 70 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {Output switch} 880 -480 0 0 0.4 0.4 {}
-C {tok_boot_switch_w8.sym} 1000 -250 0 0 {name=XSWITCH}
+C {tok_boot_output.sym} 1000 -250 0 0 {name=XSWITCH}
 N 900 -270 880 -270 {}
 C {devices/lab_pin.sym} 880 -270 0 0 {name=l37 sig_type=std_logic lab=OUT}
 N 1100 -270 1120 -270 {}

@@ -228,7 +228,7 @@ def boot_switch(widths, group="", ports=None):
     ]
 
 
-# The switch of three units serves both the read and the flip
+# The read cell serves both the read and the flip switches
 CELLS = {
     "tok_amp_cell": {
         "ports":   "VG OUT VBN VBNC VBPC REFRESH REFRESHB VDD VSS",
@@ -240,15 +240,15 @@ CELLS = {
             ["boot_out_m"], "XSWITCH", {"IN": "OUT", "OUT": "SOUT", "ON": "DRIVE", "ONB": "DRIVEB"}),
         "groups":  ["XSWITCH"],
     },
-    "tok_boot_switch_w3": {
+    "tok_boot_read": {
         "ports":   "IN OUT ON ONB VDD VSS",
         "devices": boot_switch(["boot_read_m", "boot_flip_m"]),
     },
-    "tok_boot_switch_w8": {
+    "tok_boot_output": {
         "ports":   "IN OUT ON ONB VDD VSS",
         "devices": boot_switch(["boot_out_m"]),
     },
-    "tok_boot_switch_w9": {
+    "tok_boot_reset": {
         "ports":   "IN OUT ON ONB VDD VSS",
         "devices": boot_switch(["boot_reset_m"]),
     },

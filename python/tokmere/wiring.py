@@ -37,16 +37,16 @@ class Node:
 # Nets as signoff extract names them: ports in capitals, inner nets in
 # lower case, and x1/n of a subcell as x1_n
 NODES = [
-    Node("cell_vg",   "tok_amp_cell",       "VG",        ("gn", "gp", "OUT")),
-    Node("cell_out",  "tok_amp_cell",       "OUT",       ("VG", "gn", "gp")),
-    Node("cell_gn",   "tok_amp_cell",       "gn",        ("VG", "gp", "OUT")),
-    Node("cell_gp",   "tok_amp_cell",       "gp",        ("VG", "gn", "OUT")),
-    Node("hold_vg",   "tok_amp_hold",       "VG",        ("gn", "gp", "OUT")),
-    Node("hold_out",  "tok_amp_hold",       "OUT",       ("VG", "gn", "gp")),
-    Node("hold_gn",   "tok_amp_hold",       "gn",        ("VG", "gp", "OUT")),
-    Node("hold_gp",   "tok_amp_hold",       "gp",        ("VG", "gn", "OUT")),
-    Node("boot_gate", "tok_boot_switch_w9", "g",         ("xdrive_ct",)),
-    Node("boot_top",  "tok_boot_switch_w9", "xdrive_ct", ("g", "cb", "xdrive_x")),
+    Node("cell_vg",   "tok_amp_cell",   "VG",        ("gn", "gp", "OUT")),
+    Node("cell_out",  "tok_amp_cell",   "OUT",       ("VG", "gn", "gp")),
+    Node("cell_gn",   "tok_amp_cell",   "gn",        ("VG", "gp", "OUT")),
+    Node("cell_gp",   "tok_amp_cell",   "gp",        ("VG", "gn", "OUT")),
+    Node("hold_vg",   "tok_amp_hold",   "VG",        ("gn", "gp", "OUT")),
+    Node("hold_out",  "tok_amp_hold",   "OUT",       ("VG", "gn", "gp")),
+    Node("hold_gn",   "tok_amp_hold",   "gn",        ("VG", "gp", "OUT")),
+    Node("hold_gp",   "tok_amp_hold",   "gp",        ("VG", "gn", "OUT")),
+    Node("boot_gate", "tok_boot_reset", "g",         ("xdrive_ct",)),
+    Node("boot_top",  "tok_boot_reset", "xdrive_ct", ("g", "cb", "xdrive_x")),
 ]
 
 # Wiring between the virtual ground and each gate lies in parallel with the

@@ -146,7 +146,7 @@ class BootResistance(unittest.TestCase):
         body = body[:cut].replace("write boot_switch.raw", "") + ".endc\n.end\n"
         lines = body.splitlines()
         spec = corners.corner(CORNER)
-        netlists = [f".include {NETLISTS / cell}.spice" for cell in ("tok_boot_switch_w3", "tok_boot_switch_w9")]
+        netlists = [f".include {NETLISTS / cell}.spice" for cell in ("tok_boot_read", "tok_boot_reset")]
         text = "\n".join([lines[0], corners.header(spec), *netlists, *lines[1:]]) + "\n"
         cls.figures = printed("boot_ron", text)
 

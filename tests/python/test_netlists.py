@@ -24,7 +24,7 @@ class Built(unittest.TestCase):
     def test_every_cell_is_checked(self):
         self.assertEqual(sorted(netlists.CELLS), sorted([
             "tok_gm", "tok_amp_cell", "tok_amp_hold",
-            "tok_boot_switch_w3", "tok_boot_switch_w8", "tok_boot_switch_w9"]))
+            "tok_boot_read", "tok_boot_output", "tok_boot_reset"]))
 
 
 class Units(unittest.TestCase):
@@ -66,15 +66,15 @@ class Units(unittest.TestCase):
     def test_discharge_one_unit_less_fails(self):
         params = netlists.read_params()
         params["boot_discharge_m"] = str(int(params["boot_discharge_m"]) - 1)
-        self.assertEqual(netlists.check("tok_boot_switch_w8", BUILT / "tok_boot_switch_w8.spice", params),
-                         [f"tok_boot_switch_w8: XDRIVE.{name} has m=3, expected 2 (boot_discharge_m)"
+        self.assertEqual(netlists.check("tok_boot_output", BUILT / "tok_boot_output.spice", params),
+                         [f"tok_boot_output: XDRIVE.{name} has m=3, expected 2 (boot_discharge_m)"
                           for name in ("XMB2", "XMN8C", "XMN8")])
 
     def test_discharge_one_unit_more_fails(self):
         params = netlists.read_params()
         params["boot_discharge_m"] = str(int(params["boot_discharge_m"]) + 1)
-        self.assertIn("tok_boot_switch_w3: XDRIVE.XMB2 has m=3, expected 4 (boot_discharge_m)",
-                      netlists.check("tok_boot_switch_w3", BUILT / "tok_boot_switch_w3.spice", params))
+        self.assertIn("tok_boot_read: XDRIVE.XMB2 has m=3, expected 4 (boot_discharge_m)",
+                      netlists.check("tok_boot_read", BUILT / "tok_boot_read.spice", params))
 
     def test_hold_switch_discharge_follows_the_parameter(self):
         params = netlists.read_params()
@@ -83,8 +83,8 @@ class Units(unittest.TestCase):
                       netlists.check("tok_amp_hold", BUILT / "tok_amp_hold.spice", params))
 
     def test_switch_body_on_the_substrate_fails(self):
-        self.assertEqual(self.check("tok_boot_switch_w8", "tok_boot_switch_w8_body_vss.spice"),
-                         ["tok_boot_switch_w8: XMSW is on IN G OUT VSS, expected IN G OUT CB"])
+        self.assertEqual(self.check("tok_boot_output", "tok_boot_output_body_vss.spice"),
+                         ["tok_boot_output: XMSW is on IN G OUT VSS, expected IN G OUT CB"])
 
 
 class Inputs(unittest.TestCase):
@@ -122,7 +122,7 @@ class Inputs(unittest.TestCase):
         params = netlists.read_params()
         del params["boot_discharge_m"]
         with self.assertRaisesRegex(netlists.NetlistError, "slice_params holds no boot_discharge_m"):
-            netlists.check("tok_boot_switch_w9", BUILT / "tok_boot_switch_w9.spice", params)
+            netlists.check("tok_boot_reset", BUILT / "tok_boot_reset.spice", params)
 
     def test_missing_parameter_fails(self):
         params = netlists.read_params()
@@ -134,7 +134,7 @@ class Inputs(unittest.TestCase):
         params = netlists.read_params()
         params["boot_flip_m"] = "4"
         with self.assertRaisesRegex(netlists.NetlistError, "one device cannot give"):
-            netlists.check("tok_boot_switch_w3", BUILT / "tok_boot_switch_w3.spice", params)
+            netlists.check("tok_boot_read", BUILT / "tok_boot_read.spice", params)
 
 
 if __name__ == "__main__":

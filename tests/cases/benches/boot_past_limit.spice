@@ -7,13 +7,13 @@
 * held 0.25 pF by vdd x kick / 0.25 pF at turn-off, 54.0 mV at 1.8 V. The
 * nine-unit switch leaks through 40 Gohm, which takes 0.260 mV off 1.3 V
 * in 2 us. The supply resistors draw 0.72 uA and 1.565 uA at 1.8 V.
-.subckt tok_boot_switch_w3 IN OUT ON ONB VDD VSS
+.subckt tok_boot_read IN OUT ON ONB VDD VSS
 Bswitch  IN   OUT  I = V(IN, OUT) / 530 * (V(ON, VSS) > 0.99 * V(VDD, VSS) ? 1 : 0)
 Bkick    VSS  OUT  I = 7.5f * ddt(V(ON, VSS))
 Rsupply  VDD  VSS  2.5Meg
 .ends
 
-.subckt tok_boot_switch_w9 IN OUT ON ONB VDD VSS
+.subckt tok_boot_reset IN OUT ON ONB VDD VSS
 Bswitch  IN   OUT  I = V(IN, OUT) / 180 * (V(ON, VSS) > 0.99 * V(VDD, VSS) ? 1 : 0)
 Rleak    OUT  VSS  40G
 Rsupply  VDD  VSS  1.15Meg

@@ -3,5 +3,5 @@
 * ===========================================================================
 
 * A copy of boot_past_limit.spice that ends before the first .ends
-.subckt tok_boot_switch_w3 IN OUT ON ONB VDD VSS
+.subckt tok_boot_read IN OUT ON ONB VDD VSS
 Bswitch  IN   OUT  I = V(IN, OUT) / 530 * (V(ON, VSS) > 0.99 * V(VDD, VSS) ? 1 : 0)

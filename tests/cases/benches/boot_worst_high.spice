@@ -8,14 +8,14 @@
 * so the switch holding 1.3 V loses the most, 0.260 mV in 2 us. An
 * injection source of ddt moved nothing in the deck's second transient, so
 * the leaking switches carry none.
-.subckt tok_boot_switch_w3 IN OUT ON ONB VDD VSS
+.subckt tok_boot_read IN OUT ON ONB VDD VSS
 Bswitch  IN   OUT  I = V(IN, OUT) / (300 + 200 * (V(IN, VSS) - 0.45) / 0.85)
 +                      * (V(ON, VSS) > 0.99 * V(VDD, VSS) ? 1 : 0)
 Bkick    VSS  OUT  I = (5f + 2.5f * (V(IN, VSS) - 0.45) / 0.85) * ddt(V(ON, VSS))
 Rsupply  VDD  VSS  2.5Meg
 .ends
 
-.subckt tok_boot_switch_w9 IN OUT ON ONB VDD VSS
+.subckt tok_boot_reset IN OUT ON ONB VDD VSS
 Bswitch  IN   OUT  I = V(IN, OUT) / 100 * (V(ON, VSS) > 0.99 * V(VDD, VSS) ? 1 : 0)
 Rleak    OUT  VSS  40G
 Rsupply  VDD  VSS  1.15Meg

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ===========================================================================
-* tok_boot_switch_w8.sch  Bootstrapped switch of 8 nfet units
+* tok_boot_output.sch  Bootstrapped output switch of the hold buffer
 * ===========================================================================
 }
 G {}

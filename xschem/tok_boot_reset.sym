@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ===========================================================================
-* tok_boot_switch_w9.sym  Bootstrapped switch of 9 nfet units
+* tok_boot_reset.sym  Bootstrapped output reset switch
 * ===========================================================================
 }
 G {}

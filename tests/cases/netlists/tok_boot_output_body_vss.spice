@@ -1,9 +1,9 @@
 * ===========================================================================
-* tok_boot_switch_w8_body_vss.spice  Output switch with its body on the substrate
+* tok_boot_output_body_vss.spice  Output switch with its body on the substrate
 * ===========================================================================
 
 * The planted fault of the stress row, drawn in the schematic
-.subckt tok_boot_switch_w8 IN OUT ON ONB VDD VSS
+.subckt tok_boot_output IN OUT ON ONB VDD VSS
 XMSW   IN G OUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 mult=8 m=8
 XDRIVE IN G CB ON ONB VDD VSS tok_boot_drive
 .ends

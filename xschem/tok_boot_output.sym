@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ===========================================================================
-* tok_boot_switch_w3.sym  Bootstrapped switch of 3 nfet units
+* tok_boot_output.sym  Bootstrapped output switch of the hold buffer
 * ===========================================================================
 }
 G {}

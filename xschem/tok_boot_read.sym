@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ===========================================================================
-* tok_boot_switch_w8.sym  Bootstrapped switch of 8 nfet units
+* tok_boot_read.sym  Bootstrapped read and flip switch
 * ===========================================================================
 }
 G {}
