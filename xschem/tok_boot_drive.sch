@@ -20,7 +20,7 @@ C {sky130_fd_pr/pfet_01v8.sym} -300 -250 0 0 {name=MP1
 L=0.15
 W=2
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::boot_aux_m)"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} -220 -250 0 1 {name=l4 sig_type=std_logic lab=CT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -50 0 0 {name=CBOOT
 W=5
 L=5
-MF=8
+MF="tcleval($tokmere::slice::boot_cap_m)"
 model=cap_mim_m3_1
 spiceprefix=X
 }
@@ -47,7 +47,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -300 150 0 0 {name=MB2
 L=0.15
 W=1
 nf=1
-mult=3
+mult="tcleval($tokmere::slice::boot_discharge_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -64,7 +64,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 -250 0 0 {name=MP4
 L=0.15
 W=2
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::boot_aux_m)"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -80,7 +80,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 450 -250 0 0 {name=MP7
 L=0.15
 W=2
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::boot_aux_m)"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -96,7 +96,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN5
 L=0.15
 W=1
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::boot_aux_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -112,7 +112,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=MN6
 L=0.15
 W=1
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::boot_aux_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -129,7 +129,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 750 -250 0 0 {name=MN8C
 L=0.15
 W=1
 nf=1
-mult=3
+mult="tcleval($tokmere::slice::boot_discharge_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -145,7 +145,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 750 -50 0 0 {name=MN8
 L=0.15
 W=1
 nf=1
-mult=3
+mult="tcleval($tokmere::slice::boot_discharge_m)"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -162,7 +162,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=MB3
 L=0.15
 W=1
 nf=1
-mult=1
+mult="tcleval($tokmere::slice::boot_aux_m)"
 model=nfet_01v8
 spiceprefix=X
 }

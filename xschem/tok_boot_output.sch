@@ -19,7 +19,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MSW
 L=0.15
 W=1
 nf=1
-mult=8
+mult="tcleval($tokmere::slice::boot_out_m)"
 model=nfet_01v8
 spiceprefix=X
 }
