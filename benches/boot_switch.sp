@@ -28,15 +28,15 @@ Vin_l    in_l     0        pwl(0 0.45 13.5n 0.45 13.6n 0.50 23.5n 0.50 23.6n 0.5
 +                              173.5n 1.25 173.6n 1.30)
 
 * The probe source holds OUT 10 mV below IN, and its current is the switch's
-Xron3    in_l     ron3     on_l     onb_l    vdd      0        tok_boot_read
-Vron3    in_l     ron3     {probe}
-Xron9    in_l     ron9     on_l     onb_l    vdd      0        tok_boot_reset
-Vron9    in_l     ron9     {probe}
+Xron_read        in_l     ron_read         on_l     onb_l    vdd      0        tok_boot_read
+Vron_read        in_l     ron_read         {probe}
+Xron_reset       in_l     ron_reset        on_l     onb_l    vdd      0        tok_boot_reset
+Vron_reset       in_l     ron_reset        {probe}
 
-Xinj3    in_l     inj3     on_l     onb_l    vdd      0        tok_boot_read
-Cinj3    inj3     0        {hold_cap}
-Xinj9    in_l     inj9     on_l     onb_l    vdd      0        tok_boot_reset
-Cinj9    inj9     0        {hold_cap}
+Xinject_read     in_l     inject_read      on_l     onb_l    vdd      0        tok_boot_read
+Cinject_read     inject_read      0        {hold_cap}
+Xinject_reset    in_l     inject_reset     on_l     onb_l    vdd      0        tok_boot_reset
+Cinject_reset    inject_reset     0        {hold_cap}
 
 * ---------------------------------------------------------------------------
 * Stress, 25 ns slots
@@ -56,10 +56,10 @@ Vin_s    in_s     0        pwl(0 0.5 15n 0.5 15.1n 0.9 40n 0.9 40.1n 1.3 65n 1.3
 +                              75n 0.9 75.1n 1.3 90n 1.3 90.1n 0.9 115n 0.9 115.1n 0.5
 +                              140n 0.5 140.1n 0.9 165n 0.9 165.1n 1.3 190n 1.3 190.1n 0.9)
 
-Xst3     in_s     st3      on_s     onb_s    vdd      0        tok_boot_read
-Cst3     st3      0        {hold_cap}
-Xst9     in_s     st9      on_s     onb_s    vdd      0        tok_boot_reset
-Cst9     st9      0        {hold_cap}
+Xstress_read     in_s     stress_read      on_s     onb_s    vdd      0        tok_boot_read
+Cstress_read     stress_read      0        {hold_cap}
+Xstress_reset    in_s     stress_reset     on_s     onb_s    vdd      0        tok_boot_reset
+Cstress_reset    stress_reset     0        {hold_cap}
 
 * ---------------------------------------------------------------------------
 * Leakage
@@ -72,20 +72,20 @@ Vonb_k   onb_k    0        pulse({vdd} 0 2n 0.1n 0.1n 9.9n 1 1)
 Vin_kh   in_kh    0        pwl(0 1.3 15n 1.3 15.1n 0.45)
 Vin_kl   in_kl    0        pwl(0 0.45 15n 0.45 15.1n 1.3)
 
-Xleak3h  in_kh    leak3h   on_k     onb_k    vdd      0        tok_boot_read
-Cleak3h  leak3h   0        {hold_cap}
-Xleak3l  in_kl    leak3l   on_k     onb_k    vdd      0        tok_boot_read
-Cleak3l  leak3l   0        {hold_cap}
-Xleak9h  in_kh    leak9h   on_k     onb_k    vdd      0        tok_boot_reset
-Cleak9h  leak9h   0        {hold_cap}
-Xleak9l  in_kl    leak9l   on_k     onb_k    vdd      0        tok_boot_reset
-Cleak9l  leak9l   0        {hold_cap}
+Xleak_read_high  in_kh    leak_read_high   on_k     onb_k    vdd      0        tok_boot_read
+Cleak_read_high  leak_read_high   0        {hold_cap}
+Xleak_read_low   in_kl    leak_read_low    on_k     onb_k    vdd      0        tok_boot_read
+Cleak_read_low   leak_read_low    0        {hold_cap}
+Xleak_reset_high in_kh    leak_reset_high  on_k     onb_k    vdd      0        tok_boot_reset
+Cleak_reset_high leak_reset_high  0        {hold_cap}
+Xleak_reset_low  in_kl    leak_reset_low   on_k     onb_k    vdd      0        tok_boot_reset
+Cleak_reset_low  leak_reset_low   0        {hold_cap}
 
 * Held sides start at their first IN level, or 400 mV from it on the
 * stress switches, so that no turn-on finds a larger step than the stress
 * transient's
-.ic v(inj3)=0.45 v(inj9)=0.45 v(st3)=0.9 v(st9)=0.9
-.ic v(leak3h)=1.3 v(leak9h)=1.3 v(leak3l)=0.45 v(leak9l)=0.45
+.ic v(inject_read)=0.45 v(inject_reset)=0.45 v(stress_read)=0.9 v(stress_reset)=0.9
+.ic v(leak_read_high)=1.3 v(leak_reset_high)=1.3 v(leak_read_low)=0.45 v(leak_reset_low)=0.45
 
 * ---------------------------------------------------------------------------
 * Figures
@@ -100,69 +100,69 @@ write boot_switch.raw
 
 * On-resistance near the end of each on-phase, and the injection as the
 * change of the held side from before the turn-off to 3 ns after it
-let probe3 = v(in_l) - v(ron3)
-let probe9 = v(in_l) - v(ron9)
+let probe_read = v(in_l) - v(ron_read)
+let probe_reset = v(in_l) - v(ron_reset)
 let index = 0
-let ron_w3_ohm = 0
-let ron_w9_ohm = 0
-let inject_w3_mv = 0
-let inject_w9_mv = 0
+let ron_read_ohm = 0
+let ron_reset_ohm = 0
+let inject_read_mv = 0
+let inject_reset_mv = 0
 while index < 18
     let on_end = 10n * index + 9.5n
     let before = 10n * index + 9.95n
     let after = 10n * index + 13n
     let mv = 450 + 50 * index
     set tag = "$&mv"
-    meas tran step_i3 find i(vron3) at=$&on_end
-    meas tran step_i9 find i(vron9) at=$&on_end
-    meas tran step_v3 find probe3 at=$&on_end
-    meas tran step_v9 find probe9 at=$&on_end
-    let ron3 = abs(step_v3 / step_i3)
-    let ron9 = abs(step_v9 / step_i9)
-    echo "ron_w3_{$tag}mv_ohm = $&ron3"
-    echo "ron_w9_{$tag}mv_ohm = $&ron9"
-    if ron3 > ron_w3_ohm
-        let ron_w3_ohm = ron3
+    meas tran step_i_read find i(vron_read) at=$&on_end
+    meas tran step_i_reset find i(vron_reset) at=$&on_end
+    meas tran step_v_read find probe_read at=$&on_end
+    meas tran step_v_reset find probe_reset at=$&on_end
+    let resistance_read = abs(step_v_read / step_i_read)
+    let resistance_reset = abs(step_v_reset / step_i_reset)
+    echo "ron_read_{$tag}mv_ohm = $&resistance_read"
+    echo "ron_reset_{$tag}mv_ohm = $&resistance_reset"
+    if resistance_read > ron_read_ohm
+        let ron_read_ohm = resistance_read
     end
-    if ron9 > ron_w9_ohm
-        let ron_w9_ohm = ron9
+    if resistance_reset > ron_reset_ohm
+        let ron_reset_ohm = resistance_reset
     end
 
-    meas tran step_b3 find v(inj3) at=$&before
-    meas tran step_a3 find v(inj3) at=$&after
-    meas tran step_b9 find v(inj9) at=$&before
-    meas tran step_a9 find v(inj9) at=$&after
-    let inject3 = 1000 * (step_a3 - step_b3)
-    let inject9 = 1000 * (step_a9 - step_b9)
-    echo "inject_w3_{$tag}mv_mv = $&inject3"
-    echo "inject_w9_{$tag}mv_mv = $&inject9"
-    if abs(inject3) > inject_w3_mv
-        let inject_w3_mv = abs(inject3)
+    meas tran step_b_read find v(inject_read) at=$&before
+    meas tran step_a_read find v(inject_read) at=$&after
+    meas tran step_b_reset find v(inject_reset) at=$&before
+    meas tran step_a_reset find v(inject_reset) at=$&after
+    let injection_read = 1000 * (step_a_read - step_b_read)
+    let injection_reset = 1000 * (step_a_reset - step_b_reset)
+    echo "inject_read_{$tag}mv_mv = $&injection_read"
+    echo "inject_reset_{$tag}mv_mv = $&injection_reset"
+    if abs(injection_read) > inject_read_mv
+        let inject_read_mv = abs(injection_read)
     end
-    if abs(inject9) > inject_w9_mv
-        let inject_w9_mv = abs(inject9)
+    if abs(injection_reset) > inject_reset_mv
+        let inject_reset_mv = abs(injection_reset)
     end
 
     let index = index + 1
 end
-print ron_w3_ohm ron_w9_ohm inject_w3_mv inject_w9_mv
+print ron_read_ohm ron_reset_ohm inject_read_mv inject_reset_mv
 
 * Leakage over 2 us of hold. The default gmin of 1 pS across each junction
 * moves a held node by 30 to 90 uV in 2 us, twenty times the devices' own
 * leakage, so this transient runs with 1 fS.
 option gmin=1e-15
 tran 1n 2020n
-meas tran step_k3h_0 find v(leak3h) at=20n
-meas tran step_k3h_1 find v(leak3h) at=2020n
-meas tran step_k3l_0 find v(leak3l) at=20n
-meas tran step_k3l_1 find v(leak3l) at=2020n
-meas tran step_k9h_0 find v(leak9h) at=20n
-meas tran step_k9h_1 find v(leak9h) at=2020n
-meas tran step_k9l_0 find v(leak9l) at=20n
-meas tran step_k9l_1 find v(leak9l) at=2020n
-let leak_w3_mv = 1000 * max(abs(step_k3h_1 - step_k3h_0), abs(step_k3l_1 - step_k3l_0))
-let leak_w9_mv = 1000 * max(abs(step_k9h_1 - step_k9h_0), abs(step_k9l_1 - step_k9l_0))
-let leak_mv = max(leak_w3_mv, leak_w9_mv)
-print leak_w3_mv leak_w9_mv leak_mv
+meas tran step_read_high_0 find v(leak_read_high) at=20n
+meas tran step_read_high_1 find v(leak_read_high) at=2020n
+meas tran step_read_low_0 find v(leak_read_low) at=20n
+meas tran step_read_low_1 find v(leak_read_low) at=2020n
+meas tran step_reset_high_0 find v(leak_reset_high) at=20n
+meas tran step_reset_high_1 find v(leak_reset_high) at=2020n
+meas tran step_reset_low_0 find v(leak_reset_low) at=20n
+meas tran step_reset_low_1 find v(leak_reset_low) at=2020n
+let leak_read_mv = 1000 * max(abs(step_read_high_1 - step_read_high_0), abs(step_read_low_1 - step_read_low_0))
+let leak_reset_mv = 1000 * max(abs(step_reset_high_1 - step_reset_high_0), abs(step_reset_low_1 - step_reset_low_0))
+let leak_mv = max(leak_read_mv, leak_reset_mv)
+print leak_read_mv leak_reset_mv leak_mv
 .endc
 .end

@@ -116,25 +116,32 @@ def leak_mv(volts, ohms):
 
 
 BOOT_CASES = [
-    ("boot_past_ron_w3",    "boot_past_limit.spice", "ron_w3_ohm",         [530.0]),
-    ("boot_past_ron_w9",    "boot_past_limit.spice", "ron_w9_ohm",         [180.0]),
-    ("boot_past_inject",    "boot_past_limit.spice", "inject_w3_mv",       [1000 * VDD * 7.5e-15 / HOLD_CAP]),
-    ("boot_past_leak",      "boot_past_limit.spice", "leak_mv",            [leak_mv(1.3, 40e9)]),
-    ("boot_past_supply_w3", "boot_past_limit.spice", "supply_w3_ua",       [1e6 * VDD / 2.5e6]),
-    ("boot_past_supply_w9", "boot_past_limit.spice", "supply_w9_ua",       [1e6 * VDD / 1.15e6]),
-    ("boot_high_ron",       "boot_worst_high.spice", "ron_w3_ohm",         [500.0]),
-    ("boot_high_ron_first", "boot_worst_high.spice", "ron_w3_450mv_ohm",   [300.0]),
-    ("boot_high_inject",    "boot_worst_high.spice", "inject_w3_mv",       [1000 * VDD * 7.5e-15 / HOLD_CAP]),
-    ("boot_high_leak",      "boot_worst_high.spice", "leak_mv",            [leak_mv(1.3, 40e9)]),
-    ("boot_low_ron",        "boot_worst_low.spice",  "ron_w3_ohm",         [500.0]),
-    ("boot_low_ron_last",   "boot_worst_low.spice",  "ron_w3_1300mv_ohm",  [300.0]),
-    ("boot_low_inject",     "boot_worst_low.spice",  "inject_w3_mv",       [1000 * VDD * 7.5e-15 / HOLD_CAP]),
-    ("boot_low_inject_last", "boot_worst_low.spice", "inject_w3_1300mv_mv", [-1000 * VDD * 5e-15 / HOLD_CAP]),
-    ("boot_low_leak",       "boot_worst_low.spice",  "leak_mv",            [leak_mv(VDD - 0.45, 40e9)]),
-    ("boot_leak_w3",        "boot_leak_w3.spice",    "leak_mv",            [leak_mv(1.3, 40e9)]),
+    ("boot_past_ron_read",   "boot_past_limit.spice", "ron_read_ohm",          [530.0]),
+    ("boot_past_ron_reset",  "boot_past_limit.spice", "ron_reset_ohm",         [180.0]),
+    ("boot_past_inject",     "boot_past_limit.spice", "inject_read_mv",        [1000 * VDD * 7.5e-15 / HOLD_CAP]),
+    ("boot_past_leak",       "boot_past_limit.spice", "leak_mv",               [leak_mv(1.3, 40e9)]),
+    ("boot_high_ron",        "boot_worst_high.spice", "ron_read_ohm",          [500.0]),
+    ("boot_high_ron_first",  "boot_worst_high.spice", "ron_read_450mv_ohm",    [300.0]),
+    ("boot_high_inject",     "boot_worst_high.spice", "inject_read_mv",        [1000 * VDD * 7.5e-15 / HOLD_CAP]),
+    ("boot_high_leak",       "boot_worst_high.spice", "leak_mv",               [leak_mv(1.3, 40e9)]),
+    ("boot_low_ron",         "boot_worst_low.spice",  "ron_read_ohm",          [500.0]),
+    ("boot_low_ron_last",    "boot_worst_low.spice",  "ron_read_1300mv_ohm",   [300.0]),
+    ("boot_low_inject",      "boot_worst_low.spice",  "inject_read_mv",        [1000 * VDD * 7.5e-15 / HOLD_CAP]),
+    ("boot_low_inject_last", "boot_worst_low.spice",  "inject_read_1300mv_mv", [-1000 * VDD * 5e-15 / HOLD_CAP]),
+    ("boot_low_leak",        "boot_worst_low.spice",  "leak_mv",               [leak_mv(VDD - 0.45, 40e9)]),
+    ("boot_leak_read",       "boot_leak_read.spice",  "leak_mv",               [leak_mv(1.3, 40e9)]),
 ]
 HAND_CASES += [(name, "boot_switch.sp", circuit, figure, expected)
                for name, circuit, figure, expected in BOOT_CASES]
+
+# Supply cases run the same ideal switches, whose supply resistors of 150 and
+# 148 kohm draw just past the 11.8 uA of the supply rows
+SUPPLY_CASES = [
+    ("boot_past_supply_read",  "boot_past_limit.spice", "supply_read_ua",  [1e6 * VDD / 150e3]),
+    ("boot_past_supply_reset", "boot_past_limit.spice", "supply_reset_ua", [1e6 * VDD / 148e3]),
+]
+HAND_CASES += [(name, "boot_supply.sp", circuit, figure, expected)
+               for name, circuit, figure, expected in SUPPLY_CASES]
 
 # Pair cases hold 51 units on one side and 50 on the other. At balance the
 # stronger side's gate sits ln(51/50) / (gm/ID) lower, with gm/ID from
@@ -157,6 +164,8 @@ FAILING_CASES = [
     ("garbled_circuit",   "caparray.sp",    "caparray_truncated.spice", "Mismatch of .subckt"),
     ("boot_missing",      "boot_switch.sp", "absent.spice",             "Could not find include file"),
     ("boot_garbled",      "boot_switch.sp", "boot_truncated.spice",     "Mismatch of .subckt"),
+    ("supply_missing",    "boot_supply.sp", "absent.spice",             "Could not find include file"),
+    ("supply_garbled",    "boot_supply.sp", "boot_truncated.spice",     "Mismatch of .subckt"),
 ]
 
 

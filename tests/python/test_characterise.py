@@ -132,17 +132,16 @@ class Gain(unittest.TestCase):
 
 
 class BootResistance(unittest.TestCase):
-    """The three-unit switch's on-resistance in the switch bench against the
+    """The read switch's on-resistance in the switch bench against the
     ron_boot table, on the schematic at tt."""
 
     @classmethod
     def setUpClass(cls):
         cls.values = sizes()
 
-        # The bench up to its supply figures, without the raw file and the
-        # leakage transient
+        # The bench without the raw file and the leakage transient
         body = (BENCHES / "boot_switch.sp").read_text()
-        cut = body.index("* Supply over the third")
+        cut = body.index("* Leakage over 2 us")
         body = body[:cut].replace("write boot_switch.raw", "") + ".endc\n.end\n"
         lines = body.splitlines()
         spec = corners.corner(CORNER)
@@ -152,16 +151,16 @@ class BootResistance(unittest.TestCase):
 
     def test_each_level(self):
         for level in LEVELS:
-            measured = self.figures[f"ron_w3_{round(level * 1000)}mv_ohm"]
+            measured = self.figures[f"ron_read_{round(level * 1000)}mv_ohm"]
             predicted = boot_resistance(CORNER, self.values, level)
             ratio = measured / predicted
             self.assertLess(max(ratio, 1 / ratio), RATIO, (level, measured, predicted))
 
     def test_worst_level(self):
         levels = [0.45 + 0.05 * index for index in range(18)]
-        worst = max(self.figures[f"ron_w3_{round(level * 1000)}mv_ohm"] for level in levels)
+        worst = max(self.figures[f"ron_read_{round(level * 1000)}mv_ohm"] for level in levels)
         # The echoed levels carry six digits, the printed worst ten
-        self.assertAlmostEqual(self.figures["ron_w3_ohm"] / worst, 1, places=5)
+        self.assertAlmostEqual(self.figures["ron_read_ohm"] / worst, 1, places=5)
 
 
 class Parser(unittest.TestCase):
