@@ -13,8 +13,8 @@ Tokmere Slice Cells
 This datasheet gives the seven cells of step 4 from which the boxcar slice
 is built. They are the summing transconductor ``tok_gm``, the memory-cell
 amplifier ``tok_amp_cell``, the hold buffer ``tok_amp_hold``, the
-bootstrapped switches ``tok_boot_switch_w3``, ``tok_boot_switch_w8`` and
-``tok_boot_switch_w9``, and the bias ``tok_bias``. Their sizes come from
+bootstrapped switches ``tok_boot_read``, ``tok_boot_output`` and
+``tok_boot_reset``, and the bias ``tok_bias``. Their sizes come from
 the sizing script, as given in Tokmere Slice Sizing, Section 5. Each cell
 has an xschem schematic and a layout script, and every figure below is
 measured on the netlist that signoff extracts from the layout unless its
@@ -153,7 +153,7 @@ netlist of run B. The ports are listed below.
 
 ``tok_amp_hold`` is the same amplifier at L 0.50 um with 6 nfet and 5 pfet
 units in each row, sized for 13 uA, with level-shift capacitors of 6 MiM
-units. A ``tok_boot_switch_w8`` inside the cell joins the output to the
+units. A ``tok_boot_output`` inside the cell joins the output to the
 slice output while DRIVE is asserted. The layout is that of the memory-cell
 amplifier, with the output track under the VSS track. The extracted
 coupling from OUT is 0.14 fF to GN and 0.24 fF to GP in the netlist of
@@ -187,7 +187,7 @@ run B. The ports are listed below.
 2.4 Bootstrapped switches
 -------------------------
 
-``tok_boot_switch_w3``, ``tok_boot_switch_w8`` and ``tok_boot_switch_w9``
+``tok_boot_read``, ``tok_boot_output`` and ``tok_boot_reset``
 are one nfet switch of 3, 8 or 9 units of L 0.15 um in an isolated p-well,
 driven by a boot capacitor of 8 MiM units in four groups of two. While the
 switch is off, the capacitor charges to vdd and the gate and the body are
@@ -422,20 +422,20 @@ its row in ``signoff/slice.toml``.
      - 0.158 ns
      - fast_hot
      - met
-   * - boot_ron_w3
-     - tok_boot_switch_w3
+   * - boot_ron_read
+     - tok_boot_read
      - 523 ohm max
      - 489 ohm
      - slow_hot
      - met
-   * - boot_ron_w9
-     - tok_boot_switch_w9
+   * - boot_ron_reset
+     - tok_boot_reset
      - 174 ohm max
      - 169 ohm
      - slow_hot
      - met
-   * - boot_inject_w3
-     - tok_boot_switch_w3
+   * - boot_inject_read
+     - tok_boot_read
      - 50 mV max
      - 25.8 mV
      - fast_hot
@@ -446,14 +446,14 @@ its row in ``signoff/slice.toml``.
      - 0.039 mV
      - slow_hot
      - met
-   * - boot_supply_w3
-     - tok_boot_switch_w3
+   * - boot_supply_read
+     - tok_boot_read
      - 11.8 uA max
      - 2.21 uA
      - fast_hot
      - met
-   * - boot_supply_w9
-     - tok_boot_switch_w9
+   * - boot_supply_reset
+     - tok_boot_reset
      - 11.8 uA max
      - 2.63 uA
      - fast_hot

@@ -728,8 +728,8 @@ the sizing.
        ``tokmere:misses:sizing_wiring``. The gain_match, gain_mismatch and
        pattern rows stay pending, steps 5 and 6.
    * - R17
-     - boot_switch testbench in run A, with the rows boot_ron_w3,
-       boot_ron_w9, boot_inject_w3 and boot_leak. The capacitor reset
+     - boot_switch testbench in run A, with the rows boot_ron_read,
+       boot_ron_reset, boot_inject_read and boot_leak. The capacitor reset
        table in run C.
      - Switches drawn with eight boot capacitor units and three-unit
        discharge devices, and every switch row is met. The on-resistance

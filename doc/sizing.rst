@@ -231,7 +231,7 @@ and drive nodes from vdd at each turn-on, the latter from the extracted
 switches (Tokmere Slice Cells, Section 7.5).
 
 The wiring of the bootstrapped switch is taken from the extraction of
-tok_boot_switch_w9 with the eight-unit capacitor (signoff pex). G has
+tok_boot_reset with the eight-unit capacitor (signoff pex). G has
 14 fF to every net but CT, and CT has 15 fF to VDD and VSS. Both take charge
 from the boot capacitor at each turn-on.
 
