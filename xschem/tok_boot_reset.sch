@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ===========================================================================
-* tok_boot_switch_w8.sch  Bootstrapped switch of 8 nfet units
+* tok_boot_reset.sch  Bootstrapped output reset switch
 * ===========================================================================
 }
 G {}
@@ -19,7 +19,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MSW
 L=0.15
 W=1
 nf=1
-mult=8
+mult="tcleval($tokmere::slice::boot_reset_m)"
 model=nfet_01v8
 spiceprefix=X
 }
