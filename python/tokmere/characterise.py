@@ -51,9 +51,10 @@ class CharacteriseError(Exception):
 
 # Each amplifier in its own state of the slice: the memory-cell amplifier
 # reading onto CH with CBF in its feedback, the hold buffer flipped around
-# CH into the output load. Loads are the benches' own, by name. The hold
-# buffer's output switch stays off and its load sits on OUT, as in the
-# sizing, which adds the switch's time constant apart.
+# CH into the output load. Loads are the benches' own, by name, from the
+# sizing's parameters or the bench deck. The hold buffer's output switch
+# stays off and its load sits on OUT, as in the sizing, which adds the
+# switch's time constant apart.
 AMPLIFIERS = {
     "cell": {
         "cell":     "tok_amp_cell",
@@ -62,7 +63,8 @@ AMPLIFIERS = {
         "bias":     "Xbias iref vbn vbnc vbpc vbn_hold vbnc_hold vbpc_hold vdd_bias 0 tok_bias",
         "feedback": "cbf_m",
         "grounded": "ch_m",
-        "fixed":    ("c_out",),
+        "virtual":  "load_cell_vg",
+        "fixed":    ("load_cell_out",),
     },
     "hold": {
         "cell":     "tok_amp_hold",
@@ -71,7 +73,8 @@ AMPLIFIERS = {
         "bias":     "Xbias iref vbn_cell vbnc_cell vbpc_cell vbn vbnc vbpc vdd_bias 0 tok_bias",
         "feedback": "ch_m",
         "grounded": None,
-        "fixed":    ("c_out", "c_load"),
+        "virtual":  "load_hold_vg",
+        "fixed":    ("load_hold_out", "c_load"),
     },
 }
 
@@ -86,14 +89,17 @@ def number(text):
 
 
 def bench_loads(bench, names):
-    """Named load capacitances of a bench deck, in F."""
+    """Named load capacitances of a bench, from the sizing's parameters or
+    the bench deck, in F."""
     path = BENCHES / f"{bench}.sp"
-    if not path.is_file():
-        raise CharacteriseError(f"{path} is missing")
-    found = dict(PARAM.findall(path.read_text()))
+    for source in (path, PARAMETERS):
+        if not source.is_file():
+            raise CharacteriseError(f"{source} is missing")
+    found = dict(PARAM.findall(PARAMETERS.read_text())) | dict(PARAM.findall(path.read_text()))
     missing = [name for name in names if name not in found]
     if missing:
-        raise CharacteriseError(f"{path.name} has no .param {', '.join(missing)}")
+        raise CharacteriseError(f"neither {path.name} nor {PARAMETERS.name} has "
+                                f".param {', '.join(missing)}")
     return {name: number(found[name]) for name in names}
 
 
@@ -120,7 +126,7 @@ def with_gates(text, cell):
 def deck(name, corner, netlists):
     """The characterisation deck of one amplifier at one corner."""
     amplifier = AMPLIFIERS[name]
-    loads = bench_loads(amplifier["bench"], ("c_vg",) + amplifier["fixed"])
+    loads = bench_loads(amplifier["bench"], (amplifier["virtual"],) + amplifier["fixed"])
     fixed = sum(loads[key] for key in amplifier["fixed"])
     grounded = f"{{{amplifier['grounded']} * mim_unit}}" if amplifier["grounded"] else "0"
     return "\n".join([
@@ -155,7 +161,7 @@ def deck(name, corner, netlists):
         f".csparam feedback = {{{amplifier['feedback']} * mim_unit}}",
         f".csparam grounded = {grounded}",
         f".csparam fixed    = {fixed:.6g}",
-        f".csparam c_vg     = {loads['c_vg']:.6g}",
+        f".csparam c_vg     = {loads[amplifier['virtual']]:.6g}",
         ".csparam vdd_level = {vdd}",
         "",
         ".control",

@@ -13,6 +13,7 @@ import numpy as np
 
 from tokmere import bias as bias_study
 from tokmere import corners as corner_table
+from tokmere import netlists
 from tokmere import tables
 from tokmere import wiring as wiring_reader
 
@@ -97,6 +98,13 @@ BUFFER_FACTOR  = 2.0
 CELL_GAIN_ERROR = 5.0
 HOLD_GAIN_ERROR = 0.5
 GAIN_MARGIN     = 0.9
+
+# A re-sizing that saves less than this share of the supply current keeps
+# the drawn design, and a drawn design is kept while its predictions stay
+# within KEEP_MARGIN of the rows, looser than the margins of a new design,
+# so that sizing, layout and extraction settle
+HYSTERESIS     = 0.03
+KEEP_MARGIN    = 0.95
 
 # Design choices
 VSW_CHOICES    = (0.40, 0.45, 0.50)
@@ -415,15 +423,14 @@ class Kit:
 
         The virtual ground, the gates and their coupling are mostly the
         level-shift array with its dummy ring and scale with its units; the
-        output runs along the tiles and scales with the input units.
+        output and its wiring to the gates run along the tiles and scale
+        with the input units.
         """
         drawn = self.drawn[name]
         value = self.wire(f"{name}_{key}")
         if key in ("vg", "gn", "gp", "vg_gn", "vg_gp"):
             return value * cls / drawn["cls"]
-        if key == "out":
-            return value * (nin + pin) / (drawn["nin"] + drawn["pin"])
-        return value
+        return value * (nin + pin) / (drawn["nin"] + drawn["pin"])
 
     def drain(self, corner, name):
         """Drain-source voltages of the nfet and pfet inputs that the bias sets."""
@@ -1174,18 +1181,47 @@ def search(kit):
     return best[1]
 
 
-def chosen(kit, vsw, cbf, ch):
-    """The design at a given vsw, CBF and CH, which must meet every limit."""
+def drawn_design(kit, path):
+    """The design that the parameter file describes, with the switches sized
+    anew, or None when the file is missing or its design misses a limit.
+
+    The amplifiers keep the currents and units drawn, so that a design whose
+    layout was extracted is judged as drawn.
+    """
     try:
-        vsw, cbf, ch = float(vsw), int(cbf), int(ch)
-    except ValueError:
-        raise SizingError(f"--design takes a vsw in V and CBF and CH in MiM units") from None
-    design = build(kit, vsw, cbf, ch)
-    if design.failed:
-        raise SizingError(f"vsw {vsw} V, CBF {cbf} and CH {ch}: the {design.failed} fails")
-    if budget(design) > NOISE_BUDGET:
-        raise SizingError(f"vsw {vsw} V, CBF {cbf} and CH {ch} miss the noise budget")
-    return design
+        values = netlists.read_params(path)
+        vsw, cbf, ch = float(values["vsw"]), int(values["cbf_m"]), int(values["ch_m"])
+        design = Design(vsw, cbf, ch)
+        for name, length in (("cell", CELL_LENGTH), ("hold", HOLD_LENGTH)):
+            current = netlists.number(values[f"{name}_current"].rstrip("u"), name) * 1e-6
+            setattr(design, name, Amplifier(name, length, current, int(values[f"{name}_nin_m"]),
+                                            int(values[f"{name}_pin_m"]), int(values[f"{name}_cls_m"])))
+    except (netlists.NetlistError, KeyError, ValueError):
+        return None
+    size_source(kit, design)
+    size_switches(kit, design)
+    try:
+        evaluate(kit, design)
+    except SizingError:
+        return None
+    limits = (("read_ns", KEEP_MARGIN * READ_TIME * 1e9, SETTLE_CORNERS),
+              ("hold_ns", KEEP_MARGIN * SLOT_TIME * 1e9, SETTLE_CORNERS),
+              ("cell_error_pct", KEEP_MARGIN * CELL_GAIN_ERROR, kit.corners),
+              ("hold_error_pct", KEEP_MARGIN * HOLD_GAIN_ERROR, kit.corners))
+    for key, limit, corners in limits:
+        if any(design.corners[corner][key] > limit for corner in corners):
+            return None
+    return design if budget(design) <= NOISE_BUDGET else None
+
+
+def settled(kit, drawn, found):
+    """The drawn design, unless the one found saves more than HYSTERESIS of
+    its supply current."""
+    if drawn is None:
+        return found
+    if sum(found.power.values()) < (1 - HYSTERESIS) * sum(drawn.power.values()):
+        return found
+    return drawn
 
 
 # ---------------------------------------------------------------------------
@@ -1459,15 +1495,20 @@ def main(argv=None):
                         help="folder of the netlists that signoff extract writes")
     parser.add_argument("--drains", type=Path, default=bias_study.POINTS,
                         help="input drain voltages from the bias study")
-    parser.add_argument("--design", nargs=3, metavar=("VSW", "CBF", "CH"),
-                        help="size this vsw, CBF and CH instead of searching")
+    parser.add_argument("--drawn", type=Path, default=DESIGN / "slice_params.spice",
+                        help="parameters of the layouts that were extracted")
+    parser.add_argument("--keep", action="store_true",
+                        help="keep the drawn design without searching; it must meet every limit")
     arguments = parser.parse_args(argv)
     try:
         kit = Kit.load(arguments.tables, arguments.extracted, arguments.drains)
-        if arguments.design is None:
-            design = search(kit)
+        drawn = drawn_design(kit, arguments.drawn)
+        if not arguments.keep:
+            design = settled(kit, drawn, search(kit))
+        elif drawn is None:
+            raise SizingError(f"the design of {arguments.drawn} is missing or misses a limit")
         else:
-            design = chosen(kit, *arguments.design)
+            design = drawn
     except (SizingError, tables.TableError, corner_table.CornerError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

@@ -28,7 +28,7 @@ RATIO      = 1.5
 GAMMA      = 2 / 3
 
 # Cells of the memory-cell amplifier testbench, its bias included
-AMP_CELLS  = ["tok_amp_cell", "tok_boot_read", "tok_bias"]
+AMP_CELLS  = ["tok_amp_cell", "tok_amp_hold", "tok_boot_read", "tok_bias"]
 
 # Figures of the hand calculations that no table gives: the table point
 # nearest the sizing's drain-source voltage of the amplifier's input devices,

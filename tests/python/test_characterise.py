@@ -206,7 +206,7 @@ class Parser(unittest.TestCase):
 
     def test_missing_bench_load_fails(self):
         with self.assertRaisesRegex(characterise.CharacteriseError, "no .param c_nothing"):
-            characterise.bench_loads("amp_cell", ("c_vg", "c_nothing"))
+            characterise.bench_loads("amp_cell", ("load_cell_vg", "c_nothing"))
 
     def test_failed_run_fails(self):
         netlists = characterise.gated_netlists(NETLISTS, RUNS / "broken")

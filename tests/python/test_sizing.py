@@ -313,12 +313,12 @@ class Rebuild(unittest.TestCase):
         self.values = dict(re.findall(r"^\.param\s+(\w+)\s+=\s+(\S+)", text, re.M))
 
     def test_parameters_rebuild_identically(self):
-        # The whole search takes minutes, so the files are rebuilt at the
-        # committed vsw, CBF and CH; make sizing runs the search
+        # The search takes minutes, so the committed design is sized as drawn;
+        # make sizing runs the search and keeps the drawn design once it
+        # settles
         folder = Path(tempfile.mkdtemp(prefix="sizing_"))
-        choice = [self.values["vsw"], self.values["cbf_m"], self.values["ch_m"]]
         try:
-            self.assertEqual(sizing.main(["--output", str(folder), "--design", *choice]), 0)
+            self.assertEqual(sizing.main(["--output", str(folder), "--keep"]), 0)
             for name in ("slice_params.spice", "slice_params.tcl", "sizing_report.txt"):
                 self.assertEqual((folder / name).read_text(), (DESIGN / name).read_text(), name)
         finally:
@@ -336,11 +336,31 @@ class Rebuild(unittest.TestCase):
             sizing.VSW_CHOICES, sizing.CBF_UNITS, sizing.CH_UNITS = saved
         self.assertEqual((found.vsw, found.cbf, found.ch), (vsw, cbf, ch))
 
-    def test_design_that_misses(self):
-        with self.assertRaises(sizing.SizingError):
-            sizing.chosen(sizing.Kit.load(), "0.45", "2", "2")
-        with self.assertRaises(sizing.SizingError):
-            sizing.chosen(sizing.Kit.load(), "0.45", "nine", "3")
+    def test_drawn_design_that_misses(self):
+        # A memory-cell amplifier of 2 uA cannot settle the read
+        folder = Path(tempfile.mkdtemp(prefix="sizing_"))
+        try:
+            text = (DESIGN / "slice_params.spice").read_text()
+            starved = re.sub(r"(\.param cell_current\s+= )\S+", r"\g<1>2u", text)
+            (folder / "drawn.spice").write_text(starved)
+            self.assertIsNone(sizing.drawn_design(sizing.Kit.load(), folder / "drawn.spice"))
+            self.assertEqual(sizing.main(["--output", str(folder), "--keep",
+                                          "--drawn", str(folder / "drawn.spice")]), 1)
+            (folder / "garbled.spice").write_text(text.replace("cbf_m", "cbf_m_", 1))
+            self.assertIsNone(sizing.drawn_design(sizing.Kit.load(), folder / "garbled.spice"))
+        finally:
+            shutil.rmtree(folder)
+
+    def test_hysteresis_both_ways(self):
+        class Found:
+            def __init__(self, supply):
+                self.power = {"all": supply}
+        drawn = Found(100e-6)
+        cheaper = Found(100e-6 * (1 - sizing.HYSTERESIS) * 0.999)
+        close = Found(100e-6 * (1 - sizing.HYSTERESIS) * 1.001)
+        self.assertIs(sizing.settled(None, drawn, cheaper), cheaper)
+        self.assertIs(sizing.settled(None, drawn, close), drawn)
+        self.assertIs(sizing.settled(None, None, close), close)
 
 
 if __name__ == "__main__":
