@@ -21,7 +21,8 @@ Hold buffer testbench
 .param gap        = 0.5n
 .param slot       = 25n
 .param slot_len   = 50n
-.param frame      = {track_len + gap + slot_len + 2n + 2*tedge}
+.param flip_lead  = 2n
+.param frame      = {track_len + gap + flip_lead + slot_len + 2n + 2*tedge}
 .param frames     = 5
 .param t_stop     = {t_first + frames*frame}
 
@@ -93,18 +94,22 @@ Bpreset   preset 0 V = 2*{vcm} - v(level)
 * ---------------------------------------------------------------------------
 
 * The virtual ground is released before CH and the output reset, and is
-* held at vsw in park refresh too
-.param t_slot = {t_first + track_len + tedge + gap}
+* held at vsw in park refresh too. The flip switch closes flip_lead before
+* the output switch, so that the buffer has settled its own output onto CH
+* when it meets the output load, which holds the other stage's sample.
+.param t_flip = {t_first + track_len + tedge + gap}
+.param t_slot = {t_flip + flip_lead}
 Vp_refresh p_refresh 0 PWL(0 1 {t_refresh} 1 {t_refresh+tedge} 0)
 Vp_track   p_track   0 PULSE(0 1 {t_first} {tedge} {tedge} {track_len} {frame})
 Vp_hold_vg p_hold_vg 0 PULSE(0 1 {t_first} {tedge} {tedge} {track_len-gap} {frame})
+Vp_flip    p_flip    0 PULSE(0 1 {t_flip} {tedge} {tedge} {slot_len+flip_lead} {frame})
 Vp_slot    p_slot    0 PULSE(0 1 {t_slot} {tedge} {tedge} {slot_len} {frame})
 Bp_vg      p_vg      0 V = max(v(p_hold_vg), v(p_refresh))
 
 Brefresh   refresh   0 V = {vdd} * v(p_refresh)
 Brefreshb  refreshb  0 V = {vdd} * (1 - v(p_refresh))
-Bon_flip   on_flip   0 V = {vdd} * v(p_slot)
-Bonb_flip  onb_flip  0 V = {vdd} * (1 - v(p_slot))
+Bon_flip   on_flip   0 V = {vdd} * v(p_flip)
+Bonb_flip  onb_flip  0 V = {vdd} * (1 - v(p_flip))
 Bdrive     drive     0 V = {vdd} * v(p_slot)
 Bdriveb    driveb    0 V = {vdd} * (1 - v(p_slot))
 

@@ -6,8 +6,9 @@ Bias and amplifier supply testbench
 * The reference comes from outside the slice. The amplifiers sit in park
 * refresh, where each level shift takes its bias, with their virtual grounds
 * at vsw as the slice's reset switches hold them.
+.include design/slice_params.spice
+
 .param iref = 2.5u
-.param vsw  = 0.5
 
 * ---------------------------------------------------------------------------
 * Supplies, one a consumer

@@ -7,7 +7,7 @@
 namespace eval tokmere::slice {
     variable vsw              0.500
     variable vcm              {{0.5*vdd}}
-    variable cell_current     33u
+    variable cell_current     36u
     variable cell_nin_m       12
     variable cell_nin_l       0.15
     variable cell_ncas_m      12
@@ -17,42 +17,42 @@ namespace eval tokmere::slice {
     variable cell_pin_m       10
     variable cell_pin_l       0.15
     variable cell_cls_m       6
-    variable hold_current     21u
-    variable hold_nin_m       6
+    variable hold_current     25u
+    variable hold_nin_m       8
     variable hold_nin_l       0.50
-    variable hold_ncas_m      6
+    variable hold_ncas_m      8
     variable hold_ncas_l      0.50
-    variable hold_pcas_m      4
+    variable hold_pcas_m      6
     variable hold_pcas_l      0.50
-    variable hold_pin_m       4
+    variable hold_pin_m       6
     variable hold_pin_l       0.50
     variable hold_cls_m       6
-    variable cbf_m            12
+    variable cbf_m            14
     variable ch_m             3
     variable boot_read_m      3
-    variable boot_reset_m     12
+    variable boot_reset_m     14
     variable boot_flip_m      3
     variable boot_out_m       8
-    variable boot_cap_m       10
+    variable boot_cap_m       12
     variable boot_aux_m       1
     variable boot_discharge_m 3
-    variable reset_vg_m       8
+    variable reset_vg_m       10
     variable hold_vg_m        3
     variable write_m          4
     variable mux_m            1
     variable dump_m           1
     variable refresh_m        1
-    variable gm_full_scale    1328.5n
-    variable gm_bias          996.4n
-    variable gm_nstack_m      10
-    variable gm_pstack_m      6
+    variable gm_full_scale    1549.9n
+    variable gm_bias          1162.4n
+    variable gm_nstack_m      9
+    variable gm_pstack_m      5
     variable gm_l             1.00
-    variable load_cell_vg     48f
-    variable load_cell_out    54f
-    variable load_node        89f
+    variable load_cell_vg     51f
+    variable load_cell_out    61f
+    variable load_node        91f
     variable load_read_ch     24f
     variable load_flip_ch     24f
     variable load_hold_vg     14f
-    variable load_hold_out    24f
+    variable load_hold_out    26f
     variable load_route       10f
 }

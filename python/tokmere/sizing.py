@@ -96,7 +96,7 @@ BUFFER_FACTOR  = 2.0
 # Slice Cells, budget table). The sizing keeps its predictions within
 # GAIN_MARGIN of them.
 CELL_GAIN_ERROR = 5.0
-HOLD_GAIN_ERROR = 0.5
+HOLD_GAIN_ERROR = 0.6
 GAIN_MARGIN     = 0.9
 
 # A re-sizing that saves less than this share of the supply current keeps
@@ -104,16 +104,19 @@ GAIN_MARGIN     = 0.9
 # within KEEP_MARGIN of the rows, looser than the margins of a new design,
 # so that sizing, layout and extraction settle
 HYSTERESIS     = 0.03
-KEEP_MARGIN    = 0.95
+KEEP_MARGIN    = 0.98
 
 # Design choices
 VSW_CHOICES    = (0.40, 0.45, 0.50)
 VCM_RATIO      = 0.5
-SETTLE_MARGIN  = 0.9
 SOURCE_RATIO   = 0.75
 MARGIN         = 0.10
-BIAS_FRACTION  = 0.125
 BIAS_REFERENCE = 5e-6
+
+# The settling model ran 5 to 7 % slower than the extracted cells' benches
+# at the drawn sizes (the read at slow_hot, the hold at fast_hot), so each
+# amplifier is sized to settle within 95 % of its phase
+SETTLE_MARGIN  = 0.95
 SWITCH_RC      = 0.1e-9
 WRITE_RC       = 0.3e-9
 
@@ -673,6 +676,17 @@ def boot_vgs(kit, design, corner):
     return kit.vdd(corner) * boot / (boot + boot_load(kit, design.units, gate))
 
 
+def boot_driven(kit):
+    """Capacitance that an on bootstrapped switch hangs on its driven side.
+
+    While the switch conducts, its body, its gate and the boot capacitor's
+    top follow the driven side, so their wiring to the quiet nets loads
+    whatever drives it. The nets are those of the extracted reset switch,
+    the largest.
+    """
+    return kit.wire("boot_body") + kit.wire("boot_top") + kit.wire("boot_gate")
+
+
 def hold_input(kit, design, corner):
     """Capacitance on the hold virtual ground while CH tracks, with its switch open."""
     hold = design.hold
@@ -711,7 +725,7 @@ def read_figures(kit, design, corner, nin, pin, cls, current):
     feedback = cbf / (cbf + c_vg)
     plate = ch_plate(kit, design, corner)
     load = point["output"] + out_parasitic(kit, design, corner, ("boot_reset", "boot_read")) \
-        + design.cbf * MIM_BOTTOM + plate + ch + series(cbf, c_vg)
+        + design.cbf * MIM_BOTTOM + boot_driven(kit) + plate + ch + series(cbf, c_vg)
     read = kit.switches.boot_ron(corner, boot_vgs(kit, design, corner), mid_levels(kit, corner)) \
         / design.units["boot_read"]
     hold_vg = kit.switches.nfet_ron(corner, design.vsw) / design.units["hold_vg"]
@@ -732,7 +746,7 @@ def hold_figures(kit, design, corner, nin, pin, cls, current):
     feedback = ch / (ch + c_vgh)
     plate = ch_plate(kit, design, corner)
     load = point["output"] + out_parasitic(kit, design, corner, ("boot_flip", "boot_out", "boot_reset")) \
-        + plate + LOAD + series(ch, c_vgh)
+        + 2 * boot_driven(kit) + plate + LOAD + series(ch, c_vgh)
     vgs = boot_vgs(kit, design, corner)
     levels = mid_levels(kit, corner)
     resistance_out = kit.switches.boot_ron(corner, vgs, levels) / design.units["boot_out"]
@@ -953,7 +967,9 @@ def supply(kit, design, corner):
     units = design.units
     gate = kit.nfet[SWITCH_LENGTH].curves[(corner, 0.1)]["cgg_f"][-1]
     cell, hold = design.cell, design.hold
-    bias = BIAS_REFERENCE + 3 * BIAS_FRACTION * (cell.current + hold.current)
+    # A replica input unit, a cascode gate diode and a pfet cascode gate
+    # branch for each amplifier, each at the amplifier's current a unit
+    bias = BIAS_REFERENCE + 3 * (cell.current / cell.nin + hold.current / hold.nin)
 
     clock = sum(line[4] for line in clock_lines(kit, design, corner))
 

@@ -47,6 +47,7 @@ NODES = [
     Node("hold_gp",   "tok_amp_hold",   "gp",        ("VG", "gn", "OUT")),
     Node("boot_gate", "tok_boot_reset", "g",         ("xdrive_ct",)),
     Node("boot_top",  "tok_boot_reset", "xdrive_ct", ("g", "cb", "xdrive_x")),
+    Node("boot_body", "tok_boot_reset", "cb",        ("IN", "OUT", "g", "xdrive_ct", "xdrive_x")),
 ]
 
 # Wiring between the virtual ground and each gate lies in parallel with the
