@@ -256,8 +256,8 @@ class Inputs(unittest.TestCase):
         # nfet L 0.15 pitch 0.99 um and height 2.215 um, MiM pitch 6.48 um,
         # read from the unit plans of the Tcl package
         found = sizing.footprints()
-        self.assertAlmostEqual(found[("nfet", 0.15)], 0.99 * 2.215, places=6)
-        self.assertAlmostEqual(found[("mim", 0.0)], 6.48 ** 2, places=6)
+        self.assertEqual(found[("nfet", 0.15)], (0.99, 2.215))
+        self.assertEqual(found[("mim", 0.0)], (6.48, 6.48))
 
 
 # ---------------------------------------------------------------------------
@@ -331,10 +331,14 @@ class Rebuild(unittest.TestCase):
         sizing.CBF_UNITS = range(cbf - 1, cbf + 2)
         sizing.CH_UNITS = range(max(2, ch - 1), ch + 2)
         try:
-            found = sizing.search(sizing.Kit.load())
+            kit = sizing.Kit.load()
+            found = sizing.settled(kit, sizing.drawn_design(kit, DESIGN / "slice_params.spice"),
+                                   sizing.search(kit))
         finally:
             sizing.VSW_CHOICES, sizing.CBF_UNITS, sizing.CH_UNITS = saved
         self.assertEqual((found.vsw, found.cbf, found.ch), (vsw, cbf, ch))
+        self.assertEqual(sizing.parameters(found), sizing.parameters(
+            sizing.drawn_design(kit, DESIGN / "slice_params.spice")))
 
     def test_drawn_design_that_misses(self):
         # A memory-cell amplifier of 2 uA cannot settle the read
