@@ -25,9 +25,12 @@ the sky130A PDK under `PDK_ROOT`.
 | `make` | Builds every layout into build/ and runs every signoff configuration. |
 | `make test` | Runs the unit tests, the testbench cases, the tests of the design scripts, the own checks and every signoff configuration, then prints signoff/pending. |
 
-The schematics of the slice cells are drawn in xschem with the PDK's symbols.
-`make netlist` writes each one's netlist into build/spice/ with the PDK's
-xschem set-up, and fails for a cell whose schematic is missing. The Python
+The schematics of the slice cells are drawn in xschem with the PDK's symbols,
+and their sized multipliers read design/slice_params.tcl, as the layout
+scripts do. `make netlist` writes each one's netlist into build/spice/ with
+the PDK's xschem set-up, and fails for a cell whose schematic is missing.
+`make extract` writes the netlists of the amplifiers and the reset switch
+that `signoff extract` gives, whose wiring the sizing reads. The Python
 tests and signoff make the netlists first.
 
 The design scripts run in a Python virtual environment under build/venv,
@@ -37,7 +40,7 @@ commands below rebuild the design files that are committed under design/.
 | Command | Result |
 |---|---|
 | `make tables` | Extracts the unit fingers and the transconductor's series stacks from their layouts and sweeps them with ngspice at every corner into design/tables/. |
-| `make sizing` | Sizes the slice from the tables into design/slice_params.spice, design/slice_params.tcl and design/sizing_report.txt. |
+| `make sizing` | Sizes the slice from the tables, the bias study's drain voltages and the wiring of the drawn cells into design/slice_params.spice, design/slice_params.tcl and design/sizing_report.txt. It draws and extracts the cells (`make extract`) before each pass and repeats until the parameters stop changing, at most three passes. |
 | `make feasibility` | Runs the read feasibility study of one memory cell and one hold stage and writes design/feasibility/read_report.txt. |
 | `make bias` | Runs the bias design study on the bias schematic's netlist at every corner and writes design/bias/bias_report.txt and the input drain voltages of both amplifiers, design/bias/bias_points.csv. |
 
