@@ -28,8 +28,9 @@ NETLISTS := tok_gm tok_amp_cell tok_amp_hold \
 # top_is_subckt writes the top cell as a .subckt with the ports of its
 # symbol. The PDK's xschemrc opens a TCP port for a waveform viewer, which a
 # batch run on a shared machine must not hold, so the port is cleared. The
-# sized multipliers of the schematics read the sizing's parameters through
-# tcleval, as the layout scripts do.
+# sized multipliers of the schematics, and the unit counts of tok_gm's
+# series stacks, read the sizing's parameters through tcleval, as the layout
+# scripts do.
 XSCHEM   := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set bespice_listen_port {}; source $(CURDIR)/design/slice_params.tcl' \
             -n -s -q -x -r
