@@ -38,25 +38,25 @@ class Units(unittest.TestCase):
 
     def test_one_unit_more_fails(self):
         self.assertEqual(self.check("tok_amp_cell", "tok_amp_cell_nin_plus_one.spice"),
-                         ["tok_amp_cell: XMNIN has m=11, expected 10 (cell_nin_m)"])
+                         ["tok_amp_cell: XMNIN has m=13, expected 12 (cell_nin_m)"])
 
     def test_one_unit_less_fails(self):
         self.assertEqual(self.check("tok_amp_cell", "tok_amp_cell_nin_minus_one.spice"),
-                         ["tok_amp_cell: XMNIN has m=9, expected 10 (cell_nin_m)"])
+                         ["tok_amp_cell: XMNIN has m=11, expected 12 (cell_nin_m)"])
 
     def test_a_parameter_one_unit_more_fails(self):
         params = netlists.read_params()
-        params["cell_nin_m"] = "11"
+        params["cell_nin_m"] = "13"
         self.assertEqual(netlists.check("tok_amp_cell", CASES / "tok_amp_cell.spice", params),
-                         ["tok_amp_cell: XMNIN has m=10, expected 11 (cell_nin_m)"])
+                         ["tok_amp_cell: XMNIN has m=12, expected 13 (cell_nin_m)"])
 
     def test_one_series_unit_less_fails(self):
-        self.assertIn("tok_gm: stack on GN has 13 units, expected 14 (gm_nstack_m)",
-                      self.check("tok_gm", "tok_gm_nfet_13.spice"))
+        self.assertIn("tok_gm: stack on GN has 8 units, expected 9 (gm_nstack_m)",
+                      self.check("tok_gm", "tok_gm_nfet_8.spice"))
 
     def test_one_series_unit_more_fails(self):
-        self.assertIn("tok_gm: stack on GN has 15 units, expected 14 (gm_nstack_m)",
-                      self.check("tok_gm", "tok_gm_nfet_15.spice"))
+        self.assertIn("tok_gm: stack on GN has 10 units, expected 9 (gm_nstack_m)",
+                      self.check("tok_gm", "tok_gm_nfet_10.spice"))
 
     def test_ports_out_of_order_fail(self):
         self.assertIn("tok_amp_cell: ports VG OUT VBN VBNC VBPC REFRESHB REFRESH VDD VSS, "
