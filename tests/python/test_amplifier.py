@@ -23,6 +23,19 @@ BIAS_BRANCH = 2e-6
 # A factor of 2 in any figure must fail, so each ratio is held within 1.5
 RATIO      = 1.5
 
+# Extracted wiring of the amplifier's nodes as the sizing counts it, each on
+# its two nets in the deck
+WIRES = {
+    "vg":     ("vg", "0"),
+    "out":    ("out", "0"),
+    "gn":     ("gn", "0"),
+    "gp":     ("gp", "0"),
+    "vg_gn":  ("vg", "gn"),
+    "vg_gp":  ("vg", "gp"),
+    "out_gn": ("out", "gn"),
+    "out_gp": ("out", "gp"),
+}
+
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -47,8 +60,22 @@ class Amplifier(unittest.TestCase):
         cls.time, cls.read = sizing.read_figures(kit, design, CORNER, cell.nin, cell.pin, cell.cls,
                                                  cell.current)
         cls.kit, cls.design = kit, design
+
+        # Loads that the sizing counts on VG and OUT beside the amplifier's
+        # devices: the outside loads, the bottom plate of CBF, the read
+        # switch's driven side, and the extracted wiring scaled to the units
         cls.extra_vg = sizing.vg_parasitic(kit, design, CORNER)
-        cls.extra_out = sizing.out_parasitic(kit, design, CORNER, ("boot_reset", "boot_read"))
+        cls.extra_out = sizing.out_parasitic(kit, design, CORNER, ("boot_reset", "boot_read")) \
+            + design.cbf * sizing.MIM_BOTTOM + sizing.boot_driven(kit)
+        cls.wire = {key: float(kit.amplifier_wire("cell", key, cell.nin, cell.pin, cell.cls))
+                    for key in WIRES}
+
+        # Both sides of CH in the read
+        cls.plate = sizing.ch_plate(kit, design, CORNER)
+        cls.hold_input = sizing.hold_input(kit, design, CORNER)
+        cls.read_ron = kit.switches.boot_ron(CORNER, sizing.boot_vgs(kit, design, CORNER),
+                                             sizing.mid_levels(kit, CORNER)) / design.units["boot_read"]
+        cls.hold_vg_ron = kit.switches.nfet_ron(CORNER, design.vsw) / design.units["hold_vg"]
 
     def deck(self, analyses):
         design, cell = self.design, self.design.cell
@@ -79,6 +106,7 @@ class Amplifier(unittest.TestCase):
             "xcbf out vg sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m={cbf_m}",
             f"cvg vg 0 {self.extra_vg:.6g}",
             f"cout out 0 {self.extra_out:.6g}",
+            *[f"cwire_{key} {' '.join(nodes)} {self.wire[key]:.6g}" for key, nodes in WIRES.items()],
 
             # Refresh levels through resistors far above any impedance in the band
             "rgn gn vbn 1g",
@@ -129,11 +157,16 @@ class Amplifier(unittest.TestCase):
 
     def test_read_settling(self):
         # CH holds a level 0.4 V below the output and is connected through the
-        # read path's resistance at 2 ns; the switch's own turn-on is left out
-        resistance = float(self.read["switch"])
+        # read switch at 2 ns; the switch's own turn-on is left out. Its driven
+        # plate carries the plate load, and its other plate the hold stage's
+        # input behind the hold virtual-ground switch.
+        self.assertAlmostEqual(self.read_ron + self.hold_vg_ron, float(self.read["switch"]))
         analyses = [
-            "xch chtop 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m={ch_m}",
-            f".model read_switch sw vt=0.9 vh=0.05 ron={resistance:.6g} roff=1e13",
+            "xch chtop vgh sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m={ch_m}",
+            f"cplate chtop 0 {self.plate:.6g}",
+            f"chold vgh 0 {self.hold_input:.6g}",
+            f"rhold vgh vswn {self.hold_vg_ron:.6g}",
+            f".model read_switch sw vt=0.9 vh=0.05 ron={self.read_ron:.6g} roff=1e13",
             ".model preset_switch sw vt=0.9 vh=0.05 ron=1 roff=1e13",
             "vclose close 0 pulse(0 1.8 2n 10p 10p 1 2)",
             "vopen open 0 pulse(1.8 0 1.9n 10p 10p 1 2)",
