@@ -205,7 +205,8 @@ class Parser(unittest.TestCase):
             characterise.gated_netlists(RUNS / "no_such_folder", RUNS / "missing")
 
     def test_missing_bench_load_fails(self):
-        with self.assertRaisesRegex(characterise.CharacteriseError, "no .param c_nothing"):
+        with self.assertRaisesRegex(characterise.CharacteriseError,
+                                    r"neither amp_cell\.sp nor slice_params\.spice has \.param c_nothing$"):
             characterise.bench_loads("amp_cell", ("load_cell_vg", "c_nothing"))
 
     def test_failed_run_fails(self):
