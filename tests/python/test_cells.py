@@ -114,31 +114,53 @@ def source_transconductance(corner, sizes):
     return nfet["gm_s"] / stack_n + pfet["gm_s"] / stack_p
 
 
-def read_time_constant(corner, sizes, bench):
-    """Amplifier and switch time constants of the read, added."""
+def amplifier_units(corner, sizes, name):
+    """Level-shift capacitance and input unit quantities of one amplifier."""
+    length = {"cell": "l0p15", "hold": "l0p50"}[name]
+    mim = float(tables.select(tables.mim(), corner)["c_unit_f"][0])
+    current = sizes[f"{name}_current"]
+    nin, pin = int(sizes[f"{name}_nin_m"]), int(sizes[f"{name}_pin_m"])
+    nfet = unit("nfet", length, corner, INPUT_VDS, current / nin)
+    pfet = unit("pfet", length, corner, INPUT_VDS, current / pin)
+    return sizes[f"{name}_cls_m"] * mim, nin, nfet, pin, pfet
+
+
+def input_capacitance(corner, sizes, name):
+    """Capacitance of an amplifier's virtual ground through its level shift."""
+    cls, nin, nfet, pin, pfet = amplifier_units(corner, sizes, name)
+    return series(cls, nin * nfet["cgg_f"]) + series(cls, pin * pfet["cgg_f"])
+
+
+def read_time_constant(corner, sizes):
+    """Amplifier and switch time constants of the read, added.
+
+    The loads are the sizing's, as the testbench carries them: the outside
+    loads on the virtual ground and output, the plate load on the side of
+    CH that the read switch drives, and routing with the hold buffer's input
+    on its other side.
+    """
     vdd = corners.corner(corner)["vdd"]
     mim = float(tables.select(tables.mim(), corner)["c_unit_f"][0])
-    current = sizes["cell_current"]
-    nin, pin, cls = int(sizes["cell_nin_m"]), int(sizes["cell_pin_m"]), sizes["cell_cls_m"] * mim
-    nfet = unit("nfet", "l0p15", corner, INPUT_VDS, current / nin)
-    pfet = unit("pfet", "l0p15", corner, INPUT_VDS, current / pin)
+    cls, nin, nfet, pin, pfet = amplifier_units(corner, sizes, "cell")
     cbf, ch = sizes["cbf_m"] * mim, sizes["ch_m"] * mim
+    plate = sizes["load_read_ch"]
+    behind = input_capacitance(corner, sizes, "hold") + sizes["load_route"]
 
     alpha_n = cls / (cls + nin * nfet["cgg_f"])
     alpha_p = cls / (cls + pin * pfet["cgg_f"])
     gm = alpha_n * nin * nfet["gm_s"] + alpha_p * pin * pfet["gm_s"]
-    c_vg = series(cls, nin * nfet["cgg_f"]) + series(cls, pin * pfet["cgg_f"]) + bench["c_vg"]
+    c_vg = input_capacitance(corner, sizes, "cell") + sizes["load_cell_vg"]
     feedback = cbf / (cbf + c_vg)
     output = nin * (nfet["cdb_f"] + nfet["cgd_f"]) + pin * (pfet["cdb_f"] + pfet["cgd_f"])
-    load = ch + series(cbf, c_vg) + output + bench["c_out"]
+    load = ch + plate + series(cbf, c_vg) + output + sizes["load_cell_out"]
 
     boot = tables.select(tables.ron_boot(), corner)
     gate = max(v for v in set(boot["vgs_v"]) if v <= BOOT_SHARE * vdd + 1e-9)
     boot = tables.select(tables.ron_boot(), corner, vgs_v=gate)
     plain = tables.select(tables.ron_nfet(), corner)
-    resistance = float(np.interp(READ_LEVEL, boot["level_v"], boot["ron_ohm"])) / sizes["boot_read_m"] \
-        + float(np.interp(sizes["vsw"], plain["level_v"], plain["ron_ohm"])) / sizes["hold_vg_m"]
-    return load / (feedback * gm) + resistance * ch
+    read = float(np.interp(READ_LEVEL, boot["level_v"], boot["ron_ohm"])) / sizes["boot_read_m"]
+    hold = float(np.interp(sizes["vsw"], plain["level_v"], plain["ron_ohm"])) / sizes["hold_vg_m"]
+    return load / (feedback * gm) + read * (ch + plate) + hold * (ch + behind)
 
 
 def bias_units(path):
@@ -205,7 +227,7 @@ class Cells(unittest.TestCase):
             self.within(measured * 1e-6, predicted[amplifier])
 
     def test_read_time_constant(self):
-        predicted = read_time_constant(CORNER, self.sizes, parameters(BENCHES / "amp_cell.sp"))
+        predicted = read_time_constant(CORNER, self.sizes)
         self.assertEqual(len(self.cell["read_tau_ns"]), 2)
         for measured in self.cell["read_tau_ns"]:
             self.within(measured * 1e-9, predicted)
