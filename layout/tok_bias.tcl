@@ -13,16 +13,17 @@ magic::addpath [file join $root build mag]
 # ---------------------------------------------------------------------------
 
 # name family length rows roles straps buses left right ports. Dummies D
-# close every row. The reference diode is split over both nfet mirrors,
-# because one nfet tile holds at most three straps. The second pfet row is
-# the first reversed with E and F exchanged, since their counts are odd.
+# close every row. The reference diode A and the pfet diode branch B share
+# one nfet tile, whose row is symmetric about B, and the cascode-gate
+# branches C and E take the other. The second pfet row is the first
+# reversed with its middle A made B, since the A and B counts are odd.
 set tiles {
-    tok_bias_nmirror_a nfet 1.00 {DCBACBAABCABCD}
-        {A {IREF IREF VSS} B {PB IREF VSS} C {VBPC_CELL IREF VSS} D {VSS VSS VSS}}
-        {IREF PB VBPC_CELL} {IREF} {IREF} {PB VBPC_CELL} {IREF PB VBPC_CELL VSS}
-    tok_bias_nmirror_b nfet 1.00 {DEAEEAEEAEEAED}
-        {A {IREF IREF VSS} E {VBPC_HOLD IREF VSS} D {VSS VSS VSS}}
-        {IREF VBPC_HOLD} {IREF} {IREF} {VBPC_HOLD} {IREF VBPC_HOLD VSS}
+    tok_bias_nmirror_a nfet 1.00 {DAABAAD}
+        {A {IREF IREF VSS} B {PB IREF VSS} D {VSS VSS VSS}}
+        {IREF PB} {IREF} {IREF} {PB} {IREF PB VSS}
+    tok_bias_nmirror_b nfet 1.00 {DCED}
+        {C {VBPC_CELL IREF VSS} E {VBPC_HOLD IREF VSS} D {VSS VSS VSS}}
+        {VBPC_CELL VBPC_HOLD} {IREF} {IREF VBPC_CELL} {VBPC_HOLD} {IREF VBPC_CELL VBPC_HOLD VSS}
     tok_bias_replica_cell nfet 0.15 {DRSD}
         {R {NRC VBN_CELL VSS} S {VBN_CELL VBNC_CELL NRC} D {VSS VSS VSS}}
         {VBN_CELL NRC} {VBN_CELL VBNC_CELL} {VBN_CELL} {NRC VBNC_CELL} {VBN_CELL VBNC_CELL VSS}
@@ -41,7 +42,9 @@ set tiles {
     tok_bias_pgate_hold pfet 0.50 {DGD}
         {G {VBPC_HOLD VBPC_HOLD PSH} D {VDD VDD VDD}}
         {VBPC_HOLD PSH} {VBPC_HOLD} {VBPC_HOLD} {PSH} {VBPC_HOLD PSH VDD}
-    tok_bias_pmirror pfet 1.00 {DEFBCAEFCBEACFBED DFBECAFCBEFACBEFD}
+    tok_bias_pmirror pfet 1.00
+        {DEFBECBEAEBEBEBECBEFEBEAEBAEBCEBFEBAEBEFBECEBED
+         DEBECEBFEBEABEFBECBEABEBEBEFEBCEBEBEBEAEBCEBFED}
         {A {PB PB VDD} B {VBN_CELL PB VDD} C {VBNC_CELL PB VDD}
          E {VBN_HOLD PB VDD} F {VBNC_HOLD PB VDD} D {VDD VDD VDD}}
         {PB VBN_CELL VBNC_CELL VBN_HOLD VBNC_HOLD} {PB} {PB VBN_CELL VBNC_CELL}
@@ -51,10 +54,10 @@ set tiles {
 # Series drop units of the cascode gates: name family length count, and
 # the nets of the stack's D and G
 set stacks {
-    tok_bias_ndrop_cell nfet 1.00 7 NSC VBNC_CELL
-    tok_bias_ndrop_hold nfet 1.00 7 NSH VBNC_HOLD
-    tok_bias_pdrop_cell pfet 1.00 3 PSC VBPC_CELL
-    tok_bias_pdrop_hold pfet 1.00 5 PSH VBPC_HOLD
+    tok_bias_ndrop_cell nfet 1.00 30 NSC VBNC_CELL
+    tok_bias_ndrop_hold nfet 1.00 29 NSH VBNC_HOLD
+    tok_bias_pdrop_cell pfet 1.00  4 PSC VBPC_CELL
+    tok_bias_pdrop_hold pfet 1.00 28 PSH VBPC_HOLD
 }
 
 # ---------------------------------------------------------------------------
