@@ -111,7 +111,16 @@ VSW_CHOICES    = (0.40, 0.45, 0.50)
 VCM_RATIO      = 0.5
 SOURCE_RATIO   = 0.75
 MARGIN         = 0.10
-BIAS_REFERENCE = 5e-6
+
+# Drain margin of each stacked amplifier device at the ends of the swing,
+# the bias study's limit; the sizing takes 2 I / gm for each saturation
+# voltage
+HEADROOM       = 0.10
+
+# The bias block draws its 2.5 uA reference, the pfet mirror's diode and four
+# cascode-gate branches of about 0.7 uA (tok_bias), 6 uA in all, and one
+# replica input unit for each amplifier at the amplifier's current a unit
+BIAS_REFERENCE = 6e-6
 
 # The settling model ran 5 to 7 % slower than the extracted cells' benches
 # at the drawn sizes (the read at slow_hot, the hold at fast_hot), so each
@@ -760,7 +769,8 @@ def hold_figures(kit, design, corner, nin, pin, cls, current):
 
 def size_amplifier(kit, design, name, limit, figures, error_limit):
     """Smallest current, then fastest unit counts, that settle at SETTLE_CORNERS
-    with a gain error within error_limit at every corner.
+    with a gain error within error_limit and HEADROOM on each device at the
+    ends of the swing, at every corner.
 
     Settling improves with current, so the smallest current that settles is
     found by bisection. More current lowers the open-loop gain, so the
@@ -786,7 +796,10 @@ def size_amplifier(kit, design, name, limit, figures, error_limit):
                 slowest = np.maximum(slowest, np.nan_to_num(time, nan=np.inf))
             if checked:
                 error = np.nan_to_num(point["error"], nan=np.inf)
-                slowest = np.where(error * 100 <= error_limit, slowest, np.inf)
+                room = min(vcm(kit, corner), kit.vdd(corner) - vcm(kit, corner)) - SWING / 2
+                swing = (np.nan_to_num(point["low"], nan=np.inf) <= room - 2 * HEADROOM) \
+                    & (np.nan_to_num(point["high"], nan=np.inf) <= room - 2 * HEADROOM)
+                slowest = np.where((error * 100 <= error_limit) & swing, slowest, np.inf)
         return slowest
 
     def fits(index, checked):
@@ -967,9 +980,7 @@ def supply(kit, design, corner):
     units = design.units
     gate = kit.nfet[SWITCH_LENGTH].curves[(corner, 0.1)]["cgg_f"][-1]
     cell, hold = design.cell, design.hold
-    # A replica input unit, a cascode gate diode and a pfet cascode gate
-    # branch for each amplifier, each at the amplifier's current a unit
-    bias = BIAS_REFERENCE + 3 * (cell.current / cell.nin + hold.current / hold.nin)
+    bias = BIAS_REFERENCE + cell.current / cell.nin + hold.current / hold.nin
 
     clock = sum(line[4] for line in clock_lines(kit, design, corner))
 
@@ -1226,6 +1237,13 @@ def drawn_design(kit, path):
               ("hold_error_pct", KEEP_MARGIN * HOLD_GAIN_ERROR, kit.corners))
     for key, limit, corners in limits:
         if any(design.corners[corner][key] > limit for corner in corners):
+            return None
+    for corner in kit.corners:
+        room = min(vcm(kit, corner), kit.vdd(corner) - vcm(kit, corner)) - SWING / 2 - 2 * HEADROOM
+        figures = design.corners[corner]
+        if max(figures["cell_low_v"], figures["hold_low_v"]) > room:
+            return None
+        if kit.vdd(corner) - min(figures["cell_high_v"], figures["hold_high_v"]) > room:
             return None
     return design if budget(design) <= NOISE_BUDGET else None
 
