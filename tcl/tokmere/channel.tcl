@@ -22,6 +22,15 @@ proc tokmere::boxes_too_close {a b space} {
     return [expr {$dx < $space - 1e-9 && $dy < $space - 1e-9}]
 }
 
+# True when two boxes neither overlap nor touch.
+proc tokmere::boxes_apart {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {max($ax0 - $bx1, $bx0 - $ax1)}]
+    set dy [expr {max($ay0 - $by1, $by0 - $ay1)}]
+    return [expr {$dx > 1e-9 || $dy > 1e-9}]
+}
+
 # Plan of a channel whose first track lies at y = BASE. Each net of NETS
 # that has a connection gets one metal-4 track, in the order given, and
 # each connection one metal-3 line to its track. A connection is
@@ -99,7 +108,9 @@ proc tokmere::channel_plan {base nets connections} {
         tokmere::widen spans $net $x $end
     }
 
-    # Metal-3 clearance between nets, pads of the via stacks included
+    # Metal-3 clearance, pads of the via stacks included. Shapes of one net
+    # may touch, but apart they keep the clearance too, because they join
+    # only through their metal-4 track.
     set shapes $lines
     foreach stack $stacks {
         lassign $stack net x y
@@ -112,7 +123,8 @@ proc tokmere::channel_plan {base nets connections} {
         lassign [lindex $shapes $i] net_a box_a
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $shapes $j] net_b box_b
-            if {$net_a ne $net_b && [tokmere::boxes_too_close $box_a $box_b $space]} {
+            if {[tokmere::boxes_too_close $box_a $box_b $space]
+                && ($net_a ne $net_b || [tokmere::boxes_apart $box_a $box_b])} {
                 error "tokmere::channel_plan: metal 3 of $net_a ($box_a) and $net_b ($box_b)\
                        lie closer than $space um"
             }

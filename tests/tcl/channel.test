@@ -59,6 +59,11 @@ test channel_plan-same-net {lines of one net may touch} -body {
     llength [dict get $plan vias]
 } -result 2
 
+# Lines of one net join only on metal 4, so apart they keep 0.30 um
+test channel_plan-same-net-apart {lines of one net 0.21 um apart fail} -body {
+    tokmere::channel_plan 10.0 {A} {{A m3 0.0 0.0 0.33 5.0} {A m3 0.54 12.0 0.87 15.0}}
+} -returnCodes error -match glob -result {*metal 3 of A * and A * lie closer than 0.30 um}
+
 test channel_plan-unordered-net {a net missing from the order fails} -body {
     tokmere::channel_plan 10.0 {A} {{B m3 0.0 0.0 0.33 5.0}}
 } -returnCodes error -result {tokmere::channel_plan: net B has no place in the track order}
