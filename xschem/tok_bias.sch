@@ -81,7 +81,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MP1
 W=2
 L=1
 nf=1
-mult=29
+mult=36
 model=pfet_01v8
 spiceprefix=X
 }
@@ -105,7 +105,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MP3
 W=2
 L=1
 nf=1
-mult=38
+mult=28
 model=pfet_01v8
 spiceprefix=X
 }
@@ -117,7 +117,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP4
 W=2
 L=1
 nf=1
-mult=8
+mult=7
 model=pfet_01v8
 spiceprefix=X
 }
@@ -1203,115 +1203,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 390 0 0 {name=l_MDPH19_S lab=PSH19}
+C {lab_pin.sym} 2620 390 0 0 {name=l_MDPH19_S lab=VDD}
 C {lab_pin.sym} 2580 420 0 1 {name=l_MDPH19_G lab=VBPC_HOLD}
 C {lab_pin.sym} 2620 450 0 0 {name=l_MDPH19_D lab=PSH18}
 C {lab_pin.sym} 2620 420 0 0 {name=l_MDPH19_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 500 0 0 {name=MDPH20
-W=2
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2620 470 0 0 {name=l_MDPH20_S lab=PSH20}
-C {lab_pin.sym} 2580 500 0 1 {name=l_MDPH20_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2620 530 0 0 {name=l_MDPH20_D lab=PSH19}
-C {lab_pin.sym} 2620 500 0 0 {name=l_MDPH20_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -220 0 0 {name=MDPH21
-W=2
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 -250 0 0 {name=l_MDPH21_S lab=PSH21}
-C {lab_pin.sym} 2780 -220 0 1 {name=l_MDPH21_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2820 -190 0 0 {name=l_MDPH21_D lab=PSH20}
-C {lab_pin.sym} 2820 -220 0 0 {name=l_MDPH21_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -140 0 0 {name=MDPH22
-W=2
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 -170 0 0 {name=l_MDPH22_S lab=PSH22}
-C {lab_pin.sym} 2780 -140 0 1 {name=l_MDPH22_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2820 -110 0 0 {name=l_MDPH22_D lab=PSH21}
-C {lab_pin.sym} 2820 -140 0 0 {name=l_MDPH22_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -60 0 0 {name=MDPH23
-W=2
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 -90 0 0 {name=l_MDPH23_S lab=PSH23}
-C {lab_pin.sym} 2780 -60 0 1 {name=l_MDPH23_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2820 -30 0 0 {name=l_MDPH23_D lab=PSH22}
-C {lab_pin.sym} 2820 -60 0 0 {name=l_MDPH23_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 20 0 0 {name=MDPH24
-W=2
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 -10 0 0 {name=l_MDPH24_S lab=PSH24}
-C {lab_pin.sym} 2780 20 0 1 {name=l_MDPH24_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2820 50 0 0 {name=l_MDPH24_D lab=PSH23}
-C {lab_pin.sym} 2820 20 0 0 {name=l_MDPH24_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 100 0 0 {name=MDPH25
-W=2
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 70 0 0 {name=l_MDPH25_S lab=PSH25}
-C {lab_pin.sym} 2780 100 0 1 {name=l_MDPH25_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2820 130 0 0 {name=l_MDPH25_D lab=PSH24}
-C {lab_pin.sym} 2820 100 0 0 {name=l_MDPH25_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 180 0 0 {name=MDPH26
-W=2
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 150 0 0 {name=l_MDPH26_S lab=PSH26}
-C {lab_pin.sym} 2780 180 0 1 {name=l_MDPH26_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2820 210 0 0 {name=l_MDPH26_D lab=PSH25}
-C {lab_pin.sym} 2820 180 0 0 {name=l_MDPH26_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 260 0 0 {name=MDPH27
-W=2
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 230 0 0 {name=l_MDPH27_S lab=PSH27}
-C {lab_pin.sym} 2780 260 0 1 {name=l_MDPH27_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2820 290 0 0 {name=l_MDPH27_D lab=PSH26}
-C {lab_pin.sym} 2820 260 0 0 {name=l_MDPH27_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 340 0 0 {name=MDPH28
-W=2
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 310 0 0 {name=l_MDPH28_S lab=VDD}
-C {lab_pin.sym} 2780 340 0 1 {name=l_MDPH28_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2820 370 0 0 {name=l_MDPH28_D lab=PSH27}
-C {lab_pin.sym} 2820 340 0 0 {name=l_MDPH28_B lab=VDD}
