@@ -44,8 +44,8 @@ namespace eval tokmere::slice {
     variable refresh_m        1
     variable gm_full_scale    1439.2n
     variable gm_bias          1079.4n
-    variable gm_nstack_m      5
-    variable gm_pstack_m      3
+    variable gm_nstack_m      4
+    variable gm_pstack_m      2
     variable gm_l             1.00
     variable load_cell_vg     48f
     variable load_cell_out    57f

@@ -112,6 +112,12 @@ VCM_RATIO      = 0.5
 SOURCE_RATIO   = 0.75
 MARGIN         = 0.10
 
+# Output level, in I / gm of a stack, at which its transconductance has
+# fallen by 1 %, the compliance of the transconductor's testbench: 2.1
+# from 0.304 V against 2 I / gm of 0.29 V for the nfet stack of 5 units at
+# slow_hot
+COMPLIANCE     = 2.1
+
 # Drain margin of each stacked amplifier device at the ends of the swing,
 # the bias study's limit; the sizing takes 2 I / gm for each saturation
 # voltage
@@ -599,7 +605,7 @@ def size_source(kit, design):
             if gm_n <= 0 or gm_p <= 0:
                 fits = False
                 break
-            low, high = 2 * bias / gm_n, vdd - 2 * bias / gm_p
+            low, high = COMPLIANCE * bias / gm_n, vdd - COMPLIANCE * bias / gm_p
             fits &= low <= design.vsw - MARGIN and high >= design.vsw + MARGIN
         if fits:
             fitting.append(count)
@@ -628,8 +634,8 @@ def source_point(kit, design, corner):
         "noise":     n["sid_a2hz"] + p["sid_a2hz"],
         "gm":        n["gm_s"] + p["gm_s"],
         "rout":      1.0 / (n["gds_s"] + p["gds_s"]),
-        "low":       2 * bias / n["gm_s"],
-        "high":      vdd - 2 * bias / p["gm_s"],
+        "low":       COMPLIANCE * bias / n["gm_s"],
+        "high":      vdd - COMPLIANCE * bias / p["gm_s"],
         "output":    float(top_n["cdb_f"] + top_n["cgd_f"] + top_p["cdb_f"] + top_p["cgd_f"]),
         "input":     design.full_scale / (n["gm_s"] + p["gm_s"]),
     }
