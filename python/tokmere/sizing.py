@@ -94,17 +94,18 @@ BUFFER_FACTOR  = 2.0
 
 # Shares of the slice rows that the cells' own rows take, in % (Tokmere
 # Slice Cells, budget table). The sizing keeps its predictions within
-# GAIN_MARGIN of them.
+# GAIN_MARGIN of them, because the hold testbench read 0.54 % of static gain
+# error where the model predicted 0.42 %.
 CELL_GAIN_ERROR = 5.0
 HOLD_GAIN_ERROR = 0.6
-GAIN_MARGIN     = 0.9
+GAIN_MARGIN     = 0.75
 
 # A re-sizing that saves less than this share of the supply current keeps
 # the drawn design, and a drawn design is kept while its predictions stay
-# within KEEP_MARGIN of the rows, looser than the margins of a new design,
-# so that sizing, layout and extraction settle
+# within KEEP_SLACK times the margins of a new design, so that sizing,
+# layout and extraction settle
 HYSTERESIS     = 0.03
-KEEP_MARGIN    = 0.98
+KEEP_SLACK     = 1.05
 
 # Design choices
 VSW_CHOICES    = (0.40, 0.45, 0.50)
@@ -128,10 +129,13 @@ HEADROOM       = 0.10
 # replica input unit for each amplifier at the amplifier's current a unit
 BIAS_REFERENCE = 6e-6
 
-# The settling model ran 5 to 7 % slower than the extracted cells' benches
-# at the drawn sizes (the read at slow_hot, the hold at fast_hot), so each
-# amplifier is sized to settle within 95 % of its phase
+# Share of its phase within which each amplifier is sized to settle. The
+# model's read ran 4 % slower than the extracted memory cell's testbench at
+# slow_hot; its hold output ran 4 % faster than the hold testbench at
+# fast_hot, whose gain error the output's last 0.4 mV also reaches at the
+# end of the slot.
 SETTLE_MARGIN  = 0.95
+HOLD_MARGIN    = 0.85
 SWITCH_RC      = 0.1e-9
 WRITE_RC       = 0.3e-9
 
@@ -869,7 +873,10 @@ def size_switches(kit, design):
         return 2 * max(1, math.ceil(BOOT_RATIO / (1 - BOOT_RATIO) * loaded / low / 2))
 
     # The capacitor is sized before the switches in each pass, because the
-    # wiring leaves a large switch on four units below the ron_boot table
+    # wiring leaves a large switch on four units below the ron_boot table.
+    # The switches in a settling path meet SWITCH_RC; the output reset only
+    # has to bring CBF to 0.1 mV of its level within the 3 ns reset, as the
+    # virtual-ground reset does.
     for _ in range(3):
         units["boot_cap"] = boot_capacitor()
         for name, capacitance in (("boot_read", design.ch), ("boot_flip", design.ch),
@@ -879,7 +886,11 @@ def size_switches(kit, design):
                 load = LOAD if capacitance is None else capacitance * kit.mim[corner]
                 ron = kit.switches.boot_ron(corner, boot_vgs(kit, design, corner),
                                             mid_levels(kit, corner))
-                needed = max(needed, math.ceil(ron * load / SWITCH_RC))
+                if name == "boot_reset":
+                    time = RESET_TIME / math.log(SWING / 1e-4)
+                    needed = max(needed, math.ceil(ron * (load + 50e-15) / time))
+                else:
+                    needed = max(needed, math.ceil(ron * load / SWITCH_RC))
             units[name] = needed
     units["boot_cap"] = boot_capacitor()
 
@@ -1073,7 +1084,7 @@ def build(kit, vsw, cbf, ch):
     size_source(kit, design)
     size_switches(kit, design)
     for name, limit, figures, error in (
-            ("hold", SETTLE_MARGIN * SLOT_TIME, hold_figures, HOLD_GAIN_ERROR),
+            ("hold", HOLD_MARGIN * SLOT_TIME, hold_figures, HOLD_GAIN_ERROR),
             ("cell", SETTLE_MARGIN * READ_TIME, read_figures, CELL_GAIN_ERROR)):
         amplifier = size_amplifier(kit, design, name, limit, figures, GAIN_MARGIN * error)
         if amplifier is None:
@@ -1237,10 +1248,10 @@ def drawn_design(kit, path):
         evaluate(kit, design)
     except SizingError:
         return None
-    limits = (("read_ns", KEEP_MARGIN * READ_TIME * 1e9, SETTLE_CORNERS),
-              ("hold_ns", KEEP_MARGIN * SLOT_TIME * 1e9, SETTLE_CORNERS),
-              ("cell_error_pct", KEEP_MARGIN * CELL_GAIN_ERROR, kit.corners),
-              ("hold_error_pct", KEEP_MARGIN * HOLD_GAIN_ERROR, kit.corners))
+    limits = (("read_ns", KEEP_SLACK * SETTLE_MARGIN * READ_TIME * 1e9, SETTLE_CORNERS),
+              ("hold_ns", KEEP_SLACK * HOLD_MARGIN * SLOT_TIME * 1e9, SETTLE_CORNERS),
+              ("cell_error_pct", KEEP_SLACK * GAIN_MARGIN * CELL_GAIN_ERROR, kit.corners),
+              ("hold_error_pct", KEEP_SLACK * GAIN_MARGIN * HOLD_GAIN_ERROR, kit.corners))
     for key, limit, corners in limits:
         if any(design.corners[corner][key] > limit for corner in corners):
             return None
