@@ -29,8 +29,11 @@ class Built(unittest.TestCase):
 
 class Units(unittest.TestCase):
 
+    def setUp(self):
+        self.params = netlists.read_params(CASES / "slice_params.spice")
+
     def check(self, cell, case):
-        return netlists.check(cell, CASES / case)
+        return netlists.check(cell, CASES / case, self.params)
 
     def test_hand_netlists_hold(self):
         self.assertEqual(self.check("tok_amp_cell", "tok_amp_cell.spice"), [])
@@ -45,7 +48,7 @@ class Units(unittest.TestCase):
                          ["tok_amp_cell: XMNIN has m=11, expected 12 (cell_nin_m)"])
 
     def test_a_parameter_one_unit_more_fails(self):
-        params = netlists.read_params()
+        params = dict(self.params)
         params["cell_nin_m"] = "13"
         self.assertEqual(netlists.check("tok_amp_cell", CASES / "tok_amp_cell.spice", params),
                          ["tok_amp_cell: XMNIN has m=12, expected 13 (cell_nin_m)"])
@@ -132,7 +135,7 @@ class Inputs(unittest.TestCase):
 
     def test_unequal_read_and_flip_widths_fail(self):
         params = netlists.read_params()
-        params["boot_flip_m"] = "4"
+        params["boot_flip_m"] = str(int(params["boot_read_m"]) + 1)
         with self.assertRaisesRegex(netlists.NetlistError, "one device cannot give"):
             netlists.check("tok_boot_read", BUILT / "tok_boot_read.spice", params)
 
