@@ -81,7 +81,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MP1
 W=2
 L=1
 nf=1
-mult=36
+mult=35
 model=pfet_01v8
 spiceprefix=X
 }
@@ -105,7 +105,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MP3
 W=2
 L=1
 nf=1
-mult=28
+mult=47
 model=pfet_01v8
 spiceprefix=X
 }
@@ -965,9 +965,81 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2170 390 0 0 {name=l_MDNH29_D lab=NSH28}
 C {lab_pin.sym} 2130 420 0 1 {name=l_MDNH29_G lab=VBNC_HOLD}
-C {lab_pin.sym} 2170 450 0 0 {name=l_MDNH29_S lab=VSS}
+C {lab_pin.sym} 2170 450 0 0 {name=l_MDNH29_S lab=NSH29}
 C {lab_pin.sym} 2170 420 0 0 {name=l_MDNH29_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -320 0 0 {name=MGPH
+C {sky130_fd_pr/nfet_01v8.sym} 2350 -220 0 0 {name=MDNH30
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2370 -250 0 0 {name=l_MDNH30_D lab=NSH29}
+C {lab_pin.sym} 2330 -220 0 1 {name=l_MDNH30_G lab=VBNC_HOLD}
+C {lab_pin.sym} 2370 -190 0 0 {name=l_MDNH30_S lab=NSH30}
+C {lab_pin.sym} 2370 -220 0 0 {name=l_MDNH30_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2350 -140 0 0 {name=MDNH31
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2370 -170 0 0 {name=l_MDNH31_D lab=NSH30}
+C {lab_pin.sym} 2330 -140 0 1 {name=l_MDNH31_G lab=VBNC_HOLD}
+C {lab_pin.sym} 2370 -110 0 0 {name=l_MDNH31_S lab=NSH31}
+C {lab_pin.sym} 2370 -140 0 0 {name=l_MDNH31_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2350 -60 0 0 {name=MDNH32
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2370 -90 0 0 {name=l_MDNH32_D lab=NSH31}
+C {lab_pin.sym} 2330 -60 0 1 {name=l_MDNH32_G lab=VBNC_HOLD}
+C {lab_pin.sym} 2370 -30 0 0 {name=l_MDNH32_S lab=NSH32}
+C {lab_pin.sym} 2370 -60 0 0 {name=l_MDNH32_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2350 20 0 0 {name=MDNH33
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2370 -10 0 0 {name=l_MDNH33_D lab=NSH32}
+C {lab_pin.sym} 2330 20 0 1 {name=l_MDNH33_G lab=VBNC_HOLD}
+C {lab_pin.sym} 2370 50 0 0 {name=l_MDNH33_S lab=NSH33}
+C {lab_pin.sym} 2370 20 0 0 {name=l_MDNH33_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2350 100 0 0 {name=MDNH34
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2370 70 0 0 {name=l_MDNH34_D lab=NSH33}
+C {lab_pin.sym} 2330 100 0 1 {name=l_MDNH34_G lab=VBNC_HOLD}
+C {lab_pin.sym} 2370 130 0 0 {name=l_MDNH34_S lab=NSH34}
+C {lab_pin.sym} 2370 100 0 0 {name=l_MDNH34_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2350 180 0 0 {name=MDNH35
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2370 150 0 0 {name=l_MDNH35_D lab=NSH34}
+C {lab_pin.sym} 2330 180 0 1 {name=l_MDNH35_G lab=VBNC_HOLD}
+C {lab_pin.sym} 2370 210 0 0 {name=l_MDNH35_S lab=VSS}
+C {lab_pin.sym} 2370 180 0 0 {name=l_MDNH35_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -320 0 0 {name=MGPH
 W=2
 L=0.5
 nf=1
@@ -975,11 +1047,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 -350 0 0 {name=l_MGPH_S lab=PSH}
-C {lab_pin.sym} 2380 -320 0 1 {name=l_MGPH_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2420 -290 0 0 {name=l_MGPH_D lab=VBPC_HOLD}
-C {lab_pin.sym} 2420 -320 0 0 {name=l_MGPH_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -220 0 0 {name=MDPH1
+C {lab_pin.sym} 2620 -350 0 0 {name=l_MGPH_S lab=PSH}
+C {lab_pin.sym} 2580 -320 0 1 {name=l_MGPH_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2620 -290 0 0 {name=l_MGPH_D lab=VBPC_HOLD}
+C {lab_pin.sym} 2620 -320 0 0 {name=l_MGPH_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -220 0 0 {name=MDPH1
 W=2
 L=1
 nf=1
@@ -987,11 +1059,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 -250 0 0 {name=l_MDPH1_S lab=PSH1}
-C {lab_pin.sym} 2380 -220 0 1 {name=l_MDPH1_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2420 -190 0 0 {name=l_MDPH1_D lab=PSH}
-C {lab_pin.sym} 2420 -220 0 0 {name=l_MDPH1_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -140 0 0 {name=MDPH2
+C {lab_pin.sym} 2620 -250 0 0 {name=l_MDPH1_S lab=PSH1}
+C {lab_pin.sym} 2580 -220 0 1 {name=l_MDPH1_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2620 -190 0 0 {name=l_MDPH1_D lab=PSH}
+C {lab_pin.sym} 2620 -220 0 0 {name=l_MDPH1_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -140 0 0 {name=MDPH2
 W=2
 L=1
 nf=1
@@ -999,11 +1071,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 -170 0 0 {name=l_MDPH2_S lab=PSH2}
-C {lab_pin.sym} 2380 -140 0 1 {name=l_MDPH2_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2420 -110 0 0 {name=l_MDPH2_D lab=PSH1}
-C {lab_pin.sym} 2420 -140 0 0 {name=l_MDPH2_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -60 0 0 {name=MDPH3
+C {lab_pin.sym} 2620 -170 0 0 {name=l_MDPH2_S lab=PSH2}
+C {lab_pin.sym} 2580 -140 0 1 {name=l_MDPH2_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2620 -110 0 0 {name=l_MDPH2_D lab=PSH1}
+C {lab_pin.sym} 2620 -140 0 0 {name=l_MDPH2_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -60 0 0 {name=MDPH3
 W=2
 L=1
 nf=1
@@ -1011,11 +1083,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 -90 0 0 {name=l_MDPH3_S lab=PSH3}
-C {lab_pin.sym} 2380 -60 0 1 {name=l_MDPH3_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2420 -30 0 0 {name=l_MDPH3_D lab=PSH2}
-C {lab_pin.sym} 2420 -60 0 0 {name=l_MDPH3_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 20 0 0 {name=MDPH4
+C {lab_pin.sym} 2620 -90 0 0 {name=l_MDPH3_S lab=PSH3}
+C {lab_pin.sym} 2580 -60 0 1 {name=l_MDPH3_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2620 -30 0 0 {name=l_MDPH3_D lab=PSH2}
+C {lab_pin.sym} 2620 -60 0 0 {name=l_MDPH3_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 20 0 0 {name=MDPH4
 W=2
 L=1
 nf=1
@@ -1023,11 +1095,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 -10 0 0 {name=l_MDPH4_S lab=PSH4}
-C {lab_pin.sym} 2380 20 0 1 {name=l_MDPH4_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2420 50 0 0 {name=l_MDPH4_D lab=PSH3}
-C {lab_pin.sym} 2420 20 0 0 {name=l_MDPH4_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 100 0 0 {name=MDPH5
+C {lab_pin.sym} 2620 -10 0 0 {name=l_MDPH4_S lab=PSH4}
+C {lab_pin.sym} 2580 20 0 1 {name=l_MDPH4_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2620 50 0 0 {name=l_MDPH4_D lab=PSH3}
+C {lab_pin.sym} 2620 20 0 0 {name=l_MDPH4_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=MDPH5
 W=2
 L=1
 nf=1
@@ -1035,11 +1107,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 70 0 0 {name=l_MDPH5_S lab=PSH5}
-C {lab_pin.sym} 2380 100 0 1 {name=l_MDPH5_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2420 130 0 0 {name=l_MDPH5_D lab=PSH4}
-C {lab_pin.sym} 2420 100 0 0 {name=l_MDPH5_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 180 0 0 {name=MDPH6
+C {lab_pin.sym} 2620 70 0 0 {name=l_MDPH5_S lab=PSH5}
+C {lab_pin.sym} 2580 100 0 1 {name=l_MDPH5_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2620 130 0 0 {name=l_MDPH5_D lab=PSH4}
+C {lab_pin.sym} 2620 100 0 0 {name=l_MDPH5_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 180 0 0 {name=MDPH6
 W=2
 L=1
 nf=1
@@ -1047,11 +1119,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 150 0 0 {name=l_MDPH6_S lab=PSH6}
-C {lab_pin.sym} 2380 180 0 1 {name=l_MDPH6_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2420 210 0 0 {name=l_MDPH6_D lab=PSH5}
-C {lab_pin.sym} 2420 180 0 0 {name=l_MDPH6_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 260 0 0 {name=MDPH7
+C {lab_pin.sym} 2620 150 0 0 {name=l_MDPH6_S lab=PSH6}
+C {lab_pin.sym} 2580 180 0 1 {name=l_MDPH6_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2620 210 0 0 {name=l_MDPH6_D lab=PSH5}
+C {lab_pin.sym} 2620 180 0 0 {name=l_MDPH6_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 260 0 0 {name=MDPH7
 W=2
 L=1
 nf=1
@@ -1059,11 +1131,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 230 0 0 {name=l_MDPH7_S lab=PSH7}
-C {lab_pin.sym} 2380 260 0 1 {name=l_MDPH7_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2420 290 0 0 {name=l_MDPH7_D lab=PSH6}
-C {lab_pin.sym} 2420 260 0 0 {name=l_MDPH7_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 340 0 0 {name=MDPH8
+C {lab_pin.sym} 2620 230 0 0 {name=l_MDPH7_S lab=PSH7}
+C {lab_pin.sym} 2580 260 0 1 {name=l_MDPH7_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2620 290 0 0 {name=l_MDPH7_D lab=PSH6}
+C {lab_pin.sym} 2620 260 0 0 {name=l_MDPH7_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 340 0 0 {name=MDPH8
 W=2
 L=1
 nf=1
@@ -1071,11 +1143,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 310 0 0 {name=l_MDPH8_S lab=PSH8}
-C {lab_pin.sym} 2380 340 0 1 {name=l_MDPH8_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2420 370 0 0 {name=l_MDPH8_D lab=PSH7}
-C {lab_pin.sym} 2420 340 0 0 {name=l_MDPH8_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 420 0 0 {name=MDPH9
+C {lab_pin.sym} 2620 310 0 0 {name=l_MDPH8_S lab=PSH8}
+C {lab_pin.sym} 2580 340 0 1 {name=l_MDPH8_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2620 370 0 0 {name=l_MDPH8_D lab=PSH7}
+C {lab_pin.sym} 2620 340 0 0 {name=l_MDPH8_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 420 0 0 {name=MDPH9
 W=2
 L=1
 nf=1
@@ -1083,11 +1155,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 390 0 0 {name=l_MDPH9_S lab=PSH9}
-C {lab_pin.sym} 2380 420 0 1 {name=l_MDPH9_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2420 450 0 0 {name=l_MDPH9_D lab=PSH8}
-C {lab_pin.sym} 2420 420 0 0 {name=l_MDPH9_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 500 0 0 {name=MDPH10
+C {lab_pin.sym} 2620 390 0 0 {name=l_MDPH9_S lab=PSH9}
+C {lab_pin.sym} 2580 420 0 1 {name=l_MDPH9_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2620 450 0 0 {name=l_MDPH9_D lab=PSH8}
+C {lab_pin.sym} 2620 420 0 0 {name=l_MDPH9_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 500 0 0 {name=MDPH10
 W=2
 L=1
 nf=1
@@ -1095,11 +1167,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 470 0 0 {name=l_MDPH10_S lab=PSH10}
-C {lab_pin.sym} 2380 500 0 1 {name=l_MDPH10_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2420 530 0 0 {name=l_MDPH10_D lab=PSH9}
-C {lab_pin.sym} 2420 500 0 0 {name=l_MDPH10_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -220 0 0 {name=MDPH11
+C {lab_pin.sym} 2620 470 0 0 {name=l_MDPH10_S lab=PSH10}
+C {lab_pin.sym} 2580 500 0 1 {name=l_MDPH10_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2620 530 0 0 {name=l_MDPH10_D lab=PSH9}
+C {lab_pin.sym} 2620 500 0 0 {name=l_MDPH10_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -220 0 0 {name=MDPH11
 W=2
 L=1
 nf=1
@@ -1107,11 +1179,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -250 0 0 {name=l_MDPH11_S lab=PSH11}
-C {lab_pin.sym} 2580 -220 0 1 {name=l_MDPH11_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2620 -190 0 0 {name=l_MDPH11_D lab=PSH10}
-C {lab_pin.sym} 2620 -220 0 0 {name=l_MDPH11_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -140 0 0 {name=MDPH12
+C {lab_pin.sym} 2820 -250 0 0 {name=l_MDPH11_S lab=PSH11}
+C {lab_pin.sym} 2780 -220 0 1 {name=l_MDPH11_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2820 -190 0 0 {name=l_MDPH11_D lab=PSH10}
+C {lab_pin.sym} 2820 -220 0 0 {name=l_MDPH11_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -140 0 0 {name=MDPH12
 W=2
 L=1
 nf=1
@@ -1119,11 +1191,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -170 0 0 {name=l_MDPH12_S lab=PSH12}
-C {lab_pin.sym} 2580 -140 0 1 {name=l_MDPH12_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2620 -110 0 0 {name=l_MDPH12_D lab=PSH11}
-C {lab_pin.sym} 2620 -140 0 0 {name=l_MDPH12_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -60 0 0 {name=MDPH13
+C {lab_pin.sym} 2820 -170 0 0 {name=l_MDPH12_S lab=PSH12}
+C {lab_pin.sym} 2780 -140 0 1 {name=l_MDPH12_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2820 -110 0 0 {name=l_MDPH12_D lab=PSH11}
+C {lab_pin.sym} 2820 -140 0 0 {name=l_MDPH12_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -60 0 0 {name=MDPH13
 W=2
 L=1
 nf=1
@@ -1131,11 +1203,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -90 0 0 {name=l_MDPH13_S lab=PSH13}
-C {lab_pin.sym} 2580 -60 0 1 {name=l_MDPH13_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2620 -30 0 0 {name=l_MDPH13_D lab=PSH12}
-C {lab_pin.sym} 2620 -60 0 0 {name=l_MDPH13_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 20 0 0 {name=MDPH14
+C {lab_pin.sym} 2820 -90 0 0 {name=l_MDPH13_S lab=PSH13}
+C {lab_pin.sym} 2780 -60 0 1 {name=l_MDPH13_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2820 -30 0 0 {name=l_MDPH13_D lab=PSH12}
+C {lab_pin.sym} 2820 -60 0 0 {name=l_MDPH13_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 20 0 0 {name=MDPH14
 W=2
 L=1
 nf=1
@@ -1143,11 +1215,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -10 0 0 {name=l_MDPH14_S lab=PSH14}
-C {lab_pin.sym} 2580 20 0 1 {name=l_MDPH14_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2620 50 0 0 {name=l_MDPH14_D lab=PSH13}
-C {lab_pin.sym} 2620 20 0 0 {name=l_MDPH14_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=MDPH15
+C {lab_pin.sym} 2820 -10 0 0 {name=l_MDPH14_S lab=PSH14}
+C {lab_pin.sym} 2780 20 0 1 {name=l_MDPH14_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2820 50 0 0 {name=l_MDPH14_D lab=PSH13}
+C {lab_pin.sym} 2820 20 0 0 {name=l_MDPH14_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 100 0 0 {name=MDPH15
 W=2
 L=1
 nf=1
@@ -1155,11 +1227,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 70 0 0 {name=l_MDPH15_S lab=PSH15}
-C {lab_pin.sym} 2580 100 0 1 {name=l_MDPH15_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2620 130 0 0 {name=l_MDPH15_D lab=PSH14}
-C {lab_pin.sym} 2620 100 0 0 {name=l_MDPH15_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 180 0 0 {name=MDPH16
+C {lab_pin.sym} 2820 70 0 0 {name=l_MDPH15_S lab=PSH15}
+C {lab_pin.sym} 2780 100 0 1 {name=l_MDPH15_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2820 130 0 0 {name=l_MDPH15_D lab=PSH14}
+C {lab_pin.sym} 2820 100 0 0 {name=l_MDPH15_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 180 0 0 {name=MDPH16
 W=2
 L=1
 nf=1
@@ -1167,11 +1239,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 150 0 0 {name=l_MDPH16_S lab=PSH16}
-C {lab_pin.sym} 2580 180 0 1 {name=l_MDPH16_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2620 210 0 0 {name=l_MDPH16_D lab=PSH15}
-C {lab_pin.sym} 2620 180 0 0 {name=l_MDPH16_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 260 0 0 {name=MDPH17
+C {lab_pin.sym} 2820 150 0 0 {name=l_MDPH16_S lab=PSH16}
+C {lab_pin.sym} 2780 180 0 1 {name=l_MDPH16_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2820 210 0 0 {name=l_MDPH16_D lab=PSH15}
+C {lab_pin.sym} 2820 180 0 0 {name=l_MDPH16_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 260 0 0 {name=MDPH17
 W=2
 L=1
 nf=1
@@ -1179,11 +1251,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 230 0 0 {name=l_MDPH17_S lab=PSH17}
-C {lab_pin.sym} 2580 260 0 1 {name=l_MDPH17_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2620 290 0 0 {name=l_MDPH17_D lab=PSH16}
-C {lab_pin.sym} 2620 260 0 0 {name=l_MDPH17_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 340 0 0 {name=MDPH18
+C {lab_pin.sym} 2820 230 0 0 {name=l_MDPH17_S lab=PSH17}
+C {lab_pin.sym} 2780 260 0 1 {name=l_MDPH17_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2820 290 0 0 {name=l_MDPH17_D lab=PSH16}
+C {lab_pin.sym} 2820 260 0 0 {name=l_MDPH17_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 340 0 0 {name=MDPH18
 W=2
 L=1
 nf=1
@@ -1191,11 +1263,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 310 0 0 {name=l_MDPH18_S lab=PSH18}
-C {lab_pin.sym} 2580 340 0 1 {name=l_MDPH18_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2620 370 0 0 {name=l_MDPH18_D lab=PSH17}
-C {lab_pin.sym} 2620 340 0 0 {name=l_MDPH18_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 420 0 0 {name=MDPH19
+C {lab_pin.sym} 2820 310 0 0 {name=l_MDPH18_S lab=PSH18}
+C {lab_pin.sym} 2780 340 0 1 {name=l_MDPH18_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2820 370 0 0 {name=l_MDPH18_D lab=PSH17}
+C {lab_pin.sym} 2820 340 0 0 {name=l_MDPH18_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 420 0 0 {name=MDPH19
 W=2
 L=1
 nf=1
@@ -1203,7 +1275,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 390 0 0 {name=l_MDPH19_S lab=VDD}
-C {lab_pin.sym} 2580 420 0 1 {name=l_MDPH19_G lab=VBPC_HOLD}
-C {lab_pin.sym} 2620 450 0 0 {name=l_MDPH19_D lab=PSH18}
-C {lab_pin.sym} 2620 420 0 0 {name=l_MDPH19_B lab=VDD}
+C {lab_pin.sym} 2820 390 0 0 {name=l_MDPH19_S lab=VDD}
+C {lab_pin.sym} 2780 420 0 1 {name=l_MDPH19_G lab=VBPC_HOLD}
+C {lab_pin.sym} 2820 450 0 0 {name=l_MDPH19_D lab=PSH18}
+C {lab_pin.sym} 2820 420 0 0 {name=l_MDPH19_B lab=VDD}
