@@ -34,8 +34,8 @@ Memory-cell amplifier testbench
 * Levels and capacitors
 * ---------------------------------------------------------------------------
 
-* CBF is 9 MiM units of the kit's model, whose value at the corner follows
-* from the same model parameters
+* CBF is cbf_m MiM units of the kit's model, whose value at the corner
+* follows from the same model parameters
 .param mim_unit   = {sw_cap_mim_ca * (5 + sw_cap_mim_dw*1e6)**2}
 .param cbf        = {cbf_m * mim_unit}
 .param open_step  = 1m

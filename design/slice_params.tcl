@@ -7,7 +7,7 @@
 namespace eval tokmere::slice {
     variable vsw              0.400
     variable vcm              {{0.5*vdd}}
-    variable cell_current     40u
+    variable cell_current     38u
     variable cell_nin_m       12
     variable cell_nin_l       0.15
     variable cell_ncas_m      12
@@ -17,42 +17,42 @@ namespace eval tokmere::slice {
     variable cell_pin_m       12
     variable cell_pin_l       0.15
     variable cell_cls_m       6
-    variable hold_current     26u
-    variable hold_nin_m       6
+    variable hold_current     24u
+    variable hold_nin_m       8
     variable hold_nin_l       0.50
-    variable hold_ncas_m      6
+    variable hold_ncas_m      8
     variable hold_ncas_l      0.50
     variable hold_pcas_m      10
     variable hold_pcas_l      0.50
     variable hold_pin_m       10
     variable hold_pin_l       0.50
     variable hold_cls_m       6
-    variable cbf_m            17
+    variable cbf_m            19
     variable ch_m             4
     variable boot_read_m      4
-    variable boot_reset_m     5
+    variable boot_reset_m     6
     variable boot_flip_m      4
     variable boot_out_m       8
     variable boot_cap_m       10
     variable boot_aux_m       1
     variable boot_discharge_m 3
-    variable reset_vg_m       8
+    variable reset_vg_m       9
     variable hold_vg_m        3
     variable write_m          4
     variable mux_m            1
     variable dump_m           1
     variable refresh_m        1
-    variable gm_full_scale    1882.0n
-    variable gm_bias          1411.5n
+    variable gm_full_scale    2103.4n
+    variable gm_bias          1577.6n
     variable gm_nstack_m      3
     variable gm_pstack_m      2
     variable gm_l             1.00
-    variable load_cell_vg     49f
-    variable load_cell_out    58f
-    variable load_node        95f
+    variable load_cell_vg     50f
+    variable load_cell_out    64f
+    variable load_node        97f
     variable load_read_ch     29f
     variable load_flip_ch     29f
     variable load_hold_vg     14f
-    variable load_hold_out    16f
+    variable load_hold_out    17f
     variable load_route       10f
 }

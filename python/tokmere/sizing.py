@@ -94,8 +94,10 @@ BUFFER_FACTOR  = 2.0
 
 # Shares of the slice rows that the cells' own rows take, in % (Tokmere
 # Slice Cells, budget table). The sizing keeps its predictions within
-# GAIN_MARGIN of them, because the hold testbench read 0.54 % of static gain
-# error where the model predicted 0.42 %.
+# GAIN_MARGIN of them. With the input drains' coupling counted, the model
+# lay 4 % under the hold stage's static gain error at fast_hot (0.543 %
+# against 0.567 %), and the output's last 0.4 mV added 0.04 % at the end of
+# the slot.
 CELL_GAIN_ERROR = 5.0
 HOLD_GAIN_ERROR = 0.6
 GAIN_MARGIN     = 0.75
@@ -130,10 +132,10 @@ HEADROOM       = 0.10
 BIAS_REFERENCE = 6e-6
 
 # Share of its phase within which each amplifier is sized to settle. The
-# model's read ran 4 % slower than the extracted memory cell's testbench at
-# slow_hot; its hold output ran 4 % faster than the hold testbench at
-# fast_hot, whose gain error the output's last 0.4 mV also reaches at the
-# end of the slot.
+# model's read ran 4.5 % slower than the extracted memory cell's testbench
+# at slow_hot (7.51 ns against 7.17 ns); its hold output ran 1 % faster
+# than the hold testbench at fast_hot, whose gain error the output's last
+# 0.4 mV also reaches at the end of the slot.
 SETTLE_MARGIN  = 0.95
 HOLD_MARGIN    = 0.85
 SWITCH_RC      = 0.1e-9
@@ -528,6 +530,12 @@ def amplifier_point(kit, corner, name, current, nin, pin, cls, c_unit, shift=0.0
     alpha_n = shift_n / (shift_n + gate_n)
     alpha_p = shift_p / (shift_p + gate_p)
     gm = alpha_n * nin * n["gm_s"] + alpha_p * pin * p["gm_s"]
+
+    # Each input drain follows the output by the cascode's gds / gm, so the
+    # gate's capacitance to it acts as that fraction of a coupling to OUT
+    follow_n = ncas["gds_s"] / ncas["gm_s"]
+    follow_p = pcas["gds_s"] / pcas["gm_s"]
+    drains = (nin * n["cgd_f"] + wire("gn_nd")) * follow_n + (pin * p["cgd_f"] + wire("gp_pd")) * follow_p
     noise_current = nin * n["sid_a2hz"] + pin * p["sid_a2hz"]
     rout = 1.0 / (nin * ncas["gds_s"] * n["gds_s"] / ncas["gm_s"]
                   + pin * pcas["gds_s"] * p["gds_s"] / pcas["gm_s"])
@@ -537,7 +545,7 @@ def amplifier_point(kit, corner, name, current, nin, pin, cls, c_unit, shift=0.0
         "gain":     gm * rout,
         "shift":    shift_n + shift_p,
         "series":   series(shift_n, gate_n) + series(shift_p, gate_p),
-        "coupling": wire("out_gn") + wire("out_gp"),
+        "coupling": wire("out_gn") + wire("out_gp") + drains,
         "input":    series(shift_n, gate_n) + series(shift_p, gate_p) + wire("vg"),
         "output":   nin * (ncas["cdb_f"] + ncas["cgd_f"]) + pin * (pcas["cdb_f"] + pcas["cgd_f"])
                     + wire("out"),
@@ -717,7 +725,7 @@ def hold_input(kit, design, corner):
 
 def gain_error(point, c_vg, feedback_cap):
     """Closed-loop gain error of a stage whose output settles on its feedback
-    capacitor: the finite gain, and the output's wiring to the gates.
+    capacitor: the finite gain, and the output's coupling to the gates.
 
     With the gates held still by the loop, a capacitor Cc from the output to
     the gates moves the virtual ground by Cc / Cls of the output, which the
@@ -1332,12 +1340,20 @@ def wiring_table(kit, design):
         ("cell_gp",    "memory-cell GP"),
         ("cell_vg_gn", "memory-cell VG to GN, beside CLN"),
         ("cell_vg_gp", "memory-cell VG to GP, beside CLP"),
+        ("cell_out_gn", "memory-cell OUT to GN"),
+        ("cell_out_gp", "memory-cell OUT to GP"),
+        ("cell_gn_nd", "memory-cell GN to its input drain"),
+        ("cell_gp_pd", "memory-cell GP to its input drain"),
         ("hold_vg",    "hold virtual ground in tok_amp_hold"),
         ("hold_out",   "hold output in tok_amp_hold"),
         ("hold_gn",    "hold GN"),
         ("hold_gp",    "hold GP"),
         ("hold_vg_gn", "hold VG to GN, beside CLN"),
         ("hold_vg_gp", "hold VG to GP, beside CLP"),
+        ("hold_out_gn", "hold OUT to GN"),
+        ("hold_out_gp", "hold OUT to GP"),
+        ("hold_gn_nd", "hold GN to its input drain"),
+        ("hold_gp_pd", "hold GP to its input drain"),
         ("boot_gate",  "bootstrapped switch G"),
         ("boot_top",   "bootstrapped switch CT"),
     ]

@@ -53,16 +53,21 @@ NODES = [
 # Wiring between the virtual ground and each gate lies in parallel with the
 # level-shift capacitor, which the sizing counts as part of it. Wiring from
 # the output to a gate feeds the output back around the feedback capacitor,
-# which the sizing counts as a gain error.
+# and so does wiring from a gate to its input device's drain, which follows
+# the output through the cascode; the sizing counts both as a gain error.
 COUPLINGS = [
     ("cell_vg_gn",  "tok_amp_cell", "VG",  "gn"),
     ("cell_vg_gp",  "tok_amp_cell", "VG",  "gp"),
     ("cell_out_gn", "tok_amp_cell", "OUT", "gn"),
     ("cell_out_gp", "tok_amp_cell", "OUT", "gp"),
+    ("cell_gn_nd",  "tok_amp_cell", "gn",  "nd"),
+    ("cell_gp_pd",  "tok_amp_cell", "gp",  "pd"),
     ("hold_vg_gn",  "tok_amp_hold", "VG",  "gn"),
     ("hold_vg_gp",  "tok_amp_hold", "VG",  "gp"),
     ("hold_out_gn", "tok_amp_hold", "OUT", "gn"),
     ("hold_out_gp", "tok_amp_hold", "OUT", "gp"),
+    ("hold_gn_nd",  "tok_amp_hold", "gn",  "nd"),
+    ("hold_gp_pd",  "tok_amp_hold", "gp",  "pd"),
 ]
 
 

@@ -77,30 +77,24 @@ proc tokmere::amplifier_sizes {sizes} {
 # Tiles
 # ---------------------------------------------------------------------------
 
-# Row of input units A and cascode units C with a dummy D at each end. The
-# letters share a centroid where the counts allow it, and alternate evenly
-# where both counts are odd.
-proc tokmere::amplifier_row {inputs cascodes} {
+# Row of input units A and cascode units C with a dummy D at each end, the
+# inputs together at the end of the row named by side (left or right) and
+# the cascodes at the other. Grouped so, no input gate stands beside a
+# cascode drain on the output but the one at the boundary, which keeps the
+# output's coupling to the gate off the level-shift capacitors.
+proc tokmere::amplifier_row {inputs cascodes side} {
     foreach {label count} [list input $inputs cascode $cascodes] {
         if {![string is integer -strict $count] || $count < 1} {
             error "tokmere::amplifier_row: $label count '$count' is not a positive integer"
         }
     }
-    if {$inputs % 2 == 0 || $cascodes % 2 == 0} {
-        return D[string map {B C} [tokmere::spread $inputs $cascodes]]D
+    set a [string repeat A $inputs]
+    set c [string repeat C $cascodes]
+    switch -- $side {
+        left    { return D${a}${c}D }
+        right   { return D${c}${a}D }
+        default { error "tokmere::amplifier_row: side '$side' is not left or right" }
     }
-
-    # Unit k is an input where the running share of inputs steps up
-    set total [expr {$inputs + $cascodes}]
-    set row D
-    for {set k 0} {$k < $total} {incr k} {
-        if {($k + 1) * $inputs / $total > $k * $inputs / $total} {
-            append row A
-        } else {
-            append row C
-        }
-    }
-    return ${row}D
 }
 
 # Rows, nets and ports of the nfet or pfet tile. The input gate takes the
@@ -133,7 +127,8 @@ proc tokmere::amplifier_tile_nets {family inputs cascodes} {
             error "tokmere::amplifier_tile_nets: family '$family' is not nfet or pfet"
         }
     }
-    return [dict create rows [list [tokmere::amplifier_row $inputs $cascodes]] \
+    set side [expr {$family eq "nfet" ? "left" : "right"}]
+    return [dict create rows [list [tokmere::amplifier_row $inputs $cascodes $side]] \
         nets $nets ports $ports]
 }
 

@@ -20,10 +20,12 @@ class Wiring(unittest.TestCase):
         # VG: 10 fF to VSS. OUT: 4 fF to VSS and 5 fF to VDD. GN: 6 fF to VSS
         # and 0.9 fF to VBN on a continued line. GP: 8 fF to VDD. The
         # capacitors within the group VG, GN, GP, OUT count only as couplings.
+        # GN and GP also carry 1.1 fF and 1.2 fF to their input drains, which
+        # count in their wiring and as couplings of their own.
         found = wiring.wiring("tok_amp_cell", CASES / "good")
-        hand = {"cell_vg": 10e-15, "cell_out": 9e-15, "cell_gn": 6.9e-15, "cell_gp": 8e-15,
+        hand = {"cell_vg": 10e-15, "cell_out": 9e-15, "cell_gn": 8e-15, "cell_gp": 9.2e-15,
                 "cell_vg_gn": 2e-15, "cell_vg_gp": 3e-15, "cell_out_gn": 0.1e-15,
-                "cell_out_gp": 0.2e-15}
+                "cell_out_gp": 0.2e-15, "cell_gn_nd": 1.1e-15, "cell_gp_pd": 1.2e-15}
         self.assertEqual(set(found), set(hand))
         for key, value in hand.items():
             self.assertAlmostEqual(found[key] / value, 1.0, places=9, msg=key)

@@ -14,31 +14,34 @@ proc tokmere_tests::cell_sizes {args} {
 # tokmere::amplifier_row
 # ---------------------------------------------------------------------------
 
-# Even counts share a centroid: spread 10 10 with B as the cascode C
-test amplifier_row-even {ten inputs and ten cascodes} -body {
-    tokmere::amplifier_row 10 10
-} -result DCACACACACAACACACACACD
+# Inputs together at the named end, cascodes at the other
+test amplifier_row-left {ten inputs left of ten cascodes} -body {
+    tokmere::amplifier_row 10 10 left
+} -result DAAAAAAAAAACCCCCCCCCCD
 
-# Both odd: unit k is an input where floor((k + 1) 5 / 10) steps up
-test amplifier_row-both-odd {five and five alternate} -body {
-    tokmere::amplifier_row 5 5
-} -result DCACACACACAD
+test amplifier_row-right {six inputs right of four cascodes} -body {
+    tokmere::amplifier_row 6 4 right
+} -result DCCCCAAAAAAD
 
-# Both odd and unequal: inputs where floor((k + 1) 3 / 8) steps, k = 2, 5, 7
-test amplifier_row-odd-unequal {three inputs among five cascodes} -body {
-    tokmere::amplifier_row 3 5
-} -result DCCACCACAD
+# Unequal counts either way round
+test amplifier_row-unequal {three inputs and five cascodes} -body {
+    list [tokmere::amplifier_row 3 5 left] [tokmere::amplifier_row 5 3 left]
+} -result {DAAACCCCCD DAAAAACCCD}
 
 test amplifier_row-minimum {one unit of each} -body {
-    tokmere::amplifier_row 1 1
+    tokmere::amplifier_row 1 1 right
 } -result DCAD
 
+test amplifier_row-side {side middle fails} -body {
+    tokmere::amplifier_row 2 2 middle
+} -returnCodes error -result "tokmere::amplifier_row: side 'middle' is not left or right"
+
 test amplifier_row-zero-inputs {input count 0 fails} -body {
-    tokmere::amplifier_row 0 4
+    tokmere::amplifier_row 0 4 left
 } -returnCodes error -result "tokmere::amplifier_row: input count '0' is not a positive integer"
 
 test amplifier_row-garbled-count {cascode count 4x fails} -body {
-    tokmere::amplifier_row 4 4x
+    tokmere::amplifier_row 4 4x left
 } -returnCodes error -result "tokmere::amplifier_row: cascode count '4x' is not a positive integer"
 
 # ---------------------------------------------------------------------------
@@ -55,7 +58,12 @@ test amplifier_tile_nets-pfet {output riser alone facing the switches, input gat
     set layout [tokmere::amplifier_tile_nets pfet 5 5]
     list [dict get $layout rows] [dict get $layout nets left] \
          [dict get $layout nets right] [dict get $layout nets roles A]
-} -result {DCACACACACAD OUT {GP PD VBPC} {PD GP VDD}}
+} -result {DCCCCCAAAAAD OUT {GP PD VBPC} {PD GP VDD}}
+
+# The nfet tile's inputs lie at its left end, under their gate's riser
+test amplifier_tile_nets-nfet-row {inputs at the gate riser's end} -body {
+    dict get [tokmere::amplifier_tile_nets nfet 3 2] rows
+} -result DAAACCD
 
 # The cascode's source strap lies between the output strap and the input
 # gate's bus in both tiles

@@ -1,14 +1,14 @@
 * tok_amp_cell, a small hand-written case of an extracted netlist
 .subckt tok_amp_cell VG OUT VBN VBNC VBPC REFRESH REFRESHB VDD VSS
-X0 ND gn VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
-X1 ND gn VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
-X2 PD gp VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
+X0 nd gn VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X1 nd gn VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X2 pd gp VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
 X3 VG gn sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X4 VG gn sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X5 VG gp sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X6 VG gp sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X7 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=5 w=5
-X8 OUT VBNC ND VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X8 OUT VBNC nd VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
 Cw0 VG VSS 1.0e-14
 Cw1 VG gn 2.0e-15
 Cw2 VG gp 3.0e-15

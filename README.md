@@ -61,7 +61,7 @@ signoff/, which includes the locked specification of the same name.
 | Design | Configuration |
 |---|---|
 | Primitive library | signoff/primitives.toml |
-| Boxcar slice, its cells and the summing transconductor | signoff/slice.toml (the seven cells of step 4; the slice itself is not drawn yet) |
+| Boxcar slice, its cells and the summing transconductor | signoff/slice.toml (seven cells; the slice itself is not drawn yet) |
 | Transmit/receive switch and level shifter | signoff/trswitch.toml (not written yet) |
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
@@ -84,7 +84,7 @@ The folders are listed below.
 | xschem/ | xschem schematics and symbols of the slice cells |
 | benches/ | ngspice testbenches that signoff runs on the extracted cells |
 | python/tokmere/ | Design scripts: corners, device tables, sizing, read feasibility, schematic netlist check, bias study, amplifier characterisation, device stress |
-| design/ | Sizing parameters and report, device tables, the read feasibility study and the bias study, generated and committed; records of attempts at rows out of reach |
+| design/ | Sizing parameters and report, device tables, the read feasibility study and the bias study, generated and committed; records of earlier datasheets and of attempts at rows |
 | signoff/ | Configurations, locked specifications and the pending list |
 | tests/ | Unit tests, check tests, testbench cases, planted faults and their cases |
 | doc/ | Datasheets and the design review table |
