@@ -44,7 +44,7 @@ namespace eval tokmere::slice {
     variable refresh_m        1
     variable gm_full_scale    2103.4n
     variable gm_bias          1577.6n
-    variable gm_nstack_m      3
+    variable gm_nstack_m      2
     variable gm_pstack_m      2
     variable gm_l             1.00
     variable load_cell_vg     50f

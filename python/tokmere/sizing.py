@@ -116,10 +116,10 @@ SOURCE_RATIO   = 0.75
 MARGIN         = 0.10
 
 # Output level, in I / gm of a stack, at which its transconductance has
-# fallen by 1 %, the compliance of the transconductor's testbench: 2.1
-# from 0.304 V against 2 I / gm of 0.29 V for the nfet stack of 5 units at
-# slow_hot
-COMPLIANCE     = 2.1
+# fallen by 1 %, the compliance of the transconductor's testbench: 2.3
+# from 0.303 V against I / gm of 0.133 V for the nfet stack of 3 units at
+# 1.58 uA at slow_hot, the corner that decides the stack
+COMPLIANCE     = 2.3
 
 # Drain margin of each stacked amplifier device at the ends of the swing,
 # the bias study's limit; the sizing takes 2 I / gm for each saturation
