@@ -17,8 +17,8 @@ magic::addpath [file join $root build mag]
 # one nfet tile, whose row is symmetric about B, and the cascode-gate
 # branches C and E take the other. Each pfet row is symmetric about its
 # middle but for its two middle units, which take the odd unit of each
-# branch whose count is odd: B and F in the first row, E and A in the
-# second.
+# branch whose count is odd. The odd A and F units are the middle of the
+# first row.
 set tiles {
     tok_bias_nmirror_a nfet 1.00 {DAABAAD}
         {A {IREF IREF VSS} B {PB IREF VSS} D {VSS VSS VSS}}
@@ -45,8 +45,8 @@ set tiles {
         {G {VBPC_HOLD VBPC_HOLD PSH} D {VDD VDD VDD}}
         {VBPC_HOLD PSH} {VBPC_HOLD} {VBPC_HOLD} {PSH} {VBPC_HOLD PSH VDD}
     tok_bias_pmirror pfet 1.00
-        {DEBCEBEAEBEFBEBEBECEBEAEBEBFEBEAEBECEBEBEBFEBEAEBECBED
-         DEBCEBEFBEEBAEBEBECBEFBEEBEABEEBFEBCEBEBEABEEBFEBECBED}
+        {DBEBECFBEBEABEBECFBEBEAFEBEBFCEBEBAEBEBFCEBEBD
+         DBEBEACBEBEBFEBEBACEBEBBEBECABEBEFBEBEBCAEBEBD}
         {A {PB PB VDD} B {VBN_CELL PB VDD} C {VBNC_CELL PB VDD}
          E {VBN_HOLD PB VDD} F {VBNC_HOLD PB VDD} D {VDD VDD VDD}}
         {PB VBN_CELL VBNC_CELL VBN_HOLD VBNC_HOLD} {PB} {PB VBN_CELL VBNC_CELL}
@@ -57,7 +57,7 @@ set tiles {
 # the nets of the stack's D and G
 set stacks {
     tok_bias_ndrop_cell nfet 1.00 30 NSC VBNC_CELL
-    tok_bias_ndrop_hold nfet 1.00 35 NSH VBNC_HOLD
+    tok_bias_ndrop_hold nfet 1.00 32 NSH VBNC_HOLD
     tok_bias_pdrop_cell pfet 1.00  4 PSC VBPC_CELL
     tok_bias_pdrop_hold pfet 1.00 19 PSH VBPC_HOLD
 }

@@ -81,7 +81,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MP1
 W=2
 L=1
 nf=1
-mult=35
+mult=34
 model=pfet_01v8
 spiceprefix=X
 }
@@ -105,7 +105,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MP3
 W=2
 L=1
 nf=1
-mult=47
+mult=32
 model=pfet_01v8
 spiceprefix=X
 }
@@ -1001,44 +1001,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2370 -90 0 0 {name=l_MDNH32_D lab=NSH31}
 C {lab_pin.sym} 2330 -60 0 1 {name=l_MDNH32_G lab=VBNC_HOLD}
-C {lab_pin.sym} 2370 -30 0 0 {name=l_MDNH32_S lab=NSH32}
+C {lab_pin.sym} 2370 -30 0 0 {name=l_MDNH32_S lab=VSS}
 C {lab_pin.sym} 2370 -60 0 0 {name=l_MDNH32_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2350 20 0 0 {name=MDNH33
-W=1
-L=1
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2370 -10 0 0 {name=l_MDNH33_D lab=NSH32}
-C {lab_pin.sym} 2330 20 0 1 {name=l_MDNH33_G lab=VBNC_HOLD}
-C {lab_pin.sym} 2370 50 0 0 {name=l_MDNH33_S lab=NSH33}
-C {lab_pin.sym} 2370 20 0 0 {name=l_MDNH33_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2350 100 0 0 {name=MDNH34
-W=1
-L=1
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2370 70 0 0 {name=l_MDNH34_D lab=NSH33}
-C {lab_pin.sym} 2330 100 0 1 {name=l_MDNH34_G lab=VBNC_HOLD}
-C {lab_pin.sym} 2370 130 0 0 {name=l_MDNH34_S lab=NSH34}
-C {lab_pin.sym} 2370 100 0 0 {name=l_MDNH34_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2350 180 0 0 {name=MDNH35
-W=1
-L=1
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2370 150 0 0 {name=l_MDNH35_D lab=NSH34}
-C {lab_pin.sym} 2330 180 0 1 {name=l_MDNH35_G lab=VBNC_HOLD}
-C {lab_pin.sym} 2370 210 0 0 {name=l_MDNH35_S lab=VSS}
-C {lab_pin.sym} 2370 180 0 0 {name=l_MDNH35_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -320 0 0 {name=MGPH
 W=2
 L=0.5
