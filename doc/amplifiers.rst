@@ -10,19 +10,17 @@ Tokmere Slice Cells
 1. Overview
 ===========
 
-This datasheet gives the seven cells of step 4 from which the boxcar slice
-is built. They are the summing transconductor ``tok_gm``, the memory-cell
-amplifier ``tok_amp_cell``, the hold buffer ``tok_amp_hold``, the
-bootstrapped switches ``tok_boot_read``, ``tok_boot_output`` and
-``tok_boot_reset``, and the bias ``tok_bias``. Their sizes come from
-the sizing script, as given in Tokmere Slice Sizing, Section 5. Each cell
-has an xschem schematic and a layout script, and every figure below is
-measured on the netlist that signoff extracts from the layout unless its
-run says otherwise.
+This datasheet gives the seven cells from which the boxcar slice is built.
+They are the summing transconductor ``tok_gm``, the memory-cell amplifier
+``tok_amp_cell``, the hold buffer ``tok_amp_hold``, the bootstrapped
+switches ``tok_boot_read``, ``tok_boot_output`` and ``tok_boot_reset``,
+and the bias ``tok_bias``. Their sizes come from the sizing script
+(Tokmere Slice Sizing, Section 5). Each cell has an xschem schematic and a
+layout script, and every figure below is measured on the netlist that
+signoff extracts from the layout unless its run says otherwise.
 
-The figures come from the runs in the table below. Run A is of commit
-c87e7b2. The other runs used the layouts of commit 3cb6818, which are
-the same as those of run A.
+The figures come from the runs in the table below, all on the design as
+committed with this datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -33,45 +31,20 @@ the same as those of run A.
      - Content
    * - A
      - ``signoff run signoff/slice.toml``
-     - Every own row of Section 4 on the extracted cells at the five
-       corners, and the planted fault ``body_to_ground``. The whole run
-       took 12 min 16 s, of which the spec group took 297 s, the faults
-       438 s, drc 16 s, lvs 3 s and pex 3 s.
+     - Every own row of Section 5 on the extracted cells at the five
+       corners, DRC, LVS and extraction of the seven cells, and the planted
+       fault ``body_to_ground``.
    * - B
-     - ``make characterise``
-     - Open-loop gain, transconductance, input capacitance, gain-bandwidth
-       and input noise of both amplifiers on the netlists of
-       ``signoff extract``, with the sizing script's figures beside them,
-       written to ``build/characterise/amplifiers.txt``. With the build of
-       the layouts and netlists before it, the run took 84 s.
-   * - C
      - ``make sizing``
      - The predictions, ``design/sizing_report.txt``. The run rewrites the
        committed files unchanged.
+   * - C
+     - ``make bias``
+     - The bias study at the five corners, ``design/bias/bias_report.txt``.
    * - D
-     - ``signoff sim signoff/slice.toml bias``
-     - The bias testbench at the five corners with every printed level,
-       10 s.
-   * - E
-     - ``PYTHONPATH=python build/venv/bin/python -m tokmere.characterise
-       --netlists FOLDER --corners tt slow_hot``
-     - Run B's script at tt and slow_hot on a copy of run B's extracted
-       netlists, with the capacitors from OUT to GN and from OUT to GP
-       deleted from both amplifiers.
-   * - F
-     - ``PYTHONPATH=python build/venv/bin/python -m tokmere.characterise
-       --netlists build/spice --corners tt slow_hot``
-     - Run B's script at tt and slow_hot on the schematic netlists.
-   * - G
-     - ``signoff sim signoff/slice.toml boot_switch --corner fast_hot``
-     - The switch testbench at fast_hot, 107 s. The stress script's
-       printout and the deck's waveforms at the nodes of each switch
-       give the times of Section 5.
-
-Sections 3 to 6 give the operating point, the own rows, the switch stress
-and the predictions beside the results. Section 7 traces each difference of
-more than 20 % to its cause, and Section 8 lists the changes of the sizing
-that these traces call for and that this step does not make.
+     - ``ngspice -b run.sp`` under ``/usr/bin/time``, one deck at a time
+     - Each testbench deck that run A wrote, at each corner, for its CPU
+       time (Section 8).
 
 
 2. Cells and ports
@@ -81,10 +54,10 @@ that these traces call for and that this step does not make.
 --------------------------
 
 ``tok_gm`` is a complementary pair of current sources whose gates both take
-the input, each around its own bias. The nfet half is 14 units of L 1.00 um
-in series, the pfet half 9 units of L 1.00 um in series, and both carry the
-747 nA bias. The output drives a summation node, which the memory cell's
-virtual ground holds at vsw. The ports are listed below.
+the input, each around its own bias. The nfet half is 2 units of L 1.00 um
+in series and the pfet half 2 units of L 1.00 um in series, and both carry
+the 1578 nA bias. The output drives a summation node, which the memory
+cell's virtual ground holds at vsw, 0.40 V. The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -106,22 +79,23 @@ virtual ground holds at vsw. The ports are listed below.
 2.2 Memory-cell amplifier
 -------------------------
 
-``tok_amp_cell`` is a telescopic inverter at L 0.15 um with 10 nfet input
-and 10 nfet cascode units and 6 pfet cascode and 6 pfet input units, sized
-for 19 uA.
-Each input gate takes the virtual ground through a level-shift capacitor of
-6 MiM units. In park refresh a transmission gate joins GN to VBN and another
-joins GP to the output, which auto-zeroes the amplifier. Outside park GN and
-GP float on their capacitors.
+``tok_amp_cell`` is a telescopic inverter at L 0.15 um with 12 nfet input
+and 12 nfet cascode units and 12 pfet cascode and 12 pfet input units,
+sized for 38 uA. Each input gate takes the virtual ground through a
+level-shift capacitor of 6 MiM units. In park refresh a transmission gate
+joins GN to VBN and another joins GP to the output, which auto-zeroes the
+amplifier. Outside park GN and GP float on their capacitors.
 
-The layout keeps OUT away from GN and GP, because a capacitor between them
-feeds the output back onto the floating gates (Section 7.1). GN and GP run
-on metal-2 tracks above the refresh gates and the tiles to gate risers at
-the far ends of the tiles, and OUT runs on a metal-2 track under the row.
+A capacitor from OUT to GN or GP feeds the output back around the feedback
+capacitor, so the layout keeps OUT away from both gates. In each tile the
+input units lie together at the end of the gate's riser and the cascode
+units at the end of the output's riser, so that only one input gate stands
+beside a cascode drain. GN and GP run on metal-2 tracks above the refresh
+gates to the gate risers, and OUT runs on a metal-2 track under the row.
 The refresh gate from GP to OUT is a split-contact switch unit, with one
 contact at each end of a finger (Tokmere Primitive Library, Section 3).
-The extracted coupling from OUT is 0.11 fF to GN and 0.18 fF to GP in the
-netlist of run B. The ports are listed below.
+The extracted coupling from OUT is 0.06 fF to GN and 0.13 fF to GP
+(run B). The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -151,13 +125,14 @@ netlist of run B. The ports are listed below.
 2.3 Hold buffer
 ---------------
 
-``tok_amp_hold`` is the same amplifier at L 0.50 um with 6 nfet and 5 pfet
-units in each row, sized for 13 uA, with level-shift capacitors of 6 MiM
-units. A ``tok_boot_output`` inside the cell joins the output to the
-slice output while DRIVE is asserted. The layout is that of the memory-cell
-amplifier, with the output track under the VSS track. The extracted
-coupling from OUT is 0.14 fF to GN and 0.24 fF to GP in the netlist of
-run B. The ports are listed below.
+``tok_amp_hold`` is the same amplifier at L 0.50 um with 8 nfet input and
+8 nfet cascode units and 10 pfet cascode and 10 pfet input units, sized
+for 24 uA, with level-shift capacitors of 6 MiM units. A
+``tok_boot_output`` inside the cell joins the output to the slice output
+while DRIVE is asserted. The layout is that of the memory-cell amplifier,
+with the output track under the VSS track. The extracted coupling from
+OUT is 0.07 fF to GN and 0.18 fF to GP (run B). The ports are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -187,21 +162,16 @@ run B. The ports are listed below.
 2.4 Bootstrapped switches
 -------------------------
 
-``tok_boot_read``, ``tok_boot_output`` and ``tok_boot_reset``
-are one nfet switch of 3, 8 or 9 units of L 0.15 um in an isolated p-well,
-driven by a boot capacitor of 8 MiM units in four groups of two. While the
-switch is off, the capacitor charges to vdd and the gate and the body are
-grounded. While it is on, the capacitor holds the gate about vdd above the
-driven side and the body follows it. The three-unit switch serves the read
-and flip switches, the eight-unit switch the output switch and the
-nine-unit switch the output reset.
-
-The sizing sets the boot capacitor to keep 87.5 % of vdd across the gate of
-the nine-unit switch and the extracted wiring of G and CT (Tokmere Slice
-Sizing, Section 4.4). The discharge devices MB2 on CB and MN8C and MN8 on G
-have three units each, ``boot_discharge_m`` of the sizing parameters, so
-that they restore G and CB quickly after a step pulls them below ground
-(Section 5). The ports are listed below.
+``tok_boot_read``, ``tok_boot_output`` and ``tok_boot_reset`` are one nfet
+switch of 4, 8 or 6 units of L 0.15 um in an isolated p-well, driven by a
+boot capacitor of 10 MiM units in five groups of two. While the switch is
+off, the capacitor charges to vdd and the gate and the body are grounded.
+While it is on, the capacitor holds the gate about vdd above the driven
+side and the body follows it. The four-unit switch serves the read and
+flip switches, the eight-unit switch the output switch and the six-unit
+switch the output reset. The discharge devices on CB and G have three
+units each, so that they restore G and CB quickly after a step pulls them
+below ground (Section 6). The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +197,10 @@ that they restore G and CB quickly after a step pulls them below ground
 
 ``tok_bias`` takes one reference current into IREF and mirrors it into a
 replica input unit under a cascode unit for each amplifier's VBN, and into
-diode branches for the cascode gates. The ports are listed below.
+diode branches for the cascode gates. The pfet mirror has 7 units in its
+diode, 34 for the memory-cell replica, 32 for the hold replica and 8 and 7
+for the nfet cascode gates, on two rows of 44 units. The ports are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -250,9 +223,10 @@ diode branches for the cascode gates. The ports are listed below.
 3. Operating point at tt
 ========================
 
-The bias voltages and currents at tt are given below. Run B holds each
-amplifier's output at vdd/2 with its gates biased as in park refresh. Runs
-A and D take the amplifiers in park refresh, biased by ``tok_bias``.
+The bias voltages and currents at tt are given below. Run C holds each
+amplifier's output at vdd/2 with its gates biased as in park refresh, at
+the corner's supply. Run A takes the amplifiers in park refresh at
+vdd 1.8 V, biased by ``tok_bias``.
 
 .. list-table::
    :header-rows: 1
@@ -263,37 +237,37 @@ A and D take the amplifiers in park refresh, biased by ``tok_bias``.
      - Hold
      - Run
    * - VBN, V
-     - 0.721
-     - 0.718
-     - B
+     - 0.745
+     - 0.736
+     - C
    * - VBNC, V
-     - 0.988
-     - 1.025
-     - B
+     - 1.089
+     - 1.074
+     - C
    * - VBPC, V
-     - 0.581
-     - 0.357
-     - B
+     - 0.629
+     - 0.373
+     - C
    * - Input nfet drain-source voltage, V
-     - 0.252
-     - 0.259
-     - B
+     - 0.312
+     - 0.284
+     - C
    * - Input pfet source-drain voltage, V
-     - 0.384
-     - 0.303
-     - B
+     - 0.346
+     - 0.299
+     - C
+   * - Least device margin, mV
+     - 216
+     - 157
+     - C
    * - Amplifier current, output at vdd/2, uA
-     - 19.72
-     - 13.63
-     - B
-   * - Amplifier current in park refresh, uA
-     - 19.88
-     - 13.62
+     - 38.78
+     - 23.86
+     - C
+   * - Amplifier supply in park refresh, uA
+     - 38.56
+     - 23.77
      - A
-   * - Output in park refresh, V
-     - 1.017
-     - 0.726
-     - D
 
 The other currents at tt are given below, all from run A.
 
@@ -304,27 +278,213 @@ The other currents at tt are given below, all from run A.
    * - Quantity
      - Value
    * - Bias supply, reference included, uA
-     - 15.82
+     - 11.87
    * - Transconductor supply, output at vsw, uA
-     - 0.747
+     - 1.581
    * - Transconductor transconductance from both gates, uS
-     - 8.66
-   * - Three-unit switch supply, on for one 25 ns slot in two, uA
-     - 1.91
-   * - Nine-unit switch supply, on for one 25 ns slot in two, uA
-     - 2.29
+     - 29.18
+   * - Read switch supply, on for one 25 ns slot in two, uA
+     - 2.02
+   * - Output reset switch supply, on for one 25 ns slot in two, uA
+     - 2.15
+   * - Output switch supply into 0.5 pF, on for one 25 ns slot in two, uA
+     - 2.28
+
+Over the five corners of run C the bias holds the memory-cell amplifier
+within 4.6 % of its sized current and the hold buffer within 8.5 %, with
+every device margin at least 120 mV. Most of the spread comes from the
+nfet reference mirror, whose diode branch runs from 0.606 uA to 0.672 uA
+over the corners.
 
 
-4. Own rows
-===========
+4. Budget
+=========
 
-The own rows of ``signoff/slice.toml`` are given below with the worst value
-over the five corners of run A. The reason for each limit stands beside
-its row in ``signoff/slice.toml``.
+4.1 Shares of the slice rows
+----------------------------
+
+Each slice row that the cells share is split among them as below, and each
+own row of Section 5 takes its limit from its share. The shares of a row
+never add to more than the row. A share without an own row is judged by
+the slice row itself, whose testbench comes with the slice.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 14 14 14 16 18
+   :widths: 22 40 38
+
+   * - Slice row
+     - Share
+     - Own row and limit
+   * - Nonlinearity, 0.5 %
+     - Memory cell 0.25 %
+     - cell_gain_change, 3 %, because a gain error that changes evenly by
+       d over the swing bows the transfer by d/12 of the swing
+   * -
+     - Hold stage 0.10 %
+     - hold_nonlinearity, 0.10 %
+   * -
+     - Input path and write switches 0.10 %
+     - gm_output_resistance, 4.1 Mohm, for which the virtual ground's move
+       of 400 mV over a memory-cell gain of 46 moves the input current by
+       0.10 % of its 2103 nA full scale
+   * -
+     - Margin 0.05 %
+     -
+   * - Power at 1.8 V, 333 uA
+     - Memory-cell amplifiers 4 x 41 uA
+     - cell_supply, 41 uA
+   * -
+     - Hold buffers 2 x 25 uA
+     - hold_supply, 25 uA
+   * -
+     - Bias 13 uA
+     - bias_supply, 13 uA
+   * -
+     - Bootstrapped switches 22.8 uA
+     - boot_supply_read 2.2 uA, boot_supply_reset 2.3 uA and
+       boot_supply_output 2.4 uA, each on once in 50 ns. The memory cells'
+       read and reset switches turn on once a frame, so they draw
+       4 x 2.3 / 2 + 4 x 2.2 / 2, and the hold stages' switches
+       2 x (2.3 + 2.2 + 2.4).
+   * -
+     - Clock buffers 50 uA
+     - None, the sizing's estimate of 49.6 uA at tt
+   * -
+     - Total 299.8 uA, with 33 uA of margin
+     -
+   * - Pattern tolerance, 8 mV of a 200 mV sample
+     - Cell-to-cell offset 4 mV
+     - None
+   * -
+     - Cell-to-cell gain 2 mV
+     - Held by the gain match row
+   * -
+     - Crosstalk from the previous sample 1 mV
+     - cell_read, 8 ns to 0.4 mV of a 400 mV step, and hold_settling, 25 ns
+       to 0.4 mV of a 400 mV step
+   * -
+     - Margin 1 mV
+     -
+   * - Gain match, 1 %
+     - Hold stage A against hold stage B 0.6 %
+     - hold_gain_error, 0.6 %, the whole error of one stage, because the
+       routing near a stage can change its output's coupling to its gates
+   * -
+     - Memory cells 0.1 %
+     - cell_gain_error, 5 %. The slice's routing moves a cell's gain error
+       e by e x dC / (CBF + CVG), and 10 fF of routing on a virtual ground
+       with CBF of 1052 fF and CVG of 146 fF at tt moves 5 % by 0.042 %.
+   * -
+     - Layout asymmetry of the write path 0.2 %
+     - None
+   * -
+     - Margin 0.1 %
+     -
+   * - Noise, 0.8 mV at fast_hot
+     - Input 0.25 mV
+     - gm_noise, 1.01 pA/rtHz, which gives 0.25 mV from four inputs over
+       the 25 ns window on CBF of 908 fF
+   * -
+     - Reset 0.10 mV, amplifier 0.26 mV, write 0.09 mV, hold 0.27 mV,
+       buffer 0.21 mV
+     - None
+   * -
+     - The six shares add in quadrature to 0.515 mV, which leaves 0.61 mV
+       in quadrature for the estimate error and for terms the sizing does
+       not model
+     -
+   * - Droop, 2 mV over 2 us
+     - Bootstrapped switches 1.0 mV
+     - boot_leak, 0.25 mV on 0.25 pF, since three switches on CH of
+       191 fF at the kit's low capacitance then move it by 0.98 mV
+   * -
+     - Other leakage, of the nfet switches, refresh gates and junctions,
+       0.8 mV
+     - None
+   * -
+     - Margin 0.2 mV
+     -
+
+The noise shares are 1.25 times the sizing's terms at fast_hot with the
+kit's low capacitance (Tokmere Slice Sizing, Section 5). The remaining own
+rows take figures of the architecture rather than shares. These are the
+stress criterion of boot_stress, the 0.1 ns switch time constant of
+boot_ron_read, the 3 ns reset of boot_ron_reset, the 50 mV of swing beyond
+the sample that boot_inject_read may spend, and the 0.10 V that
+gm_compliance_low and gm_compliance_high keep from vsw. The transconductor
+supply, gm_supply, lies outside the power row and is reported beside it
+at 20 % above its sized 1.578 uA.
+
+4.2 Power at 1.8 V
+------------------
+
+The slice power predicted by the sizing (run B) is given below beside the
+sum of the cells' measured supplies in run A. The clock buffers have no
+cell yet, so both columns take the sizing's estimate for them. Each
+bootstrapped switch counts as in Section 4.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Consumer
+     - Predicted at tt, uA
+     - Measured at tt, uA
+     - Measured, worst corner, uA
+     - Share, uA
+   * - Memory-cell amplifiers, 4
+     - 152.0
+     - 154.3
+     - 162.2
+     - 164
+   * - Hold buffers, 2
+     - 48.0
+     - 47.5
+     - 49.0
+     - 50
+   * - Bias
+     - 12.2
+     - 11.9
+     - 12.1
+     - 13
+   * - Bootstrapped switches
+     - 20.7
+     - 21.2
+     - 22.1
+     - 22.8
+   * - Clock buffers
+     - 49.6
+     - 49.6
+     - 49.6
+     - 50
+   * - Total
+     - 282.5
+     - 284.5
+     - 295.0
+     - 299.8
+   * - Power, mW
+     - 0.509
+     - 0.512
+     - 0.531
+     - 0.540
+
+Every cell draws its most at fast_hot, so the worst column is one corner.
+The slice's power row allows 0.6 mW, and the measured slice stays 0.069 mW
+under it at fast_hot.
+
+
+5. Own rows
+===========
+
+The own rows of ``signoff/slice.toml`` are given below with the worst value
+over the five corners of run A. Each limit is derived beside its row in
+``signoff/slice.toml`` from Section 4. The read and hold rows take their
+figures where the slice samples them, at the end of the read phase and of
+the output slot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 14 14 16 16
 
    * - Row
      - Cell
@@ -334,133 +494,189 @@ its row in ``signoff/slice.toml``.
      - Status
    * - bias_supply
      - tok_bias
-     - 17 uA max
-     - 16.52 uA
+     - 13 uA max
+     - 12.11 uA
      - fast_hot
      - met
    * - cell_supply
      - tok_amp_cell
-     - 22.8 uA max
-     - 21.69 uA
+     - 41 uA max
+     - 40.55 uA
      - fast_hot
      - met
    * - hold_supply
      - tok_amp_hold
-     - 15.6 uA max
-     - 14.45 uA
+     - 25 uA max
+     - 24.48 uA
      - fast_hot
      - met
    * - cell_read
      - tok_amp_cell
      - 8 ns max
-     - 9.20 ns
+     - 7.016 ns
      - slow_hot
-     - missed
+     - met
    * - cell_gain_change
      - tok_amp_cell
      - 3 % max
-     - 0.73 %
+     - 1.051 %
      - fast_hot
      - met
    * - cell_gain_error
      - tok_amp_cell
-     - 2.5 % max
-     - 2.44 %
+     - 5 % max
+     - 2.139 %
      - fast_cold
      - met
    * - hold_settling
      - tok_amp_hold
      - 25 ns max
-     - 33.26 ns
+     - 21.08 ns
      - fast_hot
-     - missed
+     - met
    * - hold_nonlinearity
      - tok_amp_hold
-     - 0.5 % max
-     - 0.0182 %
-     - slow_hot
+     - 0.10 % max
+     - 0.0120 %
+     - slow_cold
      - met
    * - hold_gain_error
      - tok_amp_hold
-     - 0.5 % max
-     - 0.453 %
+     - 0.6 % max
+     - 0.408 %
      - fast_hot
      - met
    * - gm_noise
      - tok_gm
-     - 0.675 pA/rtHz max
-     - 0.365 pA/rtHz
+     - 1.01 pA/rtHz max
+     - 0.799 pA/rtHz
      - fast_hot
      - met
    * - gm_compliance_low
      - tok_gm
-     - 0.40 V max
-     - 0.382 V
+     - 0.30 V max
+     - 0.294 V
      - slow_hot
      - met
    * - gm_compliance_high
      - tok_gm
-     - 0.60 V min
-     - 1.233 V
-     - slow_hot
+     - 0.50 V min
+     - 0.707 V
+     - fast_hot
      - met
    * - gm_output_resistance
      - tok_gm
-     - 4 Mohm min
-     - 54.8 Mohm
+     - 4.1 Mohm min
+     - 5.92 Mohm
      - slow_hot
      - met
    * - gm_supply
      - tok_gm
-     - 0.9 uA max
-     - 0.748 uA
+     - 1.89 uA max
+     - 1.585 uA
      - fast_hot
      - met
    * - boot_stress
      - all switches
      - 0.2 ns max
-     - 0.158 ns
+     - 0.148 ns
      - fast_hot
      - met
    * - boot_ron_read
      - tok_boot_read
-     - 523 ohm max
-     - 489 ohm
+     - 392 ohm max
+     - 363 ohm
      - slow_hot
      - met
    * - boot_ron_reset
      - tok_boot_reset
-     - 174 ohm max
-     - 169 ohm
+     - 287 ohm max
+     - 245 ohm
      - slow_hot
      - met
    * - boot_inject_read
      - tok_boot_read
      - 50 mV max
-     - 25.8 mV
+     - 33.9 mV
      - fast_hot
      - met
    * - boot_leak
      - all switches
      - 0.25 mV max
-     - 0.039 mV
+     - 0.028 mV
      - slow_hot
      - met
    * - boot_supply_read
      - tok_boot_read
-     - 11.8 uA max
-     - 2.21 uA
+     - 2.2 uA max
+     - 2.105 uA
      - fast_hot
      - met
    * - boot_supply_reset
      - tok_boot_reset
-     - 11.8 uA max
-     - 2.63 uA
+     - 2.3 uA max
+     - 2.240 uA
+     - fast_hot
+     - met
+   * - boot_supply_output
+     - tok_boot_output
+     - 2.4 uA max
+     - 2.372 uA
      - fast_hot
      - met
 
-The stretch rows of run A gate nothing and are given below with their range
-over the five corners.
+The settling and gain rows at each corner of run A are given below. A
+settling figure is the slower of the rising and the falling step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Row
+     - tt
+     - slow_hot
+     - fast_hot
+     - slow_cold
+     - fast_cold
+   * - cell_read, ns
+     - 5.267
+     - 7.016
+     - 5.265
+     - 5.698
+     - 4.178
+   * - hold_settling, ns
+     - 18.92
+     - 20.14
+     - 21.08
+     - 17.23
+     - 17.71
+   * - hold_gain_error, %
+     - 0.307
+     - 0.303
+     - 0.408
+     - 0.257
+     - 0.333
+   * - hold_nonlinearity, %
+     - 0.0091
+     - 0.0093
+     - 0.0051
+     - 0.0120
+     - 0.0099
+   * - cell_gain_error, %
+     - 1.265
+     - 0.818
+     - 1.968
+     - 0.872
+     - 2.139
+   * - cell_gain_change, %
+     - 0.774
+     - 0.563
+     - 1.051
+     - 0.561
+     - 1.038
+
+The stretch rows of run A gate nothing and are given below with their
+range over the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -471,510 +687,161 @@ over the five corners.
      - Greatest
      - At tt
    * - cell_open_loop_gain
-     - 59.4
-     - 143.7
-     - 96.6
+     - 56.5
+     - 140.8
+     - 93.2
    * - gm_input_noise, mV
-     - 0.130
-     - 0.199
-     - 0.162
+     - 0.139
+     - 0.207
+     - 0.169
    * - gm_transconductance, uS
-     - 7.60
-     - 10.32
-     - 8.66
-
-All rows are met but the two settling rows. Run A's verdict was SIGNOFF
-FAIL on these two rows alone, besides the rows of the pending list. Since
-run A both rows print without gating, as stretch rows that keep their
-limit, because a project row cannot stand on the pending list. Section
-4.1 gives the attempts at them.
-
-4.1 Read and hold settling
---------------------------
-
-``cell_read`` misses its 8 ns with the rising step at slow_hot alone.
-``hold_settling`` misses its 25 ns at seven of its ten values, with the
-rising step at every corner and the falling step at slow_hot and
-fast_hot. Both rows name the records of three attempts, which are listed
-below with their titles.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 26 44 30
-
-   * - Record
-     - Change
-     - Result
-   * - Read and hold settling, attempt 1
-     - The first layouts of the amplifiers, commit e40708b, with bootstrapped
-       switches of four boot capacitor units
-     - 8.44 ns at slow_hot and 29.51 ns at fast_hot
-   * - Read and hold settling, attempt 2
-     - OUT kept off GN and GP, commit d83def0
-     - 8.69 ns and 30.88 ns, worst of the five corners
-   * - Read and hold settling, attempt 3
-     - Each bias line decoupled by 2 pF, on the layouts of commit 9dd52d1 with
-       the redrawn bootstrapped switches
-     - 9.06 ns at slow_hot and 34.06 ns at fast_hot, against 9.18 ns and 33.26
-       ns without the capacitors
-
-The second attempt removed the coupling that had halved the gain, and the
-gain rows have been met since. The third showed that the bias lines do
-not slow the settling, and ``tok_bias`` keeps no decoupling. What remains
-is the wiring capacitance of the extracted amplifiers, two to three times
-the sizing's estimates, on VG, OUT, GN and GP (Section 7.2). With the
-extracted values the sizing meets both rows only after a re-sizing that
-moves every cell of the step. That re-sizing is not made in this step and
-stands on the pending list as ``tokmere:misses:sizing_wiring``
-(Section 8).
+     - 25.78
+     - 34.70
+     - 29.18
 
 
-5. Bootstrapped-switch stress
+6. Bootstrapped-switch stress
 =============================
 
-5.1 Stress at each corner
+6.1 Stress at each corner
 -------------------------
 
 The stress script of the boot_switch testbench reads every terminal pair of
-every device of the switches in its transient, 396 devices in all. The
-largest peak and the longest time above 1.951 V at each corner of run A are
-given below, with the number of devices that pass 1.951 V at all. The
-devices are named as in the cell contract, and the pair of the largest peak
-at fast_hot comes from run G. The printout of run A ranks devices by time
-and does not name the pair of the largest peak at fast_cold.
+every device of the switches in its transient, 320 devices in all. The
+largest peak and the longest time above 1.951 V at each corner of run A
+are given below, with the number of devices that pass 1.951 V at all.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 34 20
+   :widths: 16 22 42 20
 
    * - Corner
      - Largest peak
      - Longest time above 1.951 V
      - Devices above 1.951 V
    * - tt
-     - 1.967 V, MN8C drain-source
-     - 0.002 ns, MN8C
+     - 1.967 V
+     - 0.002 ns, drain to source, output reset switch
      - 12
    * - slow_hot
-     - 1.973 V, MN8C drain-source
-     - 0.008 ns, MN8C
-     - 12
+     - 1.977 V
+     - 0.008 ns, drain to source, output reset switch
+     - 15
    * - fast_hot
-     - 2.074 V, MP1 and MP4 from CT to G, three-unit switch
-     - 0.158 ns, MP4 and MN5 from G to X, nine-unit switch
-     - 138
+     - 2.066 V
+     - 0.148 ns, drain to gate, output reset switch held at 1.3 V
+     - 133
    * - slow_cold
-     - 1.981 V, MN8C drain-source
-     - 0.006 ns, MN8C
+     - 1.976 V
+     - 0.006 ns, drain to source, output reset switch
      - 12
    * - fast_cold
-     - 2.086 V
-     - 0.148 ns, MN8C and MN6 from their gates to CB, nine-unit switch
-     - 153
+     - 2.078 V
+     - 0.134 ns, drain to gate, output reset switch held at 1.3 V
+     - 137
 
 At the fast corners vdd is 1.95 V, the rating itself, so a pair that the
 switch holds at vdd passes the limit as soon as G or CB falls 1 mV below
-ground. Run G repeats run A's fast_hot deck, and its waveforms show where
-the times lie. The longest time belongs to the nine-unit switch that the
-leakage test holds at 1.3 V. At 15 ns IN falls by 0.85 V in 0.1 ns while
-the switch is off, its coupling through the off switch device pulls G
-25 mV below ground, and X stays at vdd. The same pair also passes the limit
-at the switch's turn-on at 2 ns. During the rising edge of ON, X stands
-95 mV above vdd while G is still at ground, which gives 2.054 V for a
-shorter time. At each turn-on of a nine-unit switch CB falls to about 90 mV
-below ground while G rises, so that MN8C, whose gate is on VDD, and MN6,
-whose gate is on ON, see 2.04 V from gate to CB for 0.15 ns. That pair
-holds the longest time at fast_cold. At the other corners only the
-drain-source edge of MN8C passes the limit, for under 0.01 ns.
+ground. The longest times belong to the switches that the leakage test
+holds at 1.3 V while IN falls by 0.85 V in 0.1 ns. The testbench's input
+edges are 0.1 ns, and slower edges are not yet read by the stress row.
 
-5.2 Planted fault
+6.2 Planted fault
 -----------------
 
-The fault ``body_to_ground`` takes the switch device MSW of every
+The fault ``body_to_ground`` takes the switch device of every
 bootstrapped switch out of its deep n-well, so that its body is the
 substrate, and ties the body to VSS in the schematics to match. Run A
 applies the patch, rebuilds the layouts and netlists and runs the spec
-group. The boot_stress row catches it at every corner, with 24.44 to
-24.77 ns above 1.951 V against 0.2 ns, the most at fast_cold. At tt the
-row reads 24.68 ns, with 2.91 V from the gate of the switch device to its
-body.
+group. The boot_stress row catches it at every corner, with 24.42 to
+24.76 ns above 1.951 V against 0.2 ns, the most at fast_cold.
 
 
-6. Predictions against results
+7. Predictions against results
 ==============================
 
-The sizing script's figures at the committed sizes (run C) are given below
-beside the results at tt and slow_hot. The hold buffer's open-loop gain,
-the gain-bandwidths and the input noise come from run B, the others from
-run A. A settling figure is the slower of the rising and the falling step,
-and a ratio is the result over the prediction.
+The sizing's figures (run B) are given below beside the results of run A
+at each figure's worst corner. A ratio is the result over the prediction.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 11 11 11 11 11 11
+   :widths: 40 14 14 14 18
 
    * - Figure
-     - tt, sizing
-     - tt, result
+     - Corner
+     - Sizing
+     - Result
      - Ratio
-     - slow_hot, sizing
-     - slow_hot, result
-     - Ratio
-   * - Memory-cell open-loop gain
-     - 85
-     - 96.6
-     - 1.14
-     - 127
-     - 143.7
-     - 1.13
-   * - Hold open-loop gain
-     - 2707
-     - 1224
-     - 0.45
-     - 1750
-     - 1257
-     - 0.72
-   * - Memory-cell gain error, %
-     - 1.340
-     - 1.418
-     - 1.06
-     - 0.890
-     - 0.892
-     - 1.00
-   * - Hold gain error, %
-     - 0.050
-     - 0.363
-     - 7.3
-     - 0.075
-     - 0.326
-     - 4.3
-   * - Memory-cell gain-bandwidth, MHz
-     - 335
-     - 252
-     - 0.75
-     - 270
-     - 206
-     - 0.76
-   * - Hold gain-bandwidth, MHz
-     - 88
-     - 78.4
-     - 0.89
-     - 77
-     - 69.0
-     - 0.90
    * - CH read settling, ns
-     - 5.28
-     - 7.19
-     - 1.36
-     - 7.07
-     - 9.20
-     - 1.30
-   * - Hold output settling, ns
-     - 19.94
-     - 29.77
-     - 1.49
-     - 21.50
-     - 31.85
-     - 1.48
-   * - Transconductor output noise, pA/rtHz
-     - 0.612
-     - 0.346
-     - 0.57
-     - 0.599
-     - 0.361
-     - 0.60
-   * - Transconductor output resistance, Mohm
-     - 68.9
-     - 66.0
-     - 0.96
-     - 55.1
-     - 54.8
-     - 0.99
-   * - Memory-cell amplifier input noise, nV/rtHz
-     - 9.71
-     - 13.63
-     - 1.40
-     - 10.49
-     - 13.72
-     - 1.31
-   * - Same, bias lines bypassed, nV/rtHz
-     - 9.71
-     - 10.32
-     - 1.06
-     - 10.49
-     - 11.06
-     - 1.05
-   * - Three-unit switch on-resistance, ohm
-     - 335
-     - 307
+     - slow_hot
+     - 7.61
+     - 7.02
      - 0.92
-     - 509
-     - 489
-     - 0.96
-   * - Nine-unit switch on-resistance, ohm
-     - 112
-     - 106
-     - 0.94
-     - 170
-     - 169
+   * - Hold output settling, ns
+     - fast_hot
+     - 20.87
+     - 21.08
+     - 1.01
+   * - Hold gain error, %
+     - fast_hot
+     - 0.334
+     - 0.408
+     - 1.22
+   * - Memory-cell gain error, %
+     - fast_cold
+     - 2.783
+     - 2.139
+     - 0.77
+   * - Memory-cell open-loop gain
+     - fast_cold
+     - 46
+     - 56.5
+     - 1.23
+   * - Transconductor output noise, pA/rtHz
+     - fast_hot
+     - 0.805
+     - 0.799
      - 0.99
-   * - Memory-cell amplifier current, uA
-     - 19
-     - 19.88
-     - 1.05
-     - 19
-     - 19.24
-     - 1.01
-   * - Hold amplifier current, uA
-     - 13
-     - 13.62
-     - 1.05
-     - 13
-     - 13.34
-     - 1.03
-   * - Bias current, uA
-     - 17.0
-     - 15.82
-     - 0.93
-     - 17.0
-     - 15.50
-     - 0.91
-   * - Transconductor current, uA
-     - 0.747
-     - 0.747
-     - 1.00
-     - 0.747
-     - 0.747
-     - 1.00
-   * - Three-unit switch current at the bench's rate, uA
-     - 1.90
-     - 1.91
-     - 1.00
-     - 1.69
-     - 1.70
-     - 1.01
-   * - Nine-unit switch current at the bench's rate, uA
-     - 2.29
-     - 2.29
-     - 1.00
-     - 2.02
-     - 2.04
-     - 1.01
+   * - Transconductor output resistance, Mohm
+     - slow_hot
+     - 5.6
+     - 5.92
+     - 1.06
+   * - Transconductor compliance low, V
+     - slow_hot
+     - 0.25
+     - 0.294
+     - 1.18
+   * - Transconductor compliance high, V
+     - fast_hot
+     - 1.65
+     - 0.707
+     - 0.43
+   * - Read switch on-resistance, ohm
+     - slow_hot
+     - 382
+     - 363
+     - 0.95
+   * - Output reset switch on-resistance, ohm
+     - slow_hot
+     - 255
+     - 245
+     - 0.96
 
-The predicted gain-bandwidth is gm/C of the sizing report, the effective
-transconductance through the level-shift capacitors over the load of the
-read or the slot. Run B measures the unity-gain frequency of the open loop
-with the virtual ground driven and the same load on the output. The load
-is CH, the bench's 20 fF, and the feedback capacitor in series with the
-virtual ground's capacitance, which is the bench's estimate plus the input
-capacitance that run B measures first. The predicted switch resistance is
-the ron_boot table at the sized gate-source voltage, worst over
-vdd/2 +/- 0.25 V, over the unit count. The bench takes the worst from 0.45
-to 1.30 V. The predicted switch current is the sizing's charge of a
-turn-on, (units + 2) gate units and 44 fF of boot and drive nodes at vdd,
-once in the bench's 50 ns period. The 44 fF are fitted at tt (Section 7.5),
-so the slow_hot column is the check. The switch testbench measures the
-three-unit and the nine-unit switch, and the eight-unit switch is measured
-only inside the hold buffer.
+The sizing's read settling is 8 % slow, which is the read's margin against
+its 8 ns. The hold gain error includes the output's last residue at the
+end of the slot, which the sizing leaves to its margin. The upper
+compliance is judged by the transconductance within 1 % of its value at
+vsw. The two-unit stacks hold their saturation well above 0.7 V, but their
+transconductance moves by 1 % there through the output conductance, which
+the sizing does not model. The summation node stays within 15 mV of vsw,
+so the 0.2 V to spare is enough.
 
 
-7. Traces
-=========
+8. Simulation time
+==================
 
-7.1 Gain and gain error
------------------------
+The CPU time of each testbench deck of run A at each corner, run alone by
+run D, is given below in seconds.
 
-The open-loop gains of the three netlists of both amplifiers are given
-below. Run E deletes the two capacitors from OUT to GN and GP of Section 2,
-and run F takes the schematic, which has no wiring at all.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Netlist
-     - Memory cell, tt
-     - Memory cell, slow_hot
-     - Hold, tt
-     - Hold, slow_hot
-   * - Extracted (run B)
-     - 96.6
-     - 143.9
-     - 1224
-     - 1257
-   * - Extracted, OUT to GN and GP deleted (run E)
-     - 100.8
-     - 152.0
-     - 3724
-     - 3140
-   * - Schematic (run F)
-     - 111.0
-     - 167.1
-     - 4622
-     - 3832
-   * - Sizing (run C)
-     - 85
-     - 127
-     - 2707
-     - 1750
-
-The coupling from OUT to the floating gates is negative feedback around
-the amplifier, and it caps the hold buffer's gain, which is the larger.
-With the coupling deleted the hold buffer's gain rises 2.5 to 3 times, and
-the memory cell's by 4 to 6 %. The rest of the difference from the
-schematic, 9 % in the memory cell and 18 to 19 % in the hold buffer, was
-not traced further.
-
-The same coupling acts as a capacitor from OUT through the level-shift
-capacitors to VG, in parallel with the feedback capacitor, and it holds no
-charge of the sample. The level-shift capacitors pass about 84 % of it, so
-in the hold buffer it is 0.84 x (0.14 + 0.24) fF = 0.32 fF. The hold
-buffer's output is reset to vdd/2 while CH tracks, so in the slot this
-capacitor adds 0.32 fF / 166 fF, 0.19 %, to the gain error. The capped
-gain adds (1 + CVG / CH) / A, with CVG the 103 fF of run B and the bench's
-14 fF, which is 1.70 / 1224 = 0.14 % at tt. The sum, 0.33 %, lies near the
-0.363 % of run A at tt. The sizing, with neither term, predicts 0.050 %.
-This calculation was not checked by a run of the amp_hold testbench on the
-netlist of run E. The row is met with 0.05 % to spare at fast_hot.
-
-The memory-cell gain error lies within 6 % of the prediction, and the
-memory-cell gain 13 to 14 % above it. On the schematic the gain is 111 at
-tt against the predicted 85. The script takes both input devices at
-0.25 V from their rails, and the bias sets the pfet input at 0.38 V
-(Section 3), where its gds is lower. Taking the pfet input there moves the
-hold buffer's pfet rows from 5 to 4 units, so the model is left as it is,
-and the prediction errs low (Section 8). The hold buffer's schematic gain,
-4622 against the predicted 2707, errs the same way and was not traced
-further.
-
-7.2 Gain-bandwidth and settling
--------------------------------
-
-The memory-cell amplifier's gain-bandwidth is 24 to 25 % below the
-prediction at both corners. Its effective transconductance from VG is
-11 % low (498.7 against 559.7 uS at tt in run B), because the extracted
-gate wiring divides the level-shift coupling further than the gate
-capacitance alone. Its total output capacitance, gm over 2 pi times the
-gain-bandwidth, is 315 fF against the 266 fF predicted and the 265 fF of
-the schematic in run F. Most of the difference is the virtual ground's
-capacitance, which loads the output through CBF. Run B measures 87.0 fF of
-input capacitance at VG against the 26.7 fF predicted and the 27.5 fF of
-the schematic. The extracted wiring on OUT, 18 fF in the netlist of run B
-against the 10 fF estimate, adds the rest. The read therefore settles 30 to
-36 % slower than predicted and misses the 8 ns row at slow_hot by 1.20 ns.
-
-The hold output settles 48 to 49 % slower than predicted, while its
-gain-bandwidth is only 10 to 11 % low. The cause is again the virtual
-ground's capacitance. Run B measures 103 fF of input capacitance at VG
-against the 46 fF predicted. With the bench's 14 fF beside it, the
-flip-around feedback factor CH / (CH + CVG) falls from the predicted 0.74
-to 0.59, and with the lower gain-bandwidth the time constant of the linear
-settling grows by about 1.4 times. Run E changes neither gain-bandwidth nor
-input capacitance by more than 0.5 %, so the settling does not come from
-the coupling of Section 7.1.
-
-The second attempt of Section 4.1 split the hold settling at fast_hot by
-part on the layouts of that attempt. Without the 20 fF of wiring on GN and
-the 15 fF on GP it fell from 30.9 to 25.4 ns, without the 19.8 fF from VG to
-VSS to 28.2 ns, and at tt without any wiring capacitance to 18.7 ns. The
-estimates of Tokmere Slice Sizing, Section 4.5, hold 10 fF of wiring on a
-virtual ground and on an output and none on the gates. With the extracted
-values of the third attempt, 30 fF on VG, 25 fF on OUT, 20 fF on GN and
-15 fF on GP, the sizing meets both settling rows only with a memory-cell
-amplifier of 23 uA and 14 nfet units, a hold buffer of 18 uA and 8 nfet
-units, a CBF of 13 units and vsw 0.40 V. That re-sizing is the miss
-``tokmere:misses:sizing_wiring`` of Section 8.
-
-7.3 Noise
----------
-
-The memory-cell amplifier's input noise density at 10 MHz is 1.40 times the
-prediction at tt. With the cascode bias lines VBNC and VBPC bypassed to
-ground in run B, it falls to 10.32 nV/rtHz, 6 % above the prediction, which
-the lower effective transconductance of Section 7.2 explains. The rest is
-the noise of ``tok_bias`` on the cascode gates, which the sizing leaves
-out. A cascode of L 0.15 um has an intrinsic gain of only 7 to 20 on the
-tables, so noise on its gate reaches the output with a weight of 1/7 to
-1/20 of the input's, and each gate line comes from a diode branch of about
-1 to 2 uA. Bypass capacitors on VBNC and VBPC remove it, as run B shows.
-The noise row of step 5 judges whether the slice needs them. The hold
-buffer's input noise, 11.80 nV/rtHz at tt in run B, is 4 % above its
-bypassed figure and 9 % above the prediction that run B prints beside it.
-
-The transconductor's output noise is 0.57 to 0.60 times the prediction.
-The drain noise of the unit tables at 10 MHz holds the unit's flicker
-noise, 3.8 times 4kT gm at L 1.00 um and tt. For a series stack of N
-units at the same current the flicker density falls as 1/N^3, and the
-script divides it by N. The measured 0.346 pA/rtHz at tt lies near the
-thermal noise of the stack, 0.31 pA/rtHz for 8.66 uS. Correcting the
-model makes the script choose a CBF of 7 units, vsw 0.40 V and new
-amplifier sizes, which re-sizes every cell of this step. The correction is
-the miss ``tokmere:misses:sizing_source_noise`` of Section 8. Until it is
-made, the input term of the noise budget is predicted high, 0.275 mV at tt
-against 0.162 mV from the measured density (stretch row
-``gm_input_noise``).
-
-7.4 Transconductor output resistance
-------------------------------------
-
-The first version of the script took a unit's gds at the stack's current
-over the stack count, which predicted 5.3 and 4.2 Mohm at tt and slow_hot.
-A stack of N units in series is one device of N times the length, whose
-gds is the unit's at N times the current over N squared. The script now
-divides by the count squared and lies within 4 % of run A. The change
-altered no size, only section 5 of the sizing report.
-
-7.5 Bootstrapped switches and currents
---------------------------------------
-
-The on-resistance of both switches lies 1 to 8 % below the table
-prediction, and both rows are met at slow_hot, the nine-unit switch with
-5 ohm to spare. The boot capacitor of 8 units is sized with the extracted
-wiring of G and CT (Section 2.4). With the capacitor of 4 units, sized
-without that wiring, the signoff run of commit e40708b measured 536 and
-193 ohm at slow_hot against the same rows.
-
-The gate charge of a switch and its two drive units alone predicts 0.32
-and 0.70 uA at the bench's rate at tt, 6.0 and 3.3 times below the 1.91 and
-2.29 uA of run A. The nine-unit switch draws 0.38 uA more than the
-three-unit one, as its six more gate units predict (0.38 uA), so the rest
-is a fixed charge at each turn-on, the same in both switches, that of the
-boot capacitor's plates and wells and of the drive nodes. At vdd it is
-44 fF. The script adds 44 fF to each turn-on, which predicts both switches
-within 1 % at slow_hot as well. The slice's bootstrapped switches then draw
-21.2 uA at tt, and the predicted power is 0.341 mW against the 0.6 mW
-power row (Tokmere Slice Sizing, Section 5).
-
-The amplifier currents lie within 5 % of their sized values, and the bias
-draws 15.8 uA of its 17 uA budget at tt.
-
-
-8. Sizing misses
-================
-
-The traces above call for three changes of the sizing script. Each moves
-sizes of this step, so none is made in it, and each stands on the pending
-list, as given below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 40 30
-
-   * - Pending row
-     - Cause
-     - Consequence
-   * - ``tokmere:misses:sizing_wiring``
-     - The script takes 10 fF of wiring on VG and OUT and none on GN and GP,
-       two to three times below the extraction (Section 7.2).
-     - Re-sizes every cell. Until then cell_read and hold_settling are unmet
-       and print without gating.
-   * - ``tokmere:misses:sizing_source_noise``
-     - The script divides the transconductor's 10 MHz drain noise, mostly
-       flicker, by N for a stack of N units instead of N^3 (Section 7.3).
-     - Re-sizes CBF, vsw and both amplifiers. Until then the noise is predicted
-       1.7 to 1.9 times high.
-   * - ``tokmere:misses:sizing_input_vds``
-     - The script takes the amplifiers' pfet input 0.25 V from its rail where
-       the bias sets 0.38 V (Section 7.1).
-     - Moves the hold buffer's pfet units from 5 to 4. Until then the open-loop
-       gain is predicted low.
+@@CPU_TABLE@@

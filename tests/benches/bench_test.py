@@ -116,8 +116,8 @@ def leak_mv(volts, ohms):
 
 
 BOOT_CASES = [
-    ("boot_past_ron_read",   "boot_past_limit.spice", "ron_read_ohm",          [530.0]),
-    ("boot_past_ron_reset",  "boot_past_limit.spice", "ron_reset_ohm",         [180.0]),
+    ("boot_past_ron_read",   "boot_past_limit.spice", "ron_read_ohm",          [400.0]),
+    ("boot_past_ron_reset",  "boot_past_limit.spice", "ron_reset_ohm",         [295.0]),
     ("boot_past_inject",     "boot_past_limit.spice", "inject_read_mv",        [1000 * VDD * 7.5e-15 / HOLD_CAP]),
     ("boot_past_leak",       "boot_past_limit.spice", "leak_mv",               [leak_mv(1.3, 40e9)]),
     ("boot_high_ron",        "boot_worst_high.spice", "ron_read_ohm",          [500.0]),
@@ -134,11 +134,12 @@ BOOT_CASES = [
 HAND_CASES += [(name, "boot_switch.sp", circuit, figure, expected)
                for name, circuit, figure, expected in BOOT_CASES]
 
-# Supply cases run the same ideal switches, whose supply resistors of 150 and
-# 148 kohm draw just past the 11.8 uA of the supply rows
+# Supply cases run the same ideal switches, whose supply resistors draw just
+# past the 2.2, 2.3 and 2.5 uA of the supply rows
 SUPPLY_CASES = [
-    ("boot_past_supply_read",  "boot_past_limit.spice", "supply_read_ua",  [1e6 * VDD / 150e3]),
-    ("boot_past_supply_reset", "boot_past_limit.spice", "supply_reset_ua", [1e6 * VDD / 148e3]),
+    ("boot_past_supply_read",   "boot_past_limit.spice", "supply_read_ua",   [1e6 * VDD / 800e3]),
+    ("boot_past_supply_reset",  "boot_past_limit.spice", "supply_reset_ua",  [1e6 * VDD / 765.6e3]),
+    ("boot_past_supply_output", "boot_past_limit.spice", "supply_output_ua", [1e6 * VDD / 705e3]),
 ]
 HAND_CASES += [(name, "boot_supply.sp", circuit, figure, expected)
                for name, circuit, figure, expected in SUPPLY_CASES]
