@@ -844,4 +844,72 @@ so the 0.2 V to spare is enough.
 The CPU time of each testbench deck of run A at each corner, run alone by
 run D, is given below in seconds.
 
-@@CPU_TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 20 13 13 13 13 13 15
+
+   * - Testbench
+     - tt
+     - slow_hot
+     - fast_hot
+     - slow_cold
+     - fast_cold
+     - Total
+   * - amp_cell
+     - 256.7
+     - 248.2
+     - 262.4
+     - 261.9
+     - 256.0
+     - 1285.2
+   * - amp_hold
+     - 36.6
+     - 33.6
+     - 32.3
+     - 40.0
+     - 40.0
+     - 182.5
+   * - boot_switch
+     - 60.5
+     - 58.3
+     - 65.4
+     - 59.2
+     - 66.3
+     - 309.7
+   * - boot_supply
+     - 3.9
+     - 4.6
+     - 3.7
+     - 4.0
+     - 3.9
+     - 20.1
+   * - bias
+     - 3.4
+     - 3.5
+     - 3.6
+     - 4.8
+     - 5.4
+     - 20.7
+   * - gm
+     - 0.5
+     - 0.8
+     - 0.5
+     - 0.8
+     - 0.8
+     - 3.4
+   * - All
+     -
+     -
+     -
+     -
+     -
+     - 1821.6
+
+Each deck of run D ran with one ngspice thread. It gave the hold gain error
+at fast_hot as 0.418 % and the read at slow_hot as 6.999 ns, against the
+0.408 % and 7.016 ns of run A, whose decks signoff ran with ngspice's own
+thread count.
+
+Run A took 995 s of wall time and 3863 s of user CPU time on 8 cores, as
+``/usr/bin/time`` gave them. Of the wall time the spec group took 532 s,
+the planted fault 461 s, DRC 20 s, LVS 3 s and extraction 3 s.
