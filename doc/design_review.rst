@@ -10,12 +10,13 @@ Tokmere Design Review Findings
 1. Scope
 ========
 
-This document is the project's table of the findings R1 to R22 of the design
+This document is the project's table of the findings R1 to R33 of the design
 review of the Tokmere plan. Section 2 gives R1 to R10. Section 3 gives the
 four cases that the project found by reading the Tokmere architecture, and
-Section 4 gives R11 to R22, of which R11 to R14 are those four cases. Each
-entry gives the failing case, the severity, the fix in the design, the test
-or run that covers it and its status.
+Section 4 gives R11 to R22, of which R11 to R14 are those four cases.
+Section 5 gives the status of R23 to R33. Each entry gives the failing
+case, the severity, the fix in the design, the test or run that covers it
+and its status.
 
 The status of every finding is the one at step 3 of the order of work (the
 Tokmere architecture, Section 13, Order of work). Step 3 adds the sizing
@@ -750,3 +751,62 @@ the sizing.
      - 0.158 ns above 1.951 V at fast_hot against 0.2 ns, met. The fault
        moves the switch device's body to the substrate, and boot_stress
        catches it at every corner with 24.44 to 24.77 ns above 1.951 V.
+
+
+5. Findings R23 to R33
+======================
+
+The findings of the review of the slice cells and of the third review of
+the plan are listed below with their status on the re-sized cells. Run A is
+``signoff run signoff/slice.toml`` on the extracted cells at the five
+corners with the planted fault ``body_to_ground``, and run B is
+``make sizing``. The Tokmere Slice Cells datasheet gives their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Finding
+     - Fix and runs
+     - Status
+   * - R23
+     - The hold testbench reads the gain, offset and linearity at the end
+       of the 25 ns slot, and the longer slot only gives the settling
+       figure its final value. Rows hold_gain_error and hold_nonlinearity
+       in run A.
+     - Met at every corner, 0.408 % at fast_hot against 0.6 % and
+       0.0120 % at slow_cold against 0.10 %.
+   * - R24
+     - The sizing reads the wiring of every named node from the extracted
+       cells, and ``make sizing`` iterates sizing, layout and extraction.
+       Rows cell_read and hold_settling in run A, binding.
+     - Met at every corner, 7.016 ns at slow_hot against 8 ns and 21.08 ns
+       at fast_hot against 25 ns.
+   * - R25
+     - The budget table of the Tokmere Slice Cells datasheet, Section 4,
+       and the derivation beside each own row in ``signoff/slice.toml``.
+     - The shares add to at most each row, the supply shares to 299.8 uA.
+       Every own row is met in run A.
+   * - R26
+     - The stress row on input edges of 0.1, 1 and 5 ns.
+     - Open. The boot_switch testbench drives 0.1 ns edges only, listed as
+       ``tokmere:misses:boot_slow_edges``.
+   * - R27, R29
+     - The CPU table of every testbench and the CI wall time.
+     - The CPU table of the cells' testbenches is given in the Tokmere Slice
+       Cells datasheet, Section 8. The own extraction and the slice
+       testbenches belong to the slice.
+   * - R28
+     - The sizing takes the transconductor's noise from the stacks as drawn
+       and predicts the noise with CBF of cell 1 halved in run B.
+     - Predicted 0.560 mV at fast_hot with CBF halved, under the 0.8 mV row,
+       so the noise half of the fault is not expected to be caught, listed
+       as ``tokmere:misses:halved_cap_noise``. The gain_match row, 49.8 %
+       predicted, is the gating catch. Both faults wait for the slice.
+   * - R30, R31, R32
+     - The pattern, write-switch and receive-start rows of the slice.
+     - Open, with the slice testbenches.
+   * - R33
+     - An explicit supply limit for each consumer, adding to at most 300 uA.
+     - The cell supply rows and the shares of the clock buffers add to
+       299.8 uA, Tokmere Slice Cells, Section 4.1.
