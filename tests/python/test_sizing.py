@@ -202,6 +202,47 @@ class GainError(unittest.TestCase):
         self.assertGreater(self.check(3000, 0.4e-15), 6 * self.check(3000, 0.0))
 
 
+class DrainCoupling(unittest.TestCase):
+    """A gate's wiring to its input drain counts as coupling to the output
+    by the cascode's gds / gm, which lies between 1/20 and 1/200."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.kit = sizing.Kit.load()
+
+    def coupling(self, key, added):
+        wiring = dict(self.kit.wiring)
+        self.kit.wiring[key] = wiring[key] + added
+        try:
+            point = sizing.amplifier_point(self.kit, "fast_hot", "hold", 24e-6, 8, 10, 6,
+                                           self.kit.mim["fast_hot"])
+        finally:
+            self.kit.wiring.clear()
+            self.kit.wiring.update(wiring)
+        return float(point["coupling"])
+
+    def follow(self, family):
+        n, p, ncas, pcas = sizing.telescopic_devices(self.kit, "fast_hot", "hold",
+                                                     sizing.HOLD_LENGTH, 24e-6, 8, 10, 0.0)
+        cascode = ncas if family == "nfet" else pcas
+        return float(cascode["gds_s"] / cascode["gm_s"])
+
+    def test_nfet_drain(self):
+        base = self.coupling("hold_gn_nd", 0.0)
+        added = self.coupling("hold_gn_nd", 10e-15) - base
+        self.assertAlmostEqual(added / (10e-15 * self.follow("nfet")), 1.0, places=6)
+        self.assertTrue(10e-15 / 200 < added < 10e-15 / 20, added)
+
+    def test_pfet_drain(self):
+        base = self.coupling("hold_gp_pd", 0.0)
+        added = self.coupling("hold_gp_pd", 10e-15) - base
+        self.assertAlmostEqual(added / (10e-15 * self.follow("pfet")), 1.0, places=6)
+
+    def test_output_wiring_counts_whole(self):
+        base = self.coupling("hold_out_gp", 0.0)
+        self.assertAlmostEqual((self.coupling("hold_out_gp", 1e-15) - base) / 1e-15, 1.0, places=6)
+
+
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
