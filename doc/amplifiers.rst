@@ -42,7 +42,7 @@ committed with this datasheet.
      - ``make bias``
      - The bias study at the five corners, ``design/bias/bias_report.txt``.
    * - D
-     - ``ngspice -b run.sp`` under ``/usr/bin/time``, one deck at a time
+     - ``ngspice -b run.sp`` under ``/usr/bin/time`` in each deck's folder
      - Each testbench deck that run A wrote, at each corner, for its CPU
        time (Section 8).
 
@@ -856,59 +856,58 @@ run D, is given below in seconds.
      - fast_cold
      - Total
    * - amp_cell
-     - 256.7
-     - 248.2
-     - 262.4
-     - 261.9
-     - 256.0
-     - 1285.2
+     - 451.5
+     - 448.8
+     - 462.2
+     - 454.8
+     - 464.8
+     - 2282.1
    * - amp_hold
-     - 36.6
-     - 33.6
-     - 32.3
-     - 40.0
-     - 40.0
-     - 182.5
+     - 71.4
+     - 68.2
+     - 69.2
+     - 67.8
+     - 72.7
+     - 349.3
    * - boot_switch
-     - 60.5
-     - 58.3
-     - 65.4
-     - 59.2
-     - 66.3
-     - 309.7
+     - 126.0
+     - 121.3
+     - 127.9
+     - 127.5
+     - 128.1
+     - 630.8
    * - boot_supply
-     - 3.9
-     - 4.6
-     - 3.7
-     - 4.0
-     - 3.9
-     - 20.1
+     - 5.8
+     - 5.9
+     - 6.6
+     - 6.1
+     - 6.7
+     - 31.1
    * - bias
+     - 2.6
+     - 3.0
+     - 2.4
      - 3.4
-     - 3.5
-     - 3.6
-     - 4.8
-     - 5.4
-     - 20.7
+     - 2.8
+     - 14.2
    * - gm
-     - 0.5
-     - 0.8
-     - 0.5
-     - 0.8
-     - 0.8
-     - 3.4
+     - 1.8
+     - 1.7
+     - 2.7
+     - 1.5
+     - 1.4
+     - 9.1
    * - All
      -
      -
      -
      -
      -
-     - 1821.6
+     - 3316.6
 
-Each deck of run D ran with one ngspice thread. It gave the hold gain error
-at fast_hot as 0.418 % and the read at slow_hot as 6.999 ns, against the
-0.408 % and 7.016 ns of run A, whose decks signoff ran with ngspice's own
-thread count.
+Run D gives ngspice the start-up settings that signoff writes for its runs,
+one thread and the kit's compatibility mode among them, and its decks
+print the same figures as run A. Six decks ran at a time on 8 cores.
 
 Run A took 995 s of wall time and 3863 s of user CPU time on 8 cores, as
 ``/usr/bin/time`` gave them. Of the wall time the spec group took 532 s,
