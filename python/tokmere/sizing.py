@@ -535,7 +535,8 @@ def amplifier_point(kit, corner, name, current, nin, pin, cls, c_unit, shift=0.0
     # gate's capacitance to it acts as that fraction of a coupling to OUT
     follow_n = ncas["gds_s"] / ncas["gm_s"]
     follow_p = pcas["gds_s"] / pcas["gm_s"]
-    drains = (nin * n["cgd_f"] + wire("gn_nd")) * follow_n + (pin * p["cgd_f"] + wire("gp_pd")) * follow_p
+    drains = (nin * n["cgd_f"] + wire("gn_nd")) * follow_n \
+        + (pin * p["cgd_f"] + wire("gp_pd")) * follow_p
     noise_current = nin * n["sid_a2hz"] + pin * p["sid_a2hz"]
     rout = 1.0 / (nin * ncas["gds_s"] * n["gds_s"] / ncas["gm_s"]
                   + pin * pcas["gds_s"] * p["gds_s"] / pcas["gm_s"])
@@ -1334,28 +1335,28 @@ def wiring_table(kit, design):
         return f"extracted, {path}"
 
     labels = [
-        ("cell_vg",    "memory-cell virtual ground in tok_amp_cell"),
-        ("cell_out",   "memory-cell output in tok_amp_cell"),
-        ("cell_gn",    "memory-cell GN"),
-        ("cell_gp",    "memory-cell GP"),
-        ("cell_vg_gn", "memory-cell VG to GN, beside CLN"),
-        ("cell_vg_gp", "memory-cell VG to GP, beside CLP"),
+        ("cell_vg",     "memory-cell virtual ground in tok_amp_cell"),
+        ("cell_out",    "memory-cell output in tok_amp_cell"),
+        ("cell_gn",     "memory-cell GN"),
+        ("cell_gp",     "memory-cell GP"),
+        ("cell_vg_gn",  "memory-cell VG to GN, beside CLN"),
+        ("cell_vg_gp",  "memory-cell VG to GP, beside CLP"),
         ("cell_out_gn", "memory-cell OUT to GN"),
         ("cell_out_gp", "memory-cell OUT to GP"),
-        ("cell_gn_nd", "memory-cell GN to its input drain"),
-        ("cell_gp_pd", "memory-cell GP to its input drain"),
-        ("hold_vg",    "hold virtual ground in tok_amp_hold"),
-        ("hold_out",   "hold output in tok_amp_hold"),
-        ("hold_gn",    "hold GN"),
-        ("hold_gp",    "hold GP"),
-        ("hold_vg_gn", "hold VG to GN, beside CLN"),
-        ("hold_vg_gp", "hold VG to GP, beside CLP"),
+        ("cell_gn_nd",  "memory-cell GN to its input drain"),
+        ("cell_gp_pd",  "memory-cell GP to its input drain"),
+        ("hold_vg",     "hold virtual ground in tok_amp_hold"),
+        ("hold_out",    "hold output in tok_amp_hold"),
+        ("hold_gn",     "hold GN"),
+        ("hold_gp",     "hold GP"),
+        ("hold_vg_gn",  "hold VG to GN, beside CLN"),
+        ("hold_vg_gp",  "hold VG to GP, beside CLP"),
         ("hold_out_gn", "hold OUT to GN"),
         ("hold_out_gp", "hold OUT to GP"),
-        ("hold_gn_nd", "hold GN to its input drain"),
-        ("hold_gp_pd", "hold GP to its input drain"),
-        ("boot_gate",  "bootstrapped switch G"),
-        ("boot_top",   "bootstrapped switch CT"),
+        ("hold_gn_nd",  "hold GN to its input drain"),
+        ("hold_gp_pd",  "hold GP to its input drain"),
+        ("boot_gate",   "bootstrapped switch G"),
+        ("boot_top",    "bootstrapped switch CT"),
     ]
     rows = [(label, kit.wire(key), shown(key)) for key, label in labels]
     estimated = "estimated, no layout yet"

@@ -135,11 +135,11 @@ HAND_CASES += [(name, "boot_switch.sp", circuit, figure, expected)
                for name, circuit, figure, expected in BOOT_CASES]
 
 # Supply cases run the same ideal switches, whose supply resistors draw just
-# past the 2.2, 2.3 and 2.5 uA of the supply rows
+# past the 2.2, 2.3 and 2.4 uA of the supply rows
 SUPPLY_CASES = [
     ("boot_past_supply_read",   "boot_past_limit.spice", "supply_read_ua",   [1e6 * VDD / 800e3]),
     ("boot_past_supply_reset",  "boot_past_limit.spice", "supply_reset_ua",  [1e6 * VDD / 765.6e3]),
-    ("boot_past_supply_output", "boot_past_limit.spice", "supply_output_ua", [1e6 * VDD / 705e3]),
+    ("boot_past_supply_output", "boot_past_limit.spice", "supply_output_ua", [1e6 * VDD / 735e3]),
 ]
 HAND_CASES += [(name, "boot_supply.sp", circuit, figure, expected)
                for name, circuit, figure, expected in SUPPLY_CASES]

@@ -210,20 +210,23 @@ class DrainCoupling(unittest.TestCase):
     def setUpClass(cls):
         cls.kit = sizing.Kit.load()
 
+    # The hold stage as drawn, so that the extracted wiring takes no scaling
     def coupling(self, key, added):
+        drawn = self.kit.drawn["hold"]
         wiring = dict(self.kit.wiring)
         self.kit.wiring[key] = wiring[key] + added
         try:
-            point = sizing.amplifier_point(self.kit, "fast_hot", "hold", 24e-6, 8, 10, 6,
-                                           self.kit.mim["fast_hot"])
+            point = sizing.amplifier_point(self.kit, "fast_hot", "hold", 24e-6, drawn["nin"],
+                                           drawn["pin"], drawn["cls"], self.kit.mim["fast_hot"])
         finally:
             self.kit.wiring.clear()
             self.kit.wiring.update(wiring)
         return float(point["coupling"])
 
     def follow(self, family):
-        n, p, ncas, pcas = sizing.telescopic_devices(self.kit, "fast_hot", "hold",
-                                                     sizing.HOLD_LENGTH, 24e-6, 8, 10, 0.0)
+        drawn = self.kit.drawn["hold"]
+        n, p, ncas, pcas = sizing.telescopic_devices(self.kit, "fast_hot", "hold", sizing.HOLD_LENGTH,
+                                                     24e-6, drawn["nin"], drawn["pin"], 0.0)
         cascode = ncas if family == "nfet" else pcas
         return float(cascode["gds_s"] / cascode["gm_s"])
 
@@ -237,6 +240,7 @@ class DrainCoupling(unittest.TestCase):
         base = self.coupling("hold_gp_pd", 0.0)
         added = self.coupling("hold_gp_pd", 10e-15) - base
         self.assertAlmostEqual(added / (10e-15 * self.follow("pfet")), 1.0, places=6)
+        self.assertTrue(10e-15 / 200 < added < 10e-15 / 20, added)
 
     def test_output_wiring_counts_whole(self):
         base = self.coupling("hold_out_gp", 0.0)

@@ -46,6 +46,16 @@ class Wiring(unittest.TestCase):
         with self.assertRaisesRegex(WiringError, "has no net gp"):
             wiring.wiring("tok_amp_cell", CASES / "no_net")
 
+    def test_missing_drain_net(self):
+        folder = Path(tempfile.mkdtemp(prefix="wiring_"))
+        try:
+            text = (CASES / "good" / "tok_amp_cell.spice").read_text()
+            (folder / "tok_amp_cell.spice").write_text(text.replace(" nd ", " nx ").replace(" nd\n", " nx\n"))
+            with self.assertRaisesRegex(WiringError, "has no net nd"):
+                wiring.wiring("tok_amp_cell", folder)
+        finally:
+            shutil.rmtree(folder)
+
     def test_missing_netlist(self):
         with self.assertRaisesRegex(WiringError, "is missing"):
             wiring.wiring("tok_amp_hold", CASES / "good")
