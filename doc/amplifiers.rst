@@ -57,7 +57,13 @@ committed with this datasheet.
 the input, each around its own bias. The nfet half is 2 units of L 1.00 um
 in series and the pfet half 2 units of L 1.00 um in series, and both carry
 the 1578 nA bias. The output drives a summation node, which the memory
-cell's virtual ground holds at vsw, 0.40 V. The ports are listed below.
+cell's virtual ground holds at vsw, 0.40 V.
+
+The transconductor lies outside the slice and drives its current inputs.
+The slice's nonlinearity row is taken against the charge into those inputs
+(Tokmere architecture, Section 6), so the transconductor's
+voltage-to-current transfer lies outside the row. The input-path share of
+Section 4.1 takes only its output resistance. The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +177,12 @@ side and the body follows it. The four-unit switch serves the read and
 flip switches, the eight-unit switch the output switch and the six-unit
 switch the output reset. The discharge devices on CB and G have three
 units each, so that they restore G and CB quickly after a step pulls them
-below ground (Section 6). The ports are listed below.
+below ground (Section 6).
+
+The switches are driven with ON and ONB exactly complementary. Any overlap
+between them draws extra supply current, because while both are high or
+both are low the discharge devices MN8C and MN8 fight the boot device MP4
+on G, and MB2 and MB3 fight on CB. The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -223,9 +234,12 @@ below.
 3. Operating point at tt
 ========================
 
-The bias voltages and currents at tt are given below. Run C holds each
-amplifier's output at vdd/2 with its gates biased as in park refresh, at
-the corner's supply. Run A takes the amplifiers in park refresh at
+The bias voltages and currents at tt are given below. Run C loads
+``tok_bias`` with the amplifier netlist of the feasibility study,
+``design/feasibility/amplifier.spice``, not with the extracted cells, at
+the corner's supply. It reads each amplifier's supply in park refresh, and
+its device voltages with the output held at vdd/2 and the gates biased as
+in park refresh. Run A takes the extracted amplifiers in park refresh at
 vdd 1.8 V, biased by ``tok_bias``.
 
 .. list-table::
@@ -260,11 +274,12 @@ vdd 1.8 V, biased by ``tok_bias``.
      - 216
      - 157
      - C
-   * - Amplifier current, output at vdd/2, uA
+   * - Amplifier supply in park refresh at the corner's supply, feasibility
+       netlist, uA
      - 38.78
      - 23.86
      - C
-   * - Amplifier supply in park refresh, uA
+   * - Amplifier supply in park refresh at vdd 1.8 V, extracted cell, uA
      - 38.56
      - 23.77
      - A
@@ -283,18 +298,24 @@ The other currents at tt are given below, all from run A.
      - 1.581
    * - Transconductor transconductance from both gates, uS
      - 29.18
-   * - Read switch supply, on for one 25 ns slot in two, uA
+   * - Read switch supply, on for one 25 ns slot in two, ON and ONB exactly
+       complementary, uA
      - 2.02
-   * - Output reset switch supply, on for one 25 ns slot in two, uA
+   * - Output reset switch supply, on for one 25 ns slot in two, ON and
+       ONB exactly complementary, uA
      - 2.15
-   * - Output switch supply into 0.5 pF, on for one 25 ns slot in two, uA
+   * - Output switch supply into 0.5 pF, on for one 25 ns slot in two, ON
+       and ONB exactly complementary, uA
      - 2.28
 
-Over the five corners of run C the bias holds the memory-cell amplifier
-within 4.6 % of its sized current and the hold buffer within 8.5 %, with
-every device margin at least 120 mV. Most of the spread comes from the
-nfet reference mirror, whose diode branch runs from 0.606 uA to 0.672 uA
-over the corners.
+Over the five corners of run C the bias holds the feasibility netlist of
+the memory-cell amplifier within 4.6 % of its sized current and that of the
+hold buffer within 8.5 %, with every device margin at least 120 mV. Most of
+that spread comes from the nfet reference mirror, whose branch into the
+pfet diode runs from 0.606 uA to 0.672 uA over the corners. The extracted
+memory-cell amplifier spreads more widely. At fast_hot run A reads it 6.7 %
+above its sized current (cell_supply, Section 5), although it runs at vdd
+1.8 V there and run C at 1.95 V.
 
 
 4. Budget
@@ -323,7 +344,9 @@ the slice row itself, whose testbench comes with the slice.
      - Hold stage 0.10 %
      - hold_nonlinearity, 0.10 %
    * -
-     - Input path and write switches 0.10 %
+     - Input path and write switches 0.10 %. The row is taken against the
+       charge into the slice's current inputs, so the transconductor's
+       voltage-to-current transfer lies outside it.
      - gm_output_resistance, 4.1 Mohm, for which the virtual ground's move
        of 400 mV over a memory-cell gain of 46 moves the input current by
        0.10 % of its 2103 nA full scale
@@ -624,6 +647,9 @@ the output slot.
      - 2.372 uA
      - fast_hot
      - met
+
+The three boot_supply rows are read with ON and ONB exactly complementary
+(Section 2.4).
 
 The settling and gain rows at each corner of run A are given below. A
 settling figure is the slower of the rising and the falling step.

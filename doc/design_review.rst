@@ -757,7 +757,8 @@ the sizing.
 ======================
 
 The findings of the review of the slice cells and of the third review of
-the plan are listed below with their status on the re-sized cells. Run A is
+the plan are listed below with their status on the re-sized cells, and
+after them a correction of the cell datasheet. Run A is
 ``signoff run signoff/slice.toml`` on the extracted cells at the five
 corners with the planted fault ``body_to_ground``, and run B is
 ``make sizing``. The Tokmere Slice Cells datasheet gives their figures.
@@ -810,3 +811,9 @@ corners with the planted fault ``body_to_ground``, and run B is
      - An explicit supply limit for each consumer, adding to at most 300 uA.
      - The cell supply rows and the shares of the clock buffers add to
        299.8 uA, Tokmere Slice Cells, Section 4.1.
+   * - Cell datasheet
+     - Tokmere Slice Cells states that the switch supplies hold for exactly
+       complementary ON and ONB, that run C reads the feasibility amplifier
+       netlist, and that nonlinearity is taken against the slice's input
+       charge.
+     - Corrected, no new run.
